@@ -1,0 +1,82 @@
+* ------------------------------------------------------------------------------
+* tusmi_array.spice    Eight switched output units with bit drivers
+* ------------------------------------------------------------------------------
+.subckt tusmi_array g cg out code0 code1 code2 vdd vss
+* g:I cg:I out:O code0:I code1:I code2:I vdd:B vss:B
+
+* bit drivers
+XD0N  n0  code0 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XD0P  n0  code0 vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
+XE0N  p0  n0    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XE0P  p0  n0    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
+XD1N  n1  code1 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XD1P  n1  code1 vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
+XE1N  p1  n1    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XE1P  p1  n1    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
+XD2N  n2  code2 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XD2P  n2  code2 vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
+XE2N  p2  n2    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XE2P  p2  n2    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
+
+* units, same size as M1
+XU0   a0  g   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16 $ always on
+XU1   a1  g   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16 $ bit 0
+XU2   a2  g   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16 $ bit 1
+XU3   a3  g   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
+XU4   a4  g   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16 $ bit 2
+XU5   a5  g   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
+XU6   a6  g   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
+XU7   a7  g   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
+
+* cascodes
+XK0   d0  cg  a0  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ LVT, 0.12 V of V_DS at 0.45 V out
+XK1   d1  cg  a1  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+XK2   d2  cg  a2  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+XK3   d3  cg  a3  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+XK4   d4  cg  a4  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+XK5   d5  cg  a5  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+XK6   d6  cg  a6  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+XK7   d7  cg  a7  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
+
+* transmission gates; L=0.5 keeps off leakage low when hot
+XT0N  out vdd d0  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ held on, same drop as the switched units
+XT0P  out vss d0  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT1N  out p0  d1  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 mV at 5 uA and 0.45 V out
+XT1P  out n0  d1  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT2N  out p1  d2  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT2P  out n1  d2  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT3N  out p1  d3  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT3P  out n1  d3  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT4N  out p2  d4  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT4P  out n2  d4  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT5N  out p2  d5  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT5P  out n2  d5  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT6N  out p2  d6  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT6P  out n2  d6  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT7N  out p2  d7  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+XT7P  out n2  d7  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
+
+* wire loads, 0.1 fF/um
+CWN0  n0  vss 3f   $ 30 um, driver to gate pfets
+CWN1  n1  vss 5f
+CWN2  n2  vss 8f
+CWP0  p0  vss 3f
+CWP1  p1  vss 5f
+CWP2  p2  vss 8f
+CWA0  a0  vss 1f   $ 10 um, unit to cascode
+CWA1  a1  vss 1f
+CWA2  a2  vss 1f
+CWA3  a3  vss 1f
+CWA4  a4  vss 1f
+CWA5  a5  vss 1f
+CWA6  a6  vss 1f
+CWA7  a7  vss 1f
+CWD0  d0  vss 2f   $ 20 um, cascode to gate
+CWD1  d1  vss 2f
+CWD2  d2  vss 2f
+CWD3  d3  vss 2f
+CWD4  d4  vss 2f
+CWD5  d5  vss 2f
+CWD6  d6  vss 2f
+CWD7  d7  vss 2f
+.ends tusmi_array
