@@ -1,23 +1,69 @@
 TUSMI full-scale current, code 7, out at 1.0 V
 .include cells/tusmi.spice
 
-Vdd   vdd   0 {vdd}
-Vrs   rs    0 {vdd}
-Iref  rs    iref 20u
-Rsh   rs    iref 20Meg
-Vout  out   0 1.0
-Vc0   c0 0 {vdd}
-Rc0   c0 code0 1k
-Vc1   c1 0 {vdd}
-Rc1   c1 code1 1k
-Vc2   c2 0 {vdd}
-Rc2   c2 code2 1k
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+Vdd   vdd   0     {vdd}
+Vrs   rs    0     {vdd}
+Iref  rs    iref  20u
+Rsh   rs    iref  20Meg
+Vout  out   0     1.0
+Vc0   c0    0     {vdd}
+Rc0   c0    code0 1k
+Vc1   c1    0     {vdd}
+Rc1   c1    code1 1k
+Vc2   c2    0     {vdd}
+Rc2   c2    code2 1k
+
 XDUT  iref out code0 code1 code2 vdd 0 tusmi
 
+* ------------------------------------------------------------------------------
+* Operating point and diagnostics
+* ------------------------------------------------------------------------------
+* The saturation margins read the schematic's device names, so they hold for
+* the schematic netlist only.
 .control
 op
 let iout = -i(Vout)
-let err = (iout/40u - 1)*100
-echo "err_pct = $&err"
+let err_pct = (iout/40u - 1)*100
+echo "err_pct = $&err_pct"
+
+* replica against array drains
+let vz = (v(xdut.xcore.xref.z1) + v(xdut.xcore.xref.z2) + v(xdut.xcore.xref.z3) + v(xdut.xcore.xref.z4))/4
+let vda = (v(xdut.xcore.xarr.a0) + v(xdut.xcore.xarr.a1) + v(xdut.xcore.xarr.a2) + v(xdut.xcore.xarr.a3) + v(xdut.xcore.xarr.a4) + v(xdut.xcore.xarr.a5) + v(xdut.xcore.xarr.a6) + v(xdut.xcore.xarr.a7))/8
+let vz_vda_mv = (vz - vda)*1000
+let vda_v = vda
+echo "vz_vda_mv = $&vz_vda_mv"
+echo "vda_v = $&vda_v"
+
+* room at the reference pin
+let iref_room_v = v(vdd) - v(iref)
+echo "iref_room_v = $&iref_room_v"
+
+* saturation margins, master and bias branch
+let m3 = v(vdd) - v(xdut.y) - @m.xdut.xcore.xmas.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2 = v(xdut.y) - @m.xdut.xcore.xmas.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let mf = v(xdut.xbias.f) - @m.xdut.xbias.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+let mp1 = v(vdd) - v(xdut.xbias.f) - abs(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let mp2 = v(vdd) - v(xdut.cg) - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let mb = v(xdut.cg) - @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat_min_mv = 1000*m3
+if m2 < sat_min_mv/1000
+  let sat_min_mv = 1000*m2
+end
+if mf < sat_min_mv/1000
+  let sat_min_mv = 1000*mf
+end
+if mp1 < sat_min_mv/1000
+  let sat_min_mv = 1000*mp1
+end
+if mp2 < sat_min_mv/1000
+  let sat_min_mv = 1000*mp2
+end
+if mb < sat_min_mv/1000
+  let sat_min_mv = 1000*mb
+end
+echo "sat_min_mv = $&sat_min_mv"
 .endc
 .end
