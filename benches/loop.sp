@@ -1,0 +1,51 @@
+TUSMI Wilson loop gain, opened between x and xg
+.include cells/tusmi.spice
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+Vdd   vdd   0     {vdd}
+Vrs   rs    0     {vdd}
+Iref  rs    x     20u
+Rsh   rs    x     20Meg
+Vout  out   0     1.0
+Vc0   c0    0     {vdd}
+Rc0   c0    code0 1k
+Vc1   c1    0     {vdd}
+Rc1   c1    code1 1k
+Vc2   c2    0     {vdd}
+Rc2   c2    code2 1k
+
+* ------------------------------------------------------------------------------
+* Sink with the loop opened
+* ------------------------------------------------------------------------------
+* Vinj is a series voltage injection at M3's gate. The gate's impedance is far
+* above that of x, which Cc holds low, so the break loads neither side.
+XCORE x  xg y g cg out code0 code1 code2 vdd 0 tusmi_core
+XBIAS y  cg vdd 0                              tusmi_bias
+XFILT y  g  0                                  tusmi_filter
+Vinj  xg x  dc 0 ac 1
+
+* wire loads of the top level
+CWI   x   0 10f
+CWY   y   0 10f
+CWG   g   0 10f
+CWC   cg  0 10f
+
+* ------------------------------------------------------------------------------
+* Phase margin
+* ------------------------------------------------------------------------------
+.control
+ac dec 40 10 1g
+let t = -v(x)/v(xg)
+let tmag = abs(t)
+let tph = 180/pi*cph(t)
+meas ac ugf_hz when tmag=1 fall=1
+meas ac ph_ugf find tph at=ugf_hz
+let pm_deg = 180 + ph_ugf
+let t0_db = 20*log10(tmag[0])
+echo "pm_deg = $&pm_deg"
+echo "ugf_hz = $&ugf_hz"
+echo "t0_db = $&t0_db"
+.endc
+.end

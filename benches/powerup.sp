@@ -1,0 +1,60 @@
+TUSMI power-up, 10 us ramp of supply and reference, code 7
+.include cells/tusmi.spice
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+* The reference and the code bits come up with the supply.
+Vdd   vdd   0     pwl(0 0 10u {vdd})
+Vrs   rs    0     pwl(0 0 10u {vdd})
+Iref  rs    iref  pwl(0 0 10u 20u)
+Rsh   rs    iref  20Meg
+Vout  out   0     1.0
+Vc0   c0    0     pwl(0 0 10u {vdd})
+Rc0   c0    code0 1k
+Vc1   c1    0     pwl(0 0 10u {vdd})
+Rc1   c1    code1 1k
+Vc2   c2    0     pwl(0 0 10u {vdd})
+Rc2   c2    code2 1k
+
+XDUT  iref out code0 code1 code2 vdd 0 tusmi
+
+* ------------------------------------------------------------------------------
+* Settling time
+* ------------------------------------------------------------------------------
+* The final value is taken at 8 ms, and drift_pct shows it has stopped moving.
+.control
+option method=gear
+save i(Vout)
+tran 1u 8m 0 5u
+let iout = -i(Vout)
+let n = length(iout)
+let ifinal = iout[n-1]
+if ifinal < 20u
+  echo "powerup: no full-scale current at 8 ms"
+  quit 1
+end
+
+let late = time ge 7m
+let imin_late = vecmin(iout*late + ifinal*(1 - late))
+let imax_late = vecmax(iout*late + ifinal*(1 - late))
+let drift_pct = (imax_late - imin_late)/ifinal*100
+echo "drift_pct = $&drift_pct"
+
+* last sample outside 1 % of the final value
+let outside = abs(iout/ifinal - 1) gt 0.01
+let tout = vecmax(time*outside)
+let k = 0
+let settle_ms = 0
+while k < n - 1
+  if time[k] ge tout
+    let settle_ms = time[k + 1]*1e3
+    break
+  end
+  let k = k + 1
+end
+echo "settle_ms = $&settle_ms"
+let ifinal_ua = ifinal*1e6
+echo "ifinal_ua = $&ifinal_ua"
+.endc
+.end

@@ -1,0 +1,36 @@
+TUSMI supply current, code 7, out at 1.0 V
+.include cells/tusmi.spice
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+* The reference and the code pins have their own sources, so Vdd carries the
+* sink's own current alone.
+Vdd   vdd   0     {vdd}
+Vrs   rs    0     {vdd}
+Iref  rs    iref  20u
+Rsh   rs    iref  20Meg
+Vout  out   0     1.0
+Vc0   c0    0     {vdd}
+Rc0   c0    code0 1k
+Vc1   c1    0     {vdd}
+Rc1   c1    code1 1k
+Vc2   c2    0     {vdd}
+Rc2   c2    code2 1k
+
+XDUT  iref out code0 code1 code2 vdd 0 tusmi
+
+* ------------------------------------------------------------------------------
+* Idle current from a transient
+* ------------------------------------------------------------------------------
+.control
+* Gear integration, because the trapezoidal rule rang here and gave code 1 a
+* false 16 % error that a finer step only shrank.
+option method=gear
+tran 0.1u 20u
+let isup = -i(Vdd)
+meas tran idd_a avg isup from=10u to=20u
+let idd = idd_a*1e6
+echo "idd = $&idd"
+.endc
+.end
