@@ -1,4 +1,7 @@
 TUSMI full-scale current, code 7, out at 1.0 V
+* ------------------------------------------------------------------------------
+* fullscale.sp    Full-scale current testbench
+* ------------------------------------------------------------------------------
 .include cells/tusmi.spice
 
 * ------------------------------------------------------------------------------

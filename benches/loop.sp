@@ -1,4 +1,7 @@
 TUSMI Wilson loop gain, opened between x and xg
+* ------------------------------------------------------------------------------
+* loop.sp    Wilson loop-gain testbench
+* ------------------------------------------------------------------------------
 .include cells/tusmi.spice
 
 * ------------------------------------------------------------------------------

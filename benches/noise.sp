@@ -1,4 +1,7 @@
 TUSMI output current noise, code 7, out at 1.0 V
+* ------------------------------------------------------------------------------
+* noise.sp    Output current noise testbench
+* ------------------------------------------------------------------------------
 .include cells/tusmi.spice
 
 * ------------------------------------------------------------------------------
