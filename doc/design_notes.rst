@@ -71,3 +71,22 @@ pA/rtHz there, with the array at 4.68, the filter at 1.08 and the bias
 branch at 1.52. The array's share is near its budget, and the excess comes
 from the bias branch (note 3) and from the filter, whose resistance is lowest
 at ff_hot. The row holds with 16 % margin, which the extracted core must keep.
+
+5. Loop margin and drain voltage against the plan
+=================================================
+
+The plan sized Cc at 8 pF to 12 pF for 60 degrees of phase margin. The first
+cut uses 4.9 pF (two 35 x 35 um MIM pieces) and gives 59.5 degrees at tt,
+60.5 at ss_cold and 57.6 at ff_hot, so it is under the plan's design target
+at ff_hot and meets the specification's 55 degrees at every corner. The
+margin at ff_hot is small for an extracted core, and Cc is the first value to
+raise if extraction lowers it.
+
+The plan put the array drain V_DA between 0.2 V and 0.3 V. It reads 0.231 V
+at tt and 0.291 V at ff_hot, but 0.182 V at ss_cold, below the plan's range.
+The units still hold the headroom row there (0.26 % at worst), so the bias
+branch was kept as it is. Its cause was not traced in this cut.
+
+Two plan budgets have no bench yet and were not measured in this cut: the
+off-state leakage into ``out`` (10 nA at ff_hot with ``out`` at 1.6 V) and the
+transmission-gate drop (10 mV at a 0.45 V output and 20 uA).
