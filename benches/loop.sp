@@ -30,6 +30,8 @@ XFILT y  g  0                                  tusmi_filter
 Vinj  xg x  dc 0 ac 1
 
 * wire loads of the top level
+* These repeat the loads in cells/tusmi.spice and must change with them, because
+* the bench rebuilds the top level to open the loop.
 CWI   x   0 10f
 CWY   y   0 10f
 CWG   g   0 10f
