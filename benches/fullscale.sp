@@ -4,6 +4,12 @@ TUSMI full-scale current, code 7, out at 1.0 V
 * ------------------------------------------------------------------------------
 .include cells/tusmi.spice
 
+* Blocks that stay schematic. The core's own analog configuration lists only the
+* core, so this deck brings them in itself; where they are listed, signoff drops
+* these copies.
+.include cells/tusmi_bias.spice
+.include cells/tusmi_filter.spice
+
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
@@ -24,8 +30,8 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * ------------------------------------------------------------------------------
 * Operating point and diagnostics
 * ------------------------------------------------------------------------------
-* The saturation margins read the schematic's device names, so they hold for
-* the schematic netlist only.
+* The bias branch stays schematic, so its devices keep their names here. The
+* master's margins are in margins.sp, which runs on the schematic only.
 .control
 op
 let iout = -i(Vout)
@@ -44,29 +50,21 @@ echo "vda_v = $&vda_v"
 let iref_room_v = v(vdd) - v(iref)
 echo "iref_room_v = $&iref_room_v"
 
-* saturation margins, master and bias branch
-let m3 = v(vdd) - v(xdut.y) - @m.xdut.xcore.xmas.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2 = v(xdut.y) - @m.xdut.xcore.xmas.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+* saturation margins, bias branch
 let mf = v(xdut.xbias.f) - @m.xdut.xbias.xmf.msky130_fd_pr__nfet_01v8[vdsat]
 let mp1 = v(vdd) - v(xdut.xbias.f) - abs(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
 let mp2 = v(vdd) - v(xdut.cg) - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
 let mb = v(xdut.cg) - @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat_min_mv = 1000*m3
-if m2 < sat_min_mv/1000
-  let sat_min_mv = 1000*m2
+let bias_sat_min_mv = 1000*mf
+if mp1 < bias_sat_min_mv/1000
+  let bias_sat_min_mv = 1000*mp1
 end
-if mf < sat_min_mv/1000
-  let sat_min_mv = 1000*mf
+if mp2 < bias_sat_min_mv/1000
+  let bias_sat_min_mv = 1000*mp2
 end
-if mp1 < sat_min_mv/1000
-  let sat_min_mv = 1000*mp1
+if mb < bias_sat_min_mv/1000
+  let bias_sat_min_mv = 1000*mb
 end
-if mp2 < sat_min_mv/1000
-  let sat_min_mv = 1000*mp2
-end
-if mb < sat_min_mv/1000
-  let sat_min_mv = 1000*mb
-end
-echo "sat_min_mv = $&sat_min_mv"
+echo "bias_sat_min_mv = $&bias_sat_min_mv"
 .endc
 .end

@@ -22,12 +22,14 @@ Rc2   c2    code2 1k
 * ------------------------------------------------------------------------------
 * Sink with the loop opened
 * ------------------------------------------------------------------------------
-* Vinj is a series voltage injection at M3's gate. The gate's impedance is far
-* above that of x, which Cc holds low, so the break loads neither side.
+* The loop is broken at M3's gate and injected twice, a series voltage (Vinj)
+* and a shunt current (Iinj), because neither side of the break is ideal. The
+* two ratios combine into the loop gain exactly.
 XCORE x  xg y g cg out code0 code1 code2 vdd 0 tusmi_core
 XBIAS y  cg vdd 0                              tusmi_bias
 XFILT y  g  0                                  tusmi_filter
 Vinj  xg x  dc 0 ac 1
+Iinj  0  x  dc 0 ac 0
 
 * wire loads of the top level
 * These repeat the loads in cells/tusmi.spice and must change with them, because
@@ -41,8 +43,17 @@ CWC   cg  0 10f
 * Phase margin
 * ------------------------------------------------------------------------------
 .control
+* voltage ratio
 ac dec 40 10 1g
-let t = -v(x)/v(xg)
+let tv = -v(x)/v(xg)
+
+* current ratio; i(Vinj) runs from xg to x, so -i(Vinj) is the current into xg
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+let ti = (1 + i(vinj))/(-i(vinj))
+
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = abs(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_hz when tmag=1 fall=1
@@ -52,5 +63,13 @@ let t0_db = 20*log10(tmag[0])
 echo "pm_deg = $&pm_deg"
 echo "ugf_hz = $&ugf_hz"
 echo "t0_db = $&t0_db"
+
+* the single voltage injection, for comparison
+let tvmag = abs(ac1.tv)
+let tvph = 180/pi*cph(ac1.tv)
+meas ac ugf_v_hz when tvmag=1 fall=1
+meas ac ph_v find tvph at=ugf_v_hz
+let pm_v_deg = 180 + ph_v
+echo "pm_v_deg = $&pm_v_deg"
 .endc
 .end

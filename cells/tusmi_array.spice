@@ -56,27 +56,4 @@ XT6P  out n2  d6  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1
 XT7N  out p2  d7  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
 XT7P  out n2  d7  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
 
-* wire loads, 0.1 fF/um
-CWN0  n0  vss 3f   $ 30 um, driver to gate pfets
-CWN1  n1  vss 5f
-CWN2  n2  vss 8f
-CWP0  p0  vss 3f
-CWP1  p1  vss 5f
-CWP2  p2  vss 8f
-CWA0  a0  vss 1f   $ 10 um, unit to cascode
-CWA1  a1  vss 1f
-CWA2  a2  vss 1f
-CWA3  a3  vss 1f
-CWA4  a4  vss 1f
-CWA5  a5  vss 1f
-CWA6  a6  vss 1f
-CWA7  a7  vss 1f
-CWD0  d0  vss 2f   $ 20 um, cascode to gate
-CWD1  d1  vss 2f
-CWD2  d2  vss 2f
-CWD3  d3  vss 2f
-CWD4  d4  vss 2f
-CWD5  d5  vss 2f
-CWD6  d6  vss 2f
-CWD7  d7  vss 2f
 .ends tusmi_array

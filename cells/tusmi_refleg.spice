@@ -20,14 +20,9 @@ XM1C  z3  y   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3
 XM1D  z4  y   vss vss sky130_fd_pr__nfet_01v8     w=12  l=8   nf=2 ad=1.74  as=3.48  pd=12.58 ps=25.16
 
 * loop compensation
-XCC1  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ Cc, 2 x 2.45 pF sets the dominant pole at x
+XCC1  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ Cc, 4 x 2.45 pF, 62 deg at ss_cold_lowrc needs near 10 pF
 XCC2  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCC3  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCC4  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* wire loads, 0.1 fF/um of met1/met2 over the routes of the drawn core
-CWX   x   vss 8f   $ 80 um, pin to M4 and Cc
-CWW   w   vss 4f   $ 40 um across the cascode row
-CWZ1  z1  vss 1f   $ 10 um, unit to cascode
-CWZ2  z2  vss 1f
-CWZ3  z3  vss 1f
-CWZ4  z4  vss 1f
 .ends tusmi_refleg
