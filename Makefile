@@ -10,7 +10,7 @@ CORNER    ?= tt
 CORNERS   := tt,ss_cold,ff_hot,ss_cold_lowrc
 CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
 
-.PHONY: all deps gds sim shares margins crossings test clean
+.PHONY: all deps gds plots sim shares margins crossings test clean
 
 all: sim
 
@@ -37,6 +37,12 @@ gds: build/gds/tusmi_core.gds
 build/gds/tusmi_core.gds: layout/tusmi_core.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/tusmi_core.py $@
+
+# The layout view in doc/ is committed; this target makes it again.
+plots: doc/tusmi_core_layout.png
+
+doc/tusmi_core_layout.png: build/gds/tusmi_core.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
 
 # ------------------------------------------------------------------------------
 # Main function at the typical corner
@@ -78,7 +84,7 @@ crossings: deps gds
 # tests. Each configuration runs whole, and the open items are printed after it
 # whatever the verdict.
 
-test: deps
+test: deps gds
 	@echo "unit tests: none, the project has no measurement script of its own"
 	@status=0; \
 	for config in $(CONFIGS); do \

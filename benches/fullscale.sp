@@ -31,20 +31,14 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * Operating point and diagnostics
 * ------------------------------------------------------------------------------
 * The bias branch stays schematic, so its devices keep their names here. The
-* master's margins are in margins.sp, which runs on the schematic only.
+* master's margins and the replica drain check are in margins.sp, which runs
+* on the schematic only, because signoff renames no probe of a net inside the
+* extracted core when the core sits below the top instance.
 .control
 op
 let iout = -i(Vout)
 let err_pct = (iout/40u - 1)*100
 echo "err_pct = $&err_pct"
-
-* replica against array drains
-let vz = (v(xdut.xcore.xref.z1) + v(xdut.xcore.xref.z2) + v(xdut.xcore.xref.z3) + v(xdut.xcore.xref.z4))/4
-let vda = (v(xdut.xcore.xarr.a0) + v(xdut.xcore.xarr.a1) + v(xdut.xcore.xarr.a2) + v(xdut.xcore.xarr.a3) + v(xdut.xcore.xarr.a4) + v(xdut.xcore.xarr.a5) + v(xdut.xcore.xarr.a6) + v(xdut.xcore.xarr.a7))/8
-let vz_vda_mv = (vz - vda)*1000
-let vda_v = vda
-echo "vz_vda_mv = $&vz_vda_mv"
-echo "vda_v = $&vda_v"
 
 * room at the reference pin
 let iref_room_v = v(vdd) - v(iref)

@@ -1,6 +1,6 @@
-TUSMI saturation margins of the master, schematic only
+TUSMI master margins and replica drain, schematic only
 * ------------------------------------------------------------------------------
-* margins.sp    Master saturation margins
+* margins.sp    Master margins and replica drain voltage
 * ------------------------------------------------------------------------------
 .include cells/tusmi.spice
 
@@ -34,6 +34,14 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * run this bench with signoff sim --schematic.
 .control
 op
+
+* replica against array drains
+let vz = (v(xdut.xcore.xref.z1) + v(xdut.xcore.xref.z2) + v(xdut.xcore.xref.z3) + v(xdut.xcore.xref.z4))/4
+let vda = (v(xdut.xcore.xarr.a0) + v(xdut.xcore.xarr.a1) + v(xdut.xcore.xarr.a2) + v(xdut.xcore.xarr.a3) + v(xdut.xcore.xarr.a4) + v(xdut.xcore.xarr.a5) + v(xdut.xcore.xarr.a6) + v(xdut.xcore.xarr.a7))/8
+let vz_vda_mv = (vz - vda)*1000
+let vda_v = vda
+echo "vz_vda_mv = $&vz_vda_mv"
+echo "vda_v = $&vda_v"
 
 * V_DS - V_dsat; M4 is a native diode, which runs linear when hot, so it has none
 let m3_mv = 1000*(v(vdd) - v(xdut.y) - @m.xdut.xcore.xmas.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
