@@ -48,7 +48,7 @@ doc/tusmi_core_layout.png: build/gds/tusmi_core.gds layout/plot_layout.py
 # Main function at the typical corner
 # ------------------------------------------------------------------------------
 
-sim: deps
+sim: deps gds
 	$(SIGNOFF) sim signoff/tusmi.toml function --corner $(CORNER) --out build/sim/function
 
 # ------------------------------------------------------------------------------

@@ -10,11 +10,15 @@ TUSMI design review
 ===========
 
 The plan was reviewed before any design work by hand calculation from the
-kit's model cards, and nothing was simulated in the review. A second reading of
-the plan against the specification added finding 8. The table below gives each
-failing case, its severity, the fix taken, and the run that covers it. The
-runs are those of ``make test`` on the schematic with estimated wire loads,
-at the corners named in the README's results table.
+kit's model cards, and nothing was simulated in the review. A second reading
+of the plan against the specification added finding 8. Rows R1 to R10 come
+from two later reviews, one of the first landed sink, run at its corners and
+at further crossings of the ranges, and one of the layout plan, read against
+signoff's help and the kit's Magic, netgen and KLayout files. The table below
+gives each failing case, its severity, the fix taken, and the run that covers
+it. The covering runs are those of the README's results table, with the core
+extracted from its layout, unless the entry says that the schematic core was
+run.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +36,9 @@ at the corners named in the README's results table.
      - serious
      - M3's drain goes to ``vdd``. The bias branch takes its current from a
        feeder nfet on Y through a pfet mirror.
-     - ``fullscale`` prints the smallest saturation margin in the master and
-       bias branch, 269 mV at ss_cold. ``supply`` reads 10.9 uA at tt.
+     - ``make margins`` (schematic core) gives M3 at least 846 mV and M2 at
+       least 441 mV above V_dsat, and ``fullscale`` prints the bias branch's
+       smallest margin, 268 mV at ss_cold. ``supply`` reads 10.9 uA at tt.
    * - 2
      - With only the added diode M4 above M1, M1's drain drifts with
        temperature away from the array drains, by enough to put M1 in the
@@ -41,9 +46,10 @@ at the corners named in the README's results table.
      - serious
      - Four copies of the array cascode, gated by CG, sit between M1 and M4,
        so M1's drain equals the array drains by construction.
-     - ``fullscale`` prints V_Z - V_DA, within 2.1 mV at every corner, and the
-       fullscale and headroom rows hold at every corner. The planted fault
-       that gates these cascodes from X is caught by ``fullscale``.
+     - ``make margins`` (schematic core) gives V_Z - V_DA within 2.1 mV at
+       every corner, and the fullscale and headroom rows hold at every
+       corner. The layout fault that gates these cascodes from X is caught
+       by LVS.
    * - 3
      - A 20 um2 unit cannot meet the 100 kHz noise and the saturation rule
        together, because the kit's channel noise is near 4kT x 2.5 x gm and
@@ -51,8 +57,9 @@ at the corners named in the README's results table.
      - serious
      - Units of W = 12 um, L = 8 um, and the noise budgeted at all three
        corners.
-     - ``noise`` prints the per-block shares. ``noise_100k`` reads at most
-       5.05 pA/rtHz (ff_hot), and ``loop_pm`` at least 57.6 degrees.
+     - ``make shares`` (schematic core) prints the per-block shares.
+       ``noise_100k`` reads at most 5.05 pA/rtHz (ff_hot), and ``loop_pm`` at
+       least 71.7 degrees.
    * - 4
      - An LVT M3 with its body on ``vss`` puts X at 1.34 V to 1.45 V at
        ss_cold against a 1.62 V supply, leaving no room for a real
@@ -60,14 +67,15 @@ at the corners named in the README's results table.
      - minor
      - M3 is an LVT in its own p-well with its body on Y, budgeted at
        ``vdd`` - 0.35 V.
-     - ``fullscale`` prints the room at ``iref`` below ``vdd``, 0.370 V at
+     - ``fullscale`` prints the room at ``iref`` below ``vdd``, 0.369 V at
        ss_cold.
    * - 5
      - Power-up settling was computed for the gate voltage, while a 1 %
        current error needs 6.8 time constants.
      - minor
      - The filter's time constant is held under 360 us at ss_cold.
-     - ``powerup`` reads at most 1.78 ms (ss_cold) against 3 ms.
+     - ``powerup`` reads at most 1.78 ms (ss_cold) against 3 ms, and at most
+       1.94 ms at the crossings.
    * - 6
      - No gate size gives a 10 mV transmission-gate drop with ``out`` at
        1.0 V at ss_cold.
@@ -90,9 +98,88 @@ at the corners named in the README's results table.
        judges schematics. A 50 Ohm source return in the drawn array, for
        example, would cost about 2.4 % at code 7 and still pass every row.
      - serious
-     - Not built yet. A configuration of kind analog for ``tusmi_core``
-       will run ``noise``, ``headroom``, ``fullscale`` and ``loop`` at the
-       specification's limits and corners with the extracted core inside
-       ``tusmi``, and will carry the layout fault.
-     - None yet. The item stands on the pending list as
-       ``tusmi_core_extracted``.
+     - The core is drawn. ``signoff/tusmi.toml`` gives it a layout key, so
+       every row runs on the extracted core, and ``signoff/core.toml`` of
+       kind analog judges its DRC, LVS and extraction and carries the
+       layout fault.
+     - Every row of ``signoff/tusmi.toml`` on the extracted core at four
+       corners, and ``signoff run signoff/core.toml``. The strap's own
+       resistance is not extracted, and design note 9 gives it by hand.
+   * - R1
+     - The Wilson loop falls to 52.8 degrees at ss, 1.62 V, -40 C with
+       resistors and capacitors low, because a low MIM corner shrinks the
+       first cut's 4.9 pF Cc while the second pole stays on gate
+       capacitance.
+     - serious
+     - A fourth locked corner, ss_cold_lowrc, and Cc doubled to 9.8 pF.
+     - ``loop_pm`` at least 71.7 degrees at the four corners and 71.6 at the
+       fourteen crossings of ``make crossings`` (design notes 6 and 10).
+   * - R2
+     - A series voltage injection at M3's gate reads the phase margin 0.6 to
+       0.75 degrees high.
+     - minor
+     - The loop bench injects a voltage and a current and combines them.
+     - ``loop`` prints both, and the single injection reads 0.27 to 0.35
+       degrees above the combined figure.
+   * - R3
+     - Benches that name devices of the core stop ngspice once the core is
+       extracted, because its devices are renumbered, and so void the noise
+       and full-scale rows.
+     - serious
+     - No bench that a row reads names a device of the core. Noise shares
+       and the master's margins run on the schematic core through
+       ``make shares`` and ``make margins``.
+     - Every row of ``signoff/tusmi.toml`` measured on the extracted core.
+       A probe of a net inside the core also failed there, a limit of
+       signoff that stands on the pending list (design note 7).
+   * - R4
+     - Each code step sends a current spike of 0.03 mA to 0.66 mA into
+       ``out`` and settles to 1 % in about 50 us.
+     - minor
+     - The datasheet will state the glitch charge and the settling time at
+       each corner.
+     - None yet. The datasheet stands on the pending list.
+   * - R5
+     - The reference pin leaves 0.37 V of room at ss_cold, too little for a
+       stacked pfet cascode as the reference.
+     - minor
+     - The datasheet will state the reference's compliance at each corner.
+     - ``fullscale`` prints 0.369 V at ss_cold, and the crossings reach
+       0.347 V (design note 10). The datasheet stands on the pending list.
+   * - R6
+     - A circuit fault in a drawn cell's schematic stops moving what the rows
+       simulate once the core has a layout key.
+     - serious
+     - The circuit fault swaps the bias branch's pfet mirror widths, in a
+       cell that stays schematic. The layout fault patches the layout script
+       and rebuilds the GDS with ``make gds``, and ``make test`` builds the
+       GDS first.
+     - The faults check of ``signoff/tusmi.toml`` (caught by ``headroom``,
+       4.2 % to 9.9 %) and of ``signoff/core.toml`` (caught by LVS).
+   * - R7
+     - A dummy whose drain is not on ``vss`` stays a real device and fails
+       LVS.
+     - serious
+     - Every terminal of each dummy is on the source strap.
+     - LVS in ``signoff/core.toml``, 59 devices and 11 ports matched.
+   * - R8
+     - M3's body can extract floating if its p-tap is more than about 1 um
+       from its diffusion.
+     - serious
+     - The Y taps sit 0.3 um from M3's diffusion on three sides (design
+       note 8).
+     - LVS in ``signoff/core.toml``, and the extracted netlist shows every
+       finger of M3 with its body on Y.
+   * - R9
+     - Without lvid the native M4 extracts as nfet_05v0_nvt, and no DRC rule
+       notices.
+     - minor
+     - The layout script draws diffusion, poly, nsdm, lvtn, hvi and lvid for
+       M4.
+     - LVS in ``signoff/core.toml``, with M4 extracted as nfet_03v3_nvt.
+   * - R10
+     - The source strap's resistance is never simulated, and a strap fed
+       from one end would spread the unit currents by 0.4 %.
+     - minor
+     - The strap is 2.8 um of met1 fed from the row's centre.
+     - Design note 9, by hand: 11.7 uV of spread, 0.014 % of a unit.

@@ -66,65 +66,117 @@ The top cell `tusmi` has the ports below, in this order.
 
 ## 4. Results
 
-The figures below come from the schematic with junction areas and estimated
-wire loads, as run by `make test` in `.ci/run` on a clean clone on 2026-12-25
-(signoff 1.6c, report in `build/signoff/tusmi/report.json`). No layout is
-drawn yet, so no figure is from an extracted netlist. Corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot
-(1.98 V, 125 C, resistors and capacitors low). Headroom figures are the worst
-of codes 0 to 7.
+The figures below come from `make test` in `.ci/run` on a clean clone on
+2026-12-25 (signoff 1.6c, reports in `build/signoff/tusmi/report.json` and
+`build/signoff/core/report.json`). Every row simulates the core extracted from
+its layout, with capacitance only, inside the sink, while the bias branch and
+the filter stay schematic with estimated wire loads. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot
+(1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V, -40 C, low). Headroom figures
+are the worst of codes 0 to 7.
 
-| Row              | Limit               | tt      | ss_cold | ff_hot  | Verdict         |
-|------------------|---------------------|---------|---------|---------|-----------------|
-| `noise_100k`     | <= 6 pA/rtHz        | 4.82    | 4.78    | 5.05    | met             |
-| `headroom`       | <= 1 %              | 0.126   | 0.261   | 0.112   | met             |
-| `fullscale`      | -1.5 % to 1.5 %     | 0.188   | 0.036   | 0.285   | met             |
-| `ratio_mismatch` | 3 sigma <= 4 %      | 0.816   |         |         | met, 50 samples |
-| `loop_pm`        | >= 55 deg           | 59.5    | 60.5    | 57.6    | met             |
-| `supply`         | <= 30 uA            | 10.9    |         |         | met             |
-| `function_tt`    | <= 1.5 %            | 0.207   |         |         | met             |
-| `function`       | <= 1.5 %            | 0.207   | 0.068   | 0.299   | met             |
-| `powerup`        | <= 3 ms             | 1.45    | 1.78    | 1.17    | met             |
-| `model_noise`    | -1.5 dB to 1.5 dB   |         |         |         | open, no model  |
-| `noise_1k`       | <= 30 pA/rtHz       | 80.7    | 76.3    | 83.6    | stretch, missed |
-| `headroom_035`   | <= 1 %              | 0.184   | 0.261   | 0.360   | stretch, met    |
+| Row              | Limit             | tt    | ss_cold | ff_hot | ss_cold_lowrc | Verdict         |
+|------------------|-------------------|-------|---------|--------|---------------|-----------------|
+| `noise_100k`     | <= 6 pA/rtHz      | 4.82  | 4.78    | 5.05   | 4.93          | met, extracted  |
+| `headroom`       | <= 1 %            | 0.126 | 0.260   | 0.112  | 0.260         | met, extracted  |
+| `fullscale`      | -1.5 % to 1.5 %   | 0.189 | 0.036   | 0.286  | 0.036         | met, extracted  |
+| `ratio_mismatch` | 3 sigma <= 4 %    | 0.725 |         |        |               | met, extracted, 50 samples |
+| `loop_pm`        | >= 55 deg         | 74.6  | 75.7    | 73.0   | 71.7          | met, extracted  |
+| `supply`         | <= 30 uA          | 10.9  |         |        |               | met, extracted  |
+| `function_tt`    | <= 1.5 %          | 0.207 |         |        |               | met, extracted  |
+| `function`       | <= 1.5 %          | 0.207 | 0.069   | 0.302  | 0.040         | met, extracted  |
+| `powerup`        | <= 3 ms           | 1.46  | 1.78    | 1.17   | 1.08          | met, extracted  |
+| `model_noise`    | -1.5 dB to 1.5 dB |       |         |        |               | open, no model  |
+| `noise_1k`       | <= 30 pA/rtHz     | 80.6  | 76.2    | 83.5   | 89.4          | stretch, missed |
+| `headroom_035`   | <= 1 %            | 0.184 | 0.260   | 0.360  | 0.260         | stretch, met    |
 
-The full-scale bench also prints the diagnostics of the design review, given
-in the table below from the same run.
+The full-scale bench prints the room at `iref` and the bias branch's margin
+from the same run, on the extracted core. The replica drain check and the
+master's margins name parts of the core that extraction renames, so they come
+from `make margins` on the schematic core, run on the same commit. Both are
+given in the table below.
 
-| Figure                                           | tt      | ss_cold | ff_hot  |
-|--------------------------------------------------|---------|---------|---------|
-| V_Z - V_DA (mV)                                  | -0.90   | 1.67    | -2.04   |
-| Array drain V_DA (V)                             | 0.231   | 0.182   | 0.291   |
-| Room at `iref` below `vdd` (V)                   | 0.678   | 0.370   | 1.017   |
-| Smallest saturation margin, master and bias (mV) | 486     | 269     | 393     |
+| Figure                                   | Netlist   | tt     | ss_cold | ff_hot | ss_cold_lowrc |
+|------------------------------------------|-----------|--------|---------|--------|---------------|
+| Room at `iref` below `vdd` (V)           | extracted | 0.678  | 0.369   | 1.018  | 0.369         |
+| Smallest bias-branch margin (mV)         | extracted | 486    | 268     | 393    | 268           |
+| V_Z - V_DA (mV)                          | schematic | -0.90  | 1.67    | -2.04  | 1.67          |
+| Array drain V_DA (V)                     | schematic | 0.231  | 0.182   | 0.291  | 0.182         |
+| M3 margin V_DS - V_dsat (mV)             | schematic | 1061   | 847     | 1277   | 847           |
+| M2 margin V_DS - V_dsat (mV)             | schematic | 538    | 615     | 441    | 615           |
 
-The whole verdict of that run is SIGNOFF OPEN. Every item that is not met or
-not built yet stands in `signoff/pending`, which `make test` prints.
+The drawn core has its own configuration, `signoff/core.toml`, which ended
+SIGNOFF PASS in the same run. Its planted fault, the replica cascodes' gates
+strapped to `x` in the layout script, is caught by LVS, and the sink's planted
+fault, the bias mirror's widths swapped, is caught by `headroom` at every
+corner. The sink's own verdict is SIGNOFF OPEN, because the model is not built
+yet. Every item that is not met or not built stands in `signoff/pending`,
+which `make test` prints.
 
-## 5. Use
+`make crossings` ran the sink's benches at fourteen further corners of the
+ranges, with every binding row met. Its figures are in
+`doc/design_notes.rst`, note 10.
 
-Two commands cover the project.
+## 5. Layout
 
-```
-make sim     # function bench at tt, printing each code's current
-make test    # what CI runs: signoff run on each configuration, then the open items
-```
+The core (`tusmi_core`) is drawn by `layout/tusmi_core.py`, a klayout.db
+script, and is shown below (`doc/tusmi_core_layout.png`, made by
+`layout/plot_layout.py`).
 
-`make sim CORNER=ss_cold` runs the same bench at another corner of
+![Drawn core](doc/tusmi_core_layout.png)
+
+The 13 matched units and their cascodes stand in two mirrored rows of 15
+columns, with shorted dummies at both ends. Each unit has one finger in the
+upper row and one in the lower row at the mirrored column, so M1, M2, the
+always-on unit and every binary group share the centroid in the middle. M3
+sits in its own p-well on the left with M4 below it, the transmission gates
+and bit drivers on the right, and Cc's four MIM tiles over the whole core.
+Figures of the drawn core from the same run are given in the table below.
+
+| Figure                          | Value                         |
+|---------------------------------|-------------------------------|
+| Size                            | 153.8 um x 45.3 um, 6,966 um2 |
+| Wiring capacitance (extracted)  | 1,066 fF                      |
+| DRC, KLayout deck and Magic     | no violation                  |
+| LVS, Magic and netgen           | 59 devices and 11 ports match |
+
+The source straps are met1 fed from each row's centre. Extraction is of
+capacitance only, so their resistance is given by hand in the design notes
+(note 9).
+
+## 6. Use
+
+The make targets below cover the project.
+
+| Target           | Does                                                                  |
+|------------------|-----------------------------------------------------------------------|
+| `make sim`       | Function bench at tt on the extracted core, each code's current       |
+| `make gds`       | Draws the core into `build/gds/tusmi_core.gds`                        |
+| `make plots`     | Makes the layout view in `doc/` again                                 |
+| `make test`      | What CI runs: the GDS, signoff run on each configuration, open items  |
+| `make shares`    | Noise shares by block at the four corners, schematic core             |
+| `make margins`   | Replica drain check and master margins, schematic core                |
+| `make crossings` | Sink benches at fourteen crossings of the ranges, outside CI          |
+
+`make sim CORNER=ss_cold` runs the function bench at another corner of
 `signoff/tusmi.limits.toml`. Design notes are in `doc/design_notes.rst`, and
-the review of the plan in `doc/design_review.rst`.
+the review of the plan and of the first landing in `doc/design_review.rst`.
 
-## 6. Tools
+## 7. Tools
 
 The project needs the tools below on `PATH`, and the SKY130 kit (sky130A)
 under `PDK_ROOT`.
 
-| Tool       | Use                                                          |
-|------------|--------------------------------------------------------------|
-| `signoff`  | Sign-off of every configuration in `signoff/`                |
-| ngspice 45 | Every bench, run through `signoff`                           |
-| GNU make   | The two commands above                                       |
+| Tool                    | Use                                              |
+|-------------------------|--------------------------------------------------|
+| `signoff`               | Sign-off of every configuration in `signoff/`    |
+| ngspice 45              | Every bench, run through `signoff`               |
+| Magic, netgen, KLayout  | DRC, LVS and extraction, run through `signoff`   |
+| Python 3 with `klayout` | The layout script and its view                   |
+| GNU make                | The targets above                                |
+
+`.ci/run` installs make with apt and the `klayout` module with pip where the
+machine lacks them.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the pending list.
