@@ -177,34 +177,30 @@ def contact_row(x1, x2, y1, y2):
     return band
 
 
+def stack(x, y, *squares):
+    """Squares centred on (x, y), each a layer and its half width."""
+    for layer, half in squares:
+        rect(layer, x - half, y - half, x + half, y + half)
+
+
 def poly_contact(x, y):
-    rect("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    rect("li1", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    stack(x, y, ("poly", 0.165), ("licon", 0.085), ("npc", 0.185), ("li1", 0.165))
 
 
 def mcon(x, y):
-    rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    rect("met1", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+    stack(x, y, ("mcon", 0.085), ("met1", 0.17))
 
 
 def via(x, y):
-    rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rect("met1", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
-    rect("met2", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+    stack(x, y, ("via", 0.075), ("met1", 0.17), ("met2", 0.17))
 
 
 def via2(x, y):
-    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect("met2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    stack(x, y, ("via2", 0.1), ("met2", 0.25), ("met3", 0.25))
 
 
 def via3(x, y):
-    rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    rect("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    stack(x, y, ("via3", 0.1), ("met3", 0.25), ("met4", 0.25))
 
 
 def tap(x1, y1, x2, y2, kind="p", metal=True):
