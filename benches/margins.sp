@@ -4,12 +4,6 @@ TUSMI master margins and replica drain, schematic only
 * ------------------------------------------------------------------------------
 .include cells/tusmi.spice
 
-* Blocks that stay schematic. The core's own analog configuration lists only the
-* core, so this deck brings them in itself; where they are listed, signoff drops
-* these copies.
-.include cells/tusmi_bias.spice
-.include cells/tusmi_filter.spice
-
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
