@@ -24,7 +24,7 @@ Rc2   c2    code2 1k
 XDUT  iref out code0 code1 code2 vdd 0 tusmi
 
 * ------------------------------------------------------------------------------
-* Shares at 100 kHz
+* Shares at 1 kHz and 100 kHz
 * ------------------------------------------------------------------------------
 * Per-device noise vectors carry the schematic's device names, which the
 * extracted core renumbers, so run this bench with signoff sim --schematic.

@@ -93,7 +93,8 @@ are the worst of codes 0 to 7.
 The full-scale bench prints the room at `iref` and the bias branch's margin
 from the same run, on the extracted core. The replica drain check and the
 master's margins name parts of the core that extraction renames, so they come
-from `make margins` on the schematic core, run on the same commit. Both are
+from `make margins` on the schematic core, run on the same cells the same day
+(the tt point was run again with the final margins bench and matched). Both are
 given in the table below.
 
 | Figure                                   | Netlist   | tt     | ss_cold | ff_hot | ss_cold_lowrc |
