@@ -10,7 +10,7 @@ CORNER    ?= tt
 CORNERS   := tt,ss_cold,ff_hot,ss_cold_lowrc
 CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
 
-.PHONY: all deps gds plots sim shares margins crossings test clean
+.PHONY: all deps pydeps plotdeps gds model model-check curves plots sim shares margins crossings unittests test clean
 
 all: sim
 
@@ -25,8 +25,14 @@ deps:
 	@command -v $(SIGNOFF) >/dev/null || { echo "deps: signoff not found"; exit 1; }
 	@test -n "$(PDK_ROOT)" || { echo "deps: PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "deps: sky130A not found under $(PDK_ROOT)"; exit 1; }
+	@command -v openvaf  >/dev/null || { echo "deps: openvaf not found"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "deps: $(PYTHON) has no klayout module"; exit 1; }
-	@echo "deps: ngspice, signoff, sky130A and klayout found"
+	@echo "deps: ngspice, openvaf, signoff, sky130A and klayout found"
+
+# The model bench fits with numpy and scipy, which a fresh machine may lack.
+pydeps:
+	@$(PYTHON) -c "import numpy, scipy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy
+	@$(PYTHON) -c "import numpy, scipy" || { echo "pydeps: numpy or scipy missing"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -38,8 +44,48 @@ build/gds/tusmi_core.gds: layout/tusmi_core.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/tusmi_core.py $@
 
-# The layout view in doc/ is committed; this target makes it again.
-plots: doc/tusmi_core_layout.png
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+model: build/model/tusmi.osdi
+
+build/model/tusmi.osdi: model/tusmi.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+model-check: deps model
+	ngspice -b model/check.sp
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------------
+# Each bench runs at the four locked corners, and each plot reads one of those
+# run folders and nothing else. The PNGs in doc/ are committed.
+
+CURVES := iv codestep powerup loop model
+
+curves: deps pydeps gds model
+	@mkdir -p build/curves
+	@status=0; \
+	for bench in $(CURVES); do \
+	    $(SIGNOFF) sim benches/curves.toml $$bench --corner $(CORNERS) \
+	        --out build/curves/$$bench 2>&1 | tee build/curves/$$bench.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	done; \
+	exit $$status
+
+# matplotlib draws the curves and is not part of the machine image.
+plotdeps:
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib
+	@$(PYTHON) -c "import numpy, matplotlib" || { echo "plotdeps: numpy or matplotlib missing"; exit 1; }
+
+plots: plotdeps doc/tusmi_core_layout.png
+	$(PYTHON) plots/plot_iv.py       build/curves/iv       doc/tusmi_iv.png
+	$(PYTHON) plots/plot_codestep.py build/curves/codestep doc/tusmi_codestep.png
+	$(PYTHON) plots/plot_powerup.py  build/curves/powerup  doc/tusmi_powerup.png
+	$(PYTHON) plots/plot_loop.py     build/curves/loop     doc/tusmi_loop.png
+	$(PYTHON) plots/plot_noise.py    build/curves/model    doc/tusmi_noise.png
 
 doc/tusmi_core_layout.png: build/gds/tusmi_core.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
@@ -48,7 +94,7 @@ doc/tusmi_core_layout.png: build/gds/tusmi_core.gds layout/plot_layout.py
 # Main function at the typical corner
 # ------------------------------------------------------------------------------
 
-sim: deps gds
+sim: deps gds model
 	$(SIGNOFF) sim signoff/tusmi.toml function --corner $(CORNER) --out build/sim/function
 
 # ------------------------------------------------------------------------------
@@ -58,13 +104,13 @@ sim: deps gds
 # The crossings run every sink bench at corners between the locked ones and
 # goes on past a missed row, so that each figure is recorded.
 
-shares: deps
+shares: deps model
 	$(SIGNOFF) sim signoff/tusmi.toml shares --schematic --corner $(CORNERS) --out build/shares
 
-margins: deps
+margins: deps model
 	$(SIGNOFF) sim signoff/tusmi.toml margins --schematic --corner $(CORNERS) --out build/margins
 
-crossings: deps gds
+crossings: deps gds model
 	@mkdir -p build/crossings
 	@status=0; \
 	for bench in fullscale loop headroom noise powerup; do \
@@ -80,12 +126,13 @@ crossings: deps gds
 # ------------------------------------------------------------------------------
 # CI
 # ------------------------------------------------------------------------------
-# The project has no measurement script of its own yet, so there are no unit
-# tests. Each configuration runs whole, and the open items are printed after it
-# whatever the verdict.
+# The measurement code's tests run first. Each configuration then runs whole,
+# and the open items are printed after it whatever the verdict.
 
-test: deps gds
-	@echo "unit tests: none, the project has no measurement script of its own"
+unittests: deps pydeps
+	$(PYTHON) -m unittest discover -s tests -v
+
+test: deps pydeps gds model unittests model-check
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \

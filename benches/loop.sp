@@ -71,5 +71,9 @@ meas ac ugf_v_hz when tvmag=1 fall=1
 meas ac ph_v find tvph at=ugf_v_hz
 let pm_v_deg = 180 + ph_v
 echo "pm_v_deg = $&pm_v_deg"
+
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tmag tph
 .endc
 .end

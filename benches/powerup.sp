@@ -59,5 +59,9 @@ end
 echo "settle_ms = $&settle_ms"
 let ifinal_ua = ifinal*1e6
 echo "ifinal_ua = $&ifinal_ua"
+
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt iout
 .endc
 .end

@@ -1,0 +1,193 @@
+# ------------------------------------------------------------------------------
+# fit.py    Model parameter fits from block-bench data
+# ------------------------------------------------------------------------------
+"""Fits of the sink model's parameters to transistor block-bench data.
+
+Every function raises FitError on data that it cannot use, so that a bench
+built on them stops instead of printing a figure from a bad fit.
+"""
+
+import math
+
+import numpy as np
+from scipy.optimize import curve_fit, least_squares
+
+
+class FitError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, vectors=1, complex_values=False):
+    """Read an ngspice wrdata file as (x, [y, ...]).
+
+    wrdata writes the scale before each vector, and a complex vector as its
+    real and imaginary parts.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}") from None
+    if len(rows) < 2:
+        raise FitError(f"{path}: fewer than two rows")
+
+    width = vectors*(3 if complex_values else 2)
+    try:
+        table = np.array([[float(field) for field in row] for row in rows])
+    except (ValueError, TypeError):
+        raise FitError(f"{path}: a field is not a number") from None
+    if table.ndim != 2 or table.shape[1] != width:
+        raise FitError(f"{path}: expected {width} columns")
+    if not np.all(np.isfinite(table)):
+        raise FitError(f"{path}: a value is not finite")
+
+    step = 3 if complex_values else 2
+    x = table[:, 0]
+    values = []
+    for k in range(vectors):
+        column = step*k
+        if not np.array_equal(table[:, column], x):
+            raise FitError(f"{path}: vector {k} has another scale")
+        if complex_values:
+            values.append(table[:, column + 1] + 1j*table[:, column + 2])
+        else:
+            values.append(table[:, column + 1])
+    return x, values
+
+
+def value_at(x, y, x0):
+    """Linear interpolation of y at x0, inside the sweep only."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise FitError("the sweep must rise")
+    if not x[0] <= x0 <= x[-1]:
+        raise FitError(f"{x0} lies outside the sweep")
+    return float(np.interp(x0, x, y))
+
+
+def density_at(frequency, density, f0):
+    """Log-log interpolation of a noise density at f0."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise FitError("frequencies and densities must be positive")
+    return math.exp(value_at(np.log(frequency), np.log(density), math.log(f0)))
+
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size or np.ptp(x) == 0:
+        raise FitError("a slope needs two or more distinct points")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+# ------------------------------------------------------------------------------
+# Output characteristic
+# ------------------------------------------------------------------------------
+
+def knee(v, vk, mk):
+    """Headroom knee of the model, tanh((v/vk)^mk)^(1/mk)."""
+    v = np.maximum(np.asarray(v, dtype=float), 1e-12)
+    return np.tanh((v/vk)**mk)**(1/mk)
+
+
+def output_fit(v, i, units=8, v_nominal=1.0, v_high=1.6, v_knee_max=0.6):
+    """Unit current, relative output conductance and knee of a sink.
+
+    i is the current into the output at the voltages v, with `units` units
+    on. Returns (iu, go, vk, mk).
+    """
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    nominal = value_at(v, i, v_nominal)
+    if nominal <= 0:
+        raise FitError("the sink carries no current at its nominal voltage")
+    iu = nominal/units
+    go = (value_at(v, i, v_high) - nominal)/((v_high - v_nominal)*nominal)
+
+    inside = (v > 0) & (v <= v_knee_max)
+    if np.count_nonzero(inside) < 5:
+        raise FitError("too few points below the knee limit")
+    ratio = i[inside]/(nominal*(1 + go*(v[inside] - v_nominal)))
+    try:
+        (vk, mk), _ = curve_fit(knee, v[inside], ratio, p0=(0.1, 2.0),
+                                bounds=([1e-3, 0.5], [1.0, 10.0]))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"knee fit failed: {error}") from None
+    return iu, go, float(vk), float(mk)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def noise_fit(frequency, density, f_max=300e3):
+    """White and flicker parts of a noise density, S = white + kf/f^af.
+
+    density is in units per rtHz, as ngspice's onoise_spectrum; the fit is
+    on the logarithm of the power, so each point counts alike. Returns
+    (white, kf, af) in power units.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float)**2
+    inside = (frequency > 0) & (frequency <= f_max)
+    if np.count_nonzero(inside) < 6:
+        raise FitError("too few points for a noise fit")
+    if np.any(power[inside] <= 0):
+        raise FitError("a noise density is not positive")
+    f = frequency[inside]
+    log_power = np.log(power[inside])
+
+    floor = power[inside][-1]
+    corner = power[inside][0]*f[0]
+    start = np.log([floor, corner]).tolist() + [1.0]
+
+    def residual(p):
+        return np.log(np.exp(p[0]) + np.exp(p[1])/f**p[2]) - log_power
+
+    result = least_squares(residual, start, bounds=([-200, -200, 0.3], [0, 0, 3.0]))
+    if not result.success:
+        raise FitError(f"noise fit failed: {result.message}")
+    white, kf, af = math.exp(result.x[0]), math.exp(result.x[1]), float(result.x[2])
+    return white, kf, af
+
+
+def pole_fit(frequency, response, f_max=100e3):
+    """Pole of a single-pole low-pass from its complex response.
+
+    The pass-band gain is fitted with the pole and must lie near 1.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    inside = (frequency > 0) & (frequency <= f_max)
+    if np.count_nonzero(inside) < 4:
+        raise FitError("too few points for a pole fit")
+    if np.any(magnitude[inside] <= 0):
+        raise FitError("the response vanishes")
+
+    def low_pass(f, log_gain, log_pole):
+        return log_gain - 0.5*np.log1p((f/np.exp(log_pole))**2)
+
+    start = math.log(frequency[inside][np.argmin(np.abs(magnitude[inside] - 0.707))])
+    try:
+        (log_gain, log_pole), _ = curve_fit(low_pass, frequency[inside],
+                                            np.log(magnitude[inside]), p0=(0.0, start))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"pole fit failed: {error}") from None
+    if not 0.9 < math.exp(log_gain) < 1.1:
+        raise FitError(f"the pass-band gain is {math.exp(log_gain):.3g}, not near 1")
+    return math.exp(log_pole)
+
+
+def error_db(model, reference):
+    """Model against reference, in dB of a noise density."""
+    if model <= 0 or reference <= 0:
+        raise FitError("densities must be positive")
+    return 20*math.log10(model/reference)

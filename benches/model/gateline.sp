@@ -1,0 +1,50 @@
+TUSMI model parameters, gate-line filter loaded by the array
+* ------------------------------------------------------------------------------
+* gateline.sp    Gate-line filter block bench for the model
+* ------------------------------------------------------------------------------
+* Vf drives the filter from Y's operating point, so G sees the array's gates
+* biased as in the sink. A second filter with 1 V across it gives Rf.
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+Vdd   vdd   0     {vdd}
+Vrs   rs    0     {vdd}
+Iref  rs    iref  20u
+Rsh   rs    iref  20Meg
+Vout  out   0     1.0
+Vc0   c0    0     {vdd}
+Rc0   c0    code0 1k
+Vc1   c1    0     {vdd}
+Rc1   c1    code1 1k
+Vc2   c2    0     {vdd}
+Rc2   c2    code2 1k
+Vf    yf    0     dc {vg} ac 1
+Vra   ra    0     1
+Vrb   rb    0     0
+
+* ------------------------------------------------------------------------------
+* Loaded filter, bare filter
+* ------------------------------------------------------------------------------
+* The wire loads repeat those of cells/tusmi.spice and must change with them.
+XFILT yf   g    0                                  tusmi_filter
+XCORE iref iref y g cg out code0 code1 code2 vdd 0 tusmi_core
+XBIAS y    cg   vdd 0                              tusmi_bias
+CWI   iref 0    10f
+CWY   y    0    10f
+CWG   g    0    10f
+CWC   cg   0    10f
+XRF   ra   rb   0                                  tusmi_filter
+
+* ------------------------------------------------------------------------------
+* Rf and the filter's response
+* ------------------------------------------------------------------------------
+.control
+op
+let rf = 1/i(Vrb)
+echo "op_rf = $&rf"
+
+ac dec 10 10 1meg
+wrdata gateline_ac.txt v(g)
+.endc
+.end

@@ -1,0 +1,74 @@
+// ------------------------------------------------------------------------------
+// tusmi.va    Behavioural model of the TUSMI current sink
+// ------------------------------------------------------------------------------
+`include "constants.vams"
+`include "disciplines.vams"
+
+module tusmi(iref, out, code0, code1, code2, vdd, vss);
+    inout iref, out, code0, code1, code2, vdd, vss;
+    electrical iref, out, code0, code1, code2, vdd, vss;
+    electrical ny, ng;
+
+    branch (iref, vss) reference;
+
+    // ------------------------------------------------------------------------------
+    // Parameters
+    // ------------------------------------------------------------------------------
+    parameter real iu       = 5e-6    from (0:inf);
+    parameter real iref_nom = 20e-6   from (0:inf);
+    parameter real go       = 2e-4    from [0:inf);
+    parameter real vk       = 0.08    from (0:inf);
+    parameter real mk       = 2.0     from (0:inf);
+    parameter real vx       = 1.1;
+    parameter real rx       = 20e3    from [0:inf);
+    parameter real gmu      = 60e-6   from (0:inf);
+    parameter real rf       = 5e6     from (0:inf);
+    parameter real cg       = 40e-12  from [0:inf);
+    parameter real sw       = 1.9e-23 from [0:inf);
+    parameter real kf       = 2e-19   from [0:inf);
+    parameter real af       = 1.0     from (0:inf);
+    parameter real svw      = 1e-15   from [0:inf);
+    parameter real svf      = 1e-11   from [0:inf);
+    parameter real afv      = 1.0     from (0:inf);
+    parameter real idd      = 11e-6;
+    parameter real vsmooth  = 0.02    from (0:inf);
+
+    // The output voltage is clipped at zero over this width, so that the knee
+    // stays real and smooth when out is driven below vss.
+    localparam real vclip   = 4e-3;
+
+    // The gate-line deviation is set through this Norton resistance.
+    localparam real rnorton = 1.0;
+
+    real c0, c1, c2, n, dv, vo, vpos, knee;
+
+    analog begin
+        // Reference pin
+        V(reference) <+ vx + rx*(I(reference) - iref_nom);
+
+        // Code bits
+        c0 = 0.5*(1 + tanh((V(code0, vss) - V(vdd, vss)/2)/vsmooth));
+        c1 = 0.5*(1 + tanh((V(code1, vss) - V(vdd, vss)/2)/vsmooth));
+        c2 = 0.5*(1 + tanh((V(code2, vss) - V(vdd, vss)/2)/vsmooth));
+        n  = 1 + c0 + 2*c1 + 4*c2;
+
+        // Gate line
+        dv = (I(reference) - iref_nom)*iu/(iref_nom*gmu);
+        I(ny, vss) <+ (V(ny, vss) - dv)/rnorton;
+        I(ny, vss) <+ white_noise(svw/(rnorton*rnorton), "gate_line");
+        I(ny, vss) <+ flicker_noise(svf/(rnorton*rnorton), afv, "gate_line_flicker");
+        I(ny, ng)  <+ V(ny, ng)/rf + white_noise(4*`P_K*$temperature/rf, "rf");
+        I(ng, vss) <+ cg*ddt(V(ng, vss));
+
+        // Output array
+        vo   = V(out, vss);
+        vpos = 0.5*(vo + sqrt(vo*vo + vclip*vclip));
+        knee = pow(tanh(pow(vpos/vk, mk)), 1/mk);
+        I(out, vss) <+ n*(iu + gmu*V(ng, vss))*(1 + go*(vo - 1.0))*knee;
+        I(out, vss) <+ white_noise(n/8*sw, "array");
+        I(out, vss) <+ flicker_noise(n/8*kf, af, "array_flicker");
+
+        // Supply
+        I(vdd, vss) <+ idd;
+    end
+endmodule

@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------------
+# plot_codestep.py    Output current after code steps, from a codestep run
+# ------------------------------------------------------------------------------
+"""Draws the PNG of the code-step response from one codestep run.
+
+The image is generated from the run folder given to
+`signoff sim benches/curves.toml codestep --out RUN`, and from nothing else.
+The edge times are read from each corner's deck in that run.
+
+usage: python3 plots/plot_codestep.py RUN PNG
+"""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+CORNERS = {                     # corner, colour
+    "tt":            "black",
+    "ss_cold":       "tab:blue",
+    "ff_hot":        "tab:red",
+    "ss_cold_lowrc": "tab:purple",
+}
+EDGES = [                       # deck parameter, panel title, note position
+    ("tup",   "Code 0 to 7", (0.97, 0.70)),
+    ("tdown", "Code 7 to 0", (0.97, 0.97)),
+]
+LIMITS = (0, 50)                # output current axis, uA
+BAND = "1 % of the final value, tt"
+SUFFIX = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def fail(message):
+    sys.exit(f"plot_codestep: {message}")
+
+
+def parameter(deck, name):
+    """A time parameter of the deck, in seconds."""
+    found = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)([pnum]?)\s*$", deck, re.M)
+    if not found:
+        fail(f"the deck has no parameter {name}")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
+
+
+def load(folder):
+    """Time, output current in uA and the edge times of one corner."""
+    deck, path = folder / "run.sp", folder / "codestep.txt"
+    for needed in (deck, path):
+        if not needed.is_file():
+            fail(f"{needed} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if header != ["time", "iout"]:
+        fail(f"{path} has the columns {header}, not time and iout")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        fail(f"{path} is malformed: {error}")
+    if data.shape[0] < 1000 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        fail(f"{path} is malformed: {data.shape[0]} rows of {data.shape[1]} columns")
+    if np.any(np.diff(data[:, 0]) < 0):
+        fail(f"{path} has a time column that runs backwards")
+    text = deck.read_text()
+    edges = {name: parameter(text, name) for name, _, _ in EDGES}
+    if max(edges.values()) >= data[-1, 0]:
+        fail(f"{path} ends before the last edge")
+    return data[:, 0], data[:, 1] * 1e6, edges
+
+
+if len(sys.argv) != 3:
+    fail("usage: plot_codestep.py RUN PNG")
+run, target = Path(sys.argv[1]), Path(sys.argv[2])
+runs = {corner: load(run / "spec" / "codestep" / corner) for corner in CORNERS}
+
+# ------------------------------------------------------------------------------
+# Figure
+# ------------------------------------------------------------------------------
+# Time runs on a log scale from 0.1 ns after the edge, so the ns switching and
+# the filter's settling over hundreds of us share one axis.
+
+plt.rcParams.update({"font.size": 8})
+figure, panels = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100, sharey=True)
+
+for (name, title, place), axes in zip(EDGES, panels):
+    peaks, dips = [], []
+    for corner, colour in CORNERS.items():
+        time, current, edges = runs[corner]
+        start = edges[name]
+        ends = [value for value in edges.values() if value > start]
+        end = min(ends) if ends else time[-1]
+        after = (time > start + 1e-10) & (time <= end)
+        axes.plot((time[after] - start) * 1e6, current[after], color=colour,
+                  linewidth=1.0, label=corner)
+        peaks.append(current[after].max())
+        dips.append(current[after].min())
+
+        if corner == "tt":
+            final = current[after][-1]
+            axes.axhspan(0.99 * final, 1.01 * final, color="0.8", zorder=0, label=BAND)
+
+    axes.set_xscale("log")
+    axes.set_xlim(1e-4, 3e3)
+    axes.set_ylim(*LIMITS)
+    axes.set_title(title)
+    axes.set_xlabel("Time after the edge (us)")
+    axes.grid(True, which="major", color="0.85", linewidth=0.5)
+
+    # off-scale extremes of the spike, written out
+    notes = []
+    if max(peaks) > LIMITS[1]:
+        notes.append(f"peaks {min(peaks):.0f} to {max(peaks):.0f} uA")
+    if min(dips) < LIMITS[0]:
+        notes.append(f"dips to {min(dips):.0f} uA")
+    if notes:
+        axes.text(*place, "Spike off scale:\n" + "\n".join(notes), transform=axes.transAxes,
+                  ha="right", va="top", fontsize=7)
+
+panels[0].set_ylabel("Output current (uA)")
+handles, labels = panels[0].get_legend_handles_labels()
+order = sorted(range(len(labels)), key=lambda index: labels[index] == BAND)
+panels[0].legend([handles[index] for index in order], [labels[index] for index in order],
+                 loc="lower right", frameon=True, framealpha=0.9, fontsize=7)
+figure.suptitle("Output current after a code step, 1.0 V output, extracted core", fontsize=9)
+figure.text(0.01, 0.01, f"signoff sim, bench codestep, run {run}", fontsize=6, color="0.4")
+figure.tight_layout(rect=(0, 0.03, 1, 1))
+
+target.parent.mkdir(parents=True, exist_ok=True)
+figure.savefig(target, metadata={"Software": None})
+print(f"plot_codestep: wrote {target}")

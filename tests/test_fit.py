@@ -1,0 +1,182 @@
+# ------------------------------------------------------------------------------
+# test_fit.py    Tests of the model bench's fits
+# ------------------------------------------------------------------------------
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT/"tests/cases"
+sys.path.insert(0, str(ROOT/"benches/model"))
+
+from fit import (FitError, density_at, error_db, knee, noise_fit,  # noqa: E402
+                 output_fit, pole_fit, read_wrdata, slope, value_at)
+
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+
+class ReadWrdata(unittest.TestCase):
+
+    def test_two_real_vectors(self):
+        x, (first, second) = read_wrdata(CASES/"wrdata_real.txt", vectors=2)
+        np.testing.assert_array_equal(x, [1, 2, 3])
+        np.testing.assert_array_equal(first, [2, 4, 6])
+        np.testing.assert_array_equal(second, [-3, -6, -9])
+
+    def test_complex_vector(self):
+        x, (h,) = read_wrdata(CASES/"wrdata_complex.txt", complex_values=True)
+        self.assertEqual(h[1], 0.6 - 0.8j)
+        self.assertAlmostEqual(abs(h[2]), 0.5)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(FitError):
+            read_wrdata(CASES/"no_such_file.txt")
+
+    def test_garbled_field_fails(self):
+        with self.assertRaises(FitError):
+            read_wrdata(CASES/"wrdata_garbled.txt")
+
+    def test_short_row_fails(self):
+        with self.assertRaises(FitError):
+            read_wrdata(CASES/"wrdata_short_row.txt")
+
+    def test_wrong_vector_count_fails(self):
+        with self.assertRaises(FitError):
+            read_wrdata(CASES/"wrdata_real.txt", vectors=1)
+
+    def test_second_scale_fails(self):
+        with self.assertRaises(FitError):
+            read_wrdata(CASES/"wrdata_two_scales.txt", vectors=2)
+
+
+# ------------------------------------------------------------------------------
+# Interpolation and slope
+# ------------------------------------------------------------------------------
+
+class Interpolation(unittest.TestCase):
+
+    def test_value_at(self):
+        self.assertAlmostEqual(value_at([0, 1, 2], [0, 10, 40], 1.5), 25)
+
+    def test_value_outside_fails(self):
+        with self.assertRaises(FitError):
+            value_at([0, 1, 2], [0, 10, 40], 2.5)
+
+    def test_falling_sweep_fails(self):
+        with self.assertRaises(FitError):
+            value_at([2, 1, 0], [0, 10, 40], 1.5)
+
+    def test_density_at_follows_one_over_f(self):
+        f = np.logspace(1, 5, 41)
+        self.assertAlmostEqual(density_at(f, 1e-9/np.sqrt(f), 2e3), 1e-9/math.sqrt(2e3), delta=1e-15)
+
+    def test_slope_keeps_its_sign(self):
+        x = np.linspace(-1e-3, 1e-3, 5)
+        self.assertAlmostEqual(slope(x, 4.5e-4*x + 40e-6), 4.5e-4, delta=1e-10)
+        self.assertAlmostEqual(slope(x, -4.5e-4*x + 40e-6), -4.5e-4, delta=1e-10)
+
+    def test_slope_of_one_point_fails(self):
+        with self.assertRaises(FitError):
+            slope([1.0], [2.0])
+
+
+# ------------------------------------------------------------------------------
+# Output characteristic
+# ------------------------------------------------------------------------------
+
+class OutputFit(unittest.TestCase):
+
+    def sweep(self, iu=5e-6, go=2e-3, vk=0.1, mk=1.1):
+        v = np.arange(0, 1.8001, 0.005)
+        return v, 8*iu*(1 + go*(v - 1.0))*knee(v, vk, mk)
+
+    def test_known_sink(self):
+        iu, go, vk, mk = output_fit(*self.sweep())
+        self.assertAlmostEqual(iu/5e-6, 1, delta=1e-4)
+        self.assertAlmostEqual(go/2e-3, 1, delta=2e-2)
+        self.assertAlmostEqual(vk/0.1, 1, delta=1e-2)
+        self.assertAlmostEqual(mk/1.1, 1, delta=1e-2)
+
+    def test_falling_current_gives_negative_conductance(self):
+        _, go, _, _ = output_fit(*self.sweep(go=-2e-3))
+        self.assertAlmostEqual(go/-2e-3, 1, delta=2e-2)
+
+    def test_units_divide_the_current(self):
+        iu, _, _, _ = output_fit(*self.sweep(), units=4)
+        self.assertAlmostEqual(iu/10e-6, 1, delta=1e-4)
+
+    def test_dead_sink_fails(self):
+        v = np.arange(0, 1.8001, 0.005)
+        with self.assertRaises(FitError):
+            output_fit(v, 0*v)
+
+    def test_sweep_short_of_nominal_fails(self):
+        v, i = self.sweep()
+        with self.assertRaises(FitError):
+            output_fit(v[v < 0.9], i[v < 0.9])
+
+
+# ------------------------------------------------------------------------------
+# Noise and the filter's pole
+# ------------------------------------------------------------------------------
+
+class NoiseFit(unittest.TestCase):
+
+    def test_known_white_and_flicker(self):
+        f = np.logspace(1, 7, 61)
+        density = np.sqrt(1.7e-23 + 8e-20/f**0.85)
+        white, kf, af = noise_fit(f, density)
+        self.assertAlmostEqual(white/1.7e-23, 1, delta=1e-3)
+        self.assertAlmostEqual(kf/8e-20, 1, delta=1e-3)
+        self.assertAlmostEqual(af, 0.85, delta=1e-3)
+
+    def test_white_alone(self):
+        f = np.logspace(1, 7, 61)
+        white, kf, _ = noise_fit(f, np.full(f.size, 4e-12))
+        self.assertAlmostEqual(white/16e-24, 1, delta=1e-3)
+        self.assertLess(kf*1e3, white*1e-3)
+
+    def test_zero_density_fails(self):
+        f = np.logspace(1, 7, 61)
+        with self.assertRaises(FitError):
+            noise_fit(f, np.zeros(f.size))
+
+    def test_too_few_points_fails(self):
+        with self.assertRaises(FitError):
+            noise_fit([10, 100, 1000], [3e-12, 2e-12, 1e-12])
+
+
+class PoleFit(unittest.TestCase):
+
+    def test_known_pole(self):
+        f = np.logspace(1, 6, 51)
+        self.assertAlmostEqual(pole_fit(f, 1/(1 + 1j*f/719.0))/719.0, 1, delta=1e-4)
+
+    def test_pole_ten_times_higher(self):
+        f = np.logspace(1, 6, 51)
+        self.assertAlmostEqual(pole_fit(f, 1/(1 + 1j*f/7190.0))/7190.0, 1, delta=1e-4)
+
+    def test_gain_far_from_one_fails(self):
+        f = np.logspace(1, 6, 51)
+        with self.assertRaises(FitError):
+            pole_fit(f, 0.5/(1 + 1j*f/719.0))
+
+
+class ErrorDb(unittest.TestCase):
+
+    def test_both_orders(self):
+        self.assertAlmostEqual(error_db(2.0, 1.0), 6.0206, places=4)
+        self.assertAlmostEqual(error_db(1.0, 2.0), -6.0206, places=4)
+
+    def test_zero_fails(self):
+        with self.assertRaises(FitError):
+            error_db(0.0, 1.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
