@@ -41,6 +41,7 @@ Full-scale error, code 7           0.036 % to 0.286 %
 Output range within 1 %            0.45 V to 1.6 V
 Supply                             1.62 V to 1.98 V
 Supply current, tt                 10.9 uA
+Model against transistors, 100 kHz 0.005 dB to 0.023 dB
 Temperature                        -40 C to 125 C
 Core area (drawn core only)        6,966 um2
 ================================== ======================================
@@ -107,10 +108,18 @@ Temperature                     -40     27      125     C
 Output voltage ``out``          0.45    1.0     1.6     V      Down to 0.35 V as a stretch row, met
 Reference current                       20              uA     Into ``iref``, sourced from ``vdd``
 Reference source impedance              20              MOhm   In parallel with the reference, with its noise
-Room at ``iref`` below ``vdd``  0.369                   V      At ss_cold, fullscale run, section 7
+Room at ``iref`` below ``vdd``  0.369                   V      At ss_cold, CI run, section 7
 Code input, low                         0               V      ``vss``
 Code input, high                        ``vdd``         V      Driven through 1 kOhm with 1 ns edges in the testbenches
 =============================== ======= ======= ======= ====== ==========================================
+
+The output must not stand above ``vdd`` for long. In the power-up bench,
+``out`` is held at 1.0 V while ``vdd`` ramps from 0 V, and the sink then draws
+6.5 mA at tt and 15.6 mA at ff_hot from ``out`` at the start of the ramp,
+falling below 0.1 mA within 0.64 us at tt and 2.1 us at ff_hot (curves run,
+extracted core). The likely path is the drain junctions of the switches'
+pfets, whose wells sit on ``vdd``. A front end that powers ``out`` before
+``vdd`` must limit this current.
 
 4. Electrical characteristics
 =============================
@@ -140,22 +149,20 @@ on gate capacitance.
 --------
 
 The figures in this datasheet come from the runs below. Every run used
-ngspice through signoff 1.6c on 2026-12-25. The core is extracted with
-capacitance only. The bias branch and the filter are always schematic with
-estimated wire loads.
+ngspice through signoff 1.6c on 2026-12-25, on the cells of this release. The
+core is extracted with capacitance only. The bias branch and the filter are
+always schematic with estimated wire loads.
 
-================ ======================================================================== ==============
-Run              Command                                                                  Core
-================ ======================================================================== ==============
-CI run           ``.ci/run`` (``make test``) on a clean clone of commit 7edae26           extracted
-Fullscale run    ``signoff sim signoff/tusmi.toml fullscale --corner                      extracted
-                 tt,ss_cold,ff_hot,ss_cold_lowrc --out build/ds_fullscale`` on 7edae26
-Margins run      ``make margins``, four locked corners, CI run's cells                    schematic
-Shares run       ``make shares``, four locked corners                                     schematic
-Crossings run    ``make crossings``, fourteen corners between the locked ones, margins    extracted,
-                 bench on the schematic core                                              margins
-                                                                                          schematic
-================ ======================================================================== ==============
+================ ======================================================== ==========================
+Run              Command                                                  Core
+================ ======================================================== ==========================
+CI run           ``make test`` in ``.ci/run`` on a clean clone            extracted
+Curves run       ``make curves``, then ``make plots``, on commit 42cdcc0  extracted
+Margins run      ``make margins``, four locked corners                    schematic
+Shares run       ``make shares``, four locked corners                     schematic
+Crossings run    ``make crossings``, fourteen corners between the locked  extracted, margins bench
+                 ones                                                     schematic
+================ ======================================================== ==========================
 
 4.3 Results
 -----------
@@ -177,12 +184,17 @@ Row                Limit                  tt      ss_cold ff_hot  ss_cold_lowrc 
 ``function_tt``    <= 1.5 %               0.207                                 met, extracted
 ``function``       <= 1.5 %               0.207   0.069   0.302   0.040         met, extracted
 ``powerup``        <= 3 ms                1.46    1.78    1.17    1.08          met, extracted
-``model_noise``    -1.5 dB to 1.5 dB                                            open, no model
+``model_noise``    -1.5 dB to 1.5 dB      0.0075  0.0050  0.0123  0.0230        met, model against extracted
+``model_in_100k``  <= 6 pA/rtHz           4.82    4.79    5.06    4.95          met, model (own row)
 ``noise_1k``       <= 30 pA/rtHz          80.6    76.2    83.5    89.4          stretch, missed
 ``headroom_035``   <= 1 %                 0.184   0.260   0.360   0.260         stretch, met
 ================== ====================== ======= ======= ======= ============= =============================
 
-.. FILL: model_noise figures
+The model's rows compare the Verilog-A model, fitted at each corner by the
+model bench, with the transistors of the same run (section 9).
+``model_in_100k`` is the project's own row. It holds the model's own 100 kHz
+noise to the specification's limit, so that a long sweep on the model stands
+for the transistors.
 
 Each row is measured as given in the table below.
 
@@ -203,7 +215,9 @@ Row                Measurement
 ``function``       The same at every corner
 ``powerup``        Time from the supply ramp until the code 7 current stays within 1 % of its
                    final value
-``model_noise``    Verilog-A model against the transistors, output noise at 100 kHz, code 7
+``model_noise``    Verilog-A model against the transistors, output noise at 100 kHz, code 7,
+                   in dB, parameters from the same corner's block benches
+``model_in_100k``  The model's own output noise at 100 kHz, code 7, ``out`` at 1.0 V
 ``noise_1k``       Output current noise at 1 kHz, code 7, ``out`` at 1.0 V (stretch)
 ``headroom_035``   As ``headroom``, with ``out`` swept from 0.35 V (stretch)
 ================== ==========================================================================
@@ -215,13 +229,18 @@ design notes, note 10.
 5. Typical curves
 =================
 
-The typical curves of the sink are given below.
-
-.. FILL: run that made the curves
+The curves below come from the curves run, each PNG drawn by a script in
+``plots/`` from that run's folders. The output characteristic, the code step,
+the power-up and the loop are transistor runs on the extracted core. The noise
+plot shows the model bench's transistor sweep beside the model fitted at the
+same corner. Every sweep took seconds on the transistors, so no curve uses the
+model in their place.
 
 .. figure:: tusmi_noise.png
 
-   Output current noise from 10 Hz to 10 MHz at code 7, transistors and model.
+   Output current noise from 10 Hz to 10 MHz at code 7, transistors (solid)
+   and model (dashed). The model's white floor leaves the transistors above
+   3 MHz, where parasitic poles of the array lift their noise.
 
 .. figure:: tusmi_iv.png
 
@@ -229,11 +248,13 @@ The typical curves of the sink are given below.
 
 .. figure:: tusmi_codestep.png
 
-   Output current after a code step.
+   Output current after a code step from 0 to 7 and back, time on a log scale
+   from the edge.
 
 .. figure:: tusmi_powerup.png
 
-   Output current at power-up.
+   Output current at code 7 after a 10 us ramp of the supply, the reference
+   and the code bits.
 
 .. figure:: tusmi_loop.png
 
@@ -292,7 +313,7 @@ that output voltage. The branch is a feeder nfet of a quarter unit on Y, a
 1:4 pfet mirror that makes one unit current, and a weak LVT diode that sets
 CG. The feeder takes its gate from Y rather than G, so CG comes up with the
 master and not a filter time constant later, and its small size keeps the
-load on Y light. The fullscale run gives the branch at least 268 mV of
+load on Y light. The CI run gives the branch at least 268 mV of
 saturation margin (extracted core, ss_cold).
 
 6.5 Gate-line RC filter outside the loop
@@ -352,7 +373,8 @@ mismatch.
 --------------------
 
 The operating point at code 7 with ``out`` at 1.0 V is given below. The
-bias-branch margin comes from the fullscale run on the extracted core. The
+bias-branch margin comes from the CI run's full-scale bench on the extracted
+core. The
 other figures name devices and nets inside the core, so they come from the
 margins run on the schematic core.
 
@@ -379,8 +401,8 @@ only sinks current, in one range of 5 uA to 40 uA.
 
 The reference source sits between ``vdd`` and ``iref`` and must keep its
 current with only the room left above X. The table below gives that room at
-code 7 with ``out`` at 1.0 V, from the fullscale run on the extracted core.
-The CI run printed the same figures.
+code 7 with ``out`` at 1.0 V, printed by the full-scale bench in the CI run
+(extracted core).
 
 ================ ==============================
 Corner           Room at ``iref`` below ``vdd``
@@ -400,37 +422,124 @@ corners.
 8. Code steps
 =============
 
-When a group turns on, its collapsed cascode drains are charged from ``out``,
-and a smaller spike follows each turn-off. A unit that is switched off falls
-into its linear region, which moves charge on G, and the current then settles
-with the filter's time constant. The table below gives the glitch charge, the
-peak current and the settling time to 1 % after a code step at each corner.
+A code step disturbs ``out`` twice. When a group turns on, its cascode
+drains, which sat near ``vss`` while the group was off, are charged from
+``out`` within nanoseconds, and a smaller spike follows a turn-off. The units
+of a group that was off also sit in their linear region, so switching them
+moves charge onto G. After a step from code 0 to 7 the current stands 8 % to
+11 % high (43.2 uA to 44.3 uA after the first microsecond) and then settles
+with the filter's time constant, Rf times C_G, about 0.22 ms at tt.
 
-================ ====== =================== ========== =======================
-Corner           Step   Glitch charge (pC)  Peak (uA)  Settling to 1 % (us)
-================ ====== =================== ========== =======================
-tt
-ss_cold
-ff_hot
-ss_cold_lowrc
-================ ====== =================== ========== =======================
+The table below gives both parts for the largest steps, code 0 to 7 and back,
+with ``out`` held at 1.0 V by an ideal source (codestep bench, curves run,
+extracted core). The spike charge is the charge of the first microsecond
+after the edge, and the whole charge runs over the 3 ms that each code is
+held. Both are taken against the final current, so a positive charge is sunk
+from ``out`` beyond it. Peak and dip are the highest and lowest current after
+the edge.
 
-.. FILL: code-step figures
+============== ====== ============ ============ ========= ========= ===============
+Corner         Step   Spike (pC)   Whole (pC)   Peak (uA) Dip (uA)  Settling to 1 %
+                                                                    (us)
+============== ====== ============ ============ ========= ========= ===============
+tt             0 to 7 4.29         807          1233      -55.7     486
+tt             7 to 0 -0.379       -98.2        117       3.99      489
+ss_cold        0 to 7 3.73         846          955       -42.0     547
+ss_cold        7 to 0 -0.329       -103         82.8      3.85      547
+ff_hot         0 to 7 4.92         773          1388      -73.4     431
+ff_hot         7 to 0 -0.433       -93.8        211       -34.2     434
+ss_cold_lowrc  0 to 7 4.48         635          953       -42.0     366
+ss_cold_lowrc  7 to 0 -0.411       -77.1        82.8      3.85      367
+============== ====== ============ ============ ========= ========= ===============
+
+A front end fed from ``out`` must therefore allow 0.37 ms to 0.55 ms after a
+code change before it relies on the current, and must tolerate a spike of up
+to 1.4 mA lasting nanoseconds, during which the sink briefly sources up to
+73 uA. The function bench, which holds each code for 1 ms, reads every code within
+0.30 % (section 4).
 
 9. Behavioural model
 ====================
 
-A Verilog-A model of the sink (``model/tusmi.va``, compiled with OpenVAF)
-stands in for the transistors in records too long for CI. It gives the output
-current as I = Iu (1 + c0 + 2 c1 + 4 c2)(1 + go (V - 1.0)) k(V), where each c
-is a smooth step of its code pin, go is the output conductance around 1.0 V
-and k(V) is the headroom knee. Its noise is the array's white and flicker
-noise plus the gate line's voltage noise through Rf and C_G, times the array's
-gm. A command bench takes every parameter from transistor block benches at
-each corner, and ``model_noise`` holds the model's 100 kHz noise to the
-transistors' within 1.5 dB. The parameters at each corner are given below.
+9.1 Equations
+-------------
 
-.. FILL: model parameters table
+A Verilog-A model of the sink, ``model/tusmi.va``, is compiled by
+``make model`` with OpenVAF into ``build/model/tusmi.osdi``, which ngspice
+loads as an OSDI device with the same ports as ``tusmi``. It stands in for the
+transistors in records too long for CI. The output current is
+
+   I = n (Iu + gmu V_G) (1 + go (V - 1.0)) k(V),   n = 1 + c0 + 2 c1 + 4 c2
+
+where V is the output voltage, each c is a tanh step of its code pin about
+``vdd``/2, 20 mV wide, and k(V) = tanh((V/vk)^mk)^(1/mk) is the headroom knee.
+V_G is the voltage on an internal gate node behind Rf and C_G, driven by the
+deviation of the reference current from the one it was fitted at, scaled so
+that the output follows the reference as a mirror does. The reference pin is
+a voltage vx with a slope rx, and ``vdd`` draws idd.
+
+The output noise is the array's own white and flicker current noise, n/8 of
+its code 7 value, plus the gate line's voltage noise times n gmu. The gate
+line's noise is the master's white and flicker voltage noise at Y and Rf's
+4kTR, both through the Rf and C_G low-pass.
+
+9.2 Parameters from the block benches
+-------------------------------------
+
+The model bench (``benches/model/bench.py``) runs as a command bench of
+``signoff/tusmi.toml`` at each corner. It runs the block benches below on the
+same netlists as the rows, fits the parameters with numpy and scipy, runs the
+model through the same sources, and prints both.
+
+=================== =========================================================
+Block bench         Gives
+=================== =========================================================
+Whole sink          Iu, go, vk and mk from an output sweep at code 7, vx and
+                    rx from a reference sweep, idd, and the transistors'
+                    output noise that the model is compared with
+Gate line           Rf from the bare filter, and C_G from the filter's pole
+                    with the array's gates on G
+Array, G held       gmu, the gates' capacitance, and the master's noise at Y
+Array, G loaded     The array's own noise, with G fed through a noiseless Rf
+                    and C_G, so that the bias noise coupled onto G through the
+                    units' gate-drain capacitance is counted as in the sink
+=================== =========================================================
+
+The table below gives the fitted parameters from the curves run, which the CI
+run repeats.
+
+======================== ======= ======= ======= =============
+Parameter                tt      ss_cold ff_hot  ss_cold_lowrc
+======================== ======= ======= ======= =============
+Iu (uA)                  5.0094  5.0018  5.0143  5.0018
+go (%/V)                 0.201   0.433   0.130   0.433
+vk (mV)                  103.0   83.2    132.0   83.2
+mk                       1.088   1.064   1.126   1.064
+gmu (uS)                 56.3    65.4    47.1    65.4
+Rf (MOhm)                5.33    5.70    4.99    4.27
+C_G (pF)                 41.6    46.3    37.1    37.7
+Filter pole (Hz)         719     603     859     989
+Array white noise (pA)   4.17    3.96    4.54    4.05
+Array flicker exponent   0.837   0.834   0.839   0.830
+Y white noise (nV)       12.1    9.5     16.0    9.5
+vx (V)                   1.122   1.251   0.962   1.251
+rx (kOhm)                6.39    5.40    7.84    5.40
+idd (uA)                 10.9    10.8    12.2    10.8
+======================== ======= ======= ======= =============
+
+Noise densities are per rtHz. The model reads the transistors' 100 kHz noise
+within 0.023 dB and their 1 kHz noise within 0.007 dB at every corner. Its
+full-scale current is the transistors' own, because Iu is fitted there. The
+bench writes the parameters
+as a ``.model`` card, ``model_params.spice``, in each corner's run folder.
+
+9.3 Limits of the model
+-----------------------
+
+The model has no power-up, no code-step spike or overshoot, no mismatch and
+no supply dependence beyond the code thresholds. Its knee is fitted at code 7
+and applied to every code, and it still sinks 2.5 % of its current at 0 V.
+Above 3 MHz it leaves out the array's parasitic poles (section 5).
 
 10. Layout
 ==========
@@ -471,24 +580,23 @@ unit to unit, or 0.014 % of a unit's current (TUSMI design notes, note 9).
 ===========================
 
 Two configurations sign the sink off. ``signoff/tusmi.toml`` is of kind
-models and holds every locked row of section 4, run on the extracted core
-with the bias branch and the filter schematic. ``signoff/core.toml`` is of
-kind analog and holds the core's DRC, LVS and extraction with one full-scale
-row around the drawn core. In the CI run the core ended SIGNOFF PASS and the
-sink SIGNOFF OPEN, because the model was not built yet.
+models and holds every locked row of section 4 and the model's own row, run
+on the extracted core with the bias branch and the filter schematic.
+``signoff/core.toml`` is of kind analog and holds the core's DRC, LVS and
+extraction with one full-scale row around the drawn core. In the CI run both
+ended SIGNOFF PASS, with every binding row met and only the stretch row
+``noise_1k``, which gates nothing, missed.
 
-Each configuration carries a planted fault. Swapping the bias branch's pfet
-mirror widths is caught by ``headroom`` at every corner (4.2 % to 9.9 %, CI
-run). Strapping the replica cascodes' gates to ``x`` in the layout script is
-caught by LVS.
+Each configuration carries planted faults, and the CI run caught each one.
+Swapping the bias branch's pfet mirror widths fails ``headroom``. Cf entered
+ten times too small (each MIM plate 4.5 um long in place of 45 um) moves the
+model's filter pole from 719 Hz to 3.46 kHz at tt and fails both
+``noise_100k`` on the transistors and ``model_in_100k`` on the model.
+Strapping the replica cascodes' gates to ``x`` in the layout script fails
+LVS.
 
 The open items are listed below.
 
-- ``model_noise`` is open, because the Verilog-A model and its command bench
-  are not built yet. The model fault, which must move a figure of the model,
-  is not planted yet either.
-- The curves of section 5, the code-step figures of section 8 and the model
-  parameters of section 9 are not in this datasheet yet.
 - The stretch row ``noise_1k`` is missed at every corner, worst 89.4 pA/rtHz
   at ss_cold_lowrc against 30 (CI run, extracted core). Rf's own noise gives
   78.3 pA/rtHz of it at tt (shares run, schematic core), and the power-up row

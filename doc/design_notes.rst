@@ -209,3 +209,25 @@ will give the reference's compliance from the room printed at each corner.
 At hot crossings the native diode M4 runs in its linear region, because its
 threshold is below zero. This is harmless, since the replica cascodes keep about
 395 mV of margin there.
+
+11. Model noise low with the gate line held
+===========================================
+
+The first model bench measured the array's own noise with G held by an ideal
+source. The model then read the transistors' 100 kHz noise 0.30 dB low at tt,
+and 1.31 dB low with Cf entered ten times too small (model bench per corner).
+Per-device noise at 100 kHz showed the cause. The bias branch's share at the
+output was 2.3 times larger in the sink than with G held, because its noise on
+the cascode gates reaches G through the units' gate-drain capacitance, and an
+ideal source on G shorts that path.
+
+The array bench now runs twice. With G held it gives gm, the gates'
+capacitance and Y's noise. With G fed through a noiseless Rf and a capacitor
+that makes up C_G with the gates, it gives the array's noise as the sink sees
+it. The model then reads within 0.005 dB to 0.023 dB at the four corners
+(curves run), and 0.13 dB and 0.24 dB at tt and ss_cold_lowrc with the small
+Cf (model bench per corner, the fault's patch applied to the filter by hand).
+
+The first pole fit divided the response by its first point, which lies 0.01 %
+below the pass-band at 10 Hz, and read a known 719 Hz pole 0.011 % high in
+its unit test. It now fits the gain and the pole together.

@@ -88,10 +88,11 @@ run.
        for a step from code 0 to 7, decaying with the filter.
      - minor
      - The function bench holds each code for 1 ms and reads the current in
-       its last 100 us. The datasheet will state the settling time after a
-       code step.
-     - ``function_tt`` and ``function``, at most 0.30 % (ff_hot). The
-       datasheet is not written yet and is on the pending list.
+       its last 100 us. The datasheet states the settling time after a code
+       step (section 8).
+     - ``function_tt`` and ``function``, at most 0.30 % (ff_hot). The code
+       step bench of ``make curves`` reads 0.37 ms to 0.55 ms to 1 % from
+       code 0 to 7.
    * - 8
      - Noise, headroom, full scale and phase margin must hold on the
        extracted netlist, but the only configuration is of kind models, which
@@ -136,16 +137,21 @@ run.
      - Each code step sends a current spike of 0.03 mA to 0.66 mA into
        ``out`` and settles to 1 % in about 50 us.
      - minor
-     - The datasheet will state the glitch charge and the settling time at
-       each corner.
-     - None yet. The datasheet stands on the pending list.
+     - The datasheet states the spike charge, the whole charge, the peak and
+       the settling time of each edge at each corner (section 8).
+     - The code step bench of ``make curves``, outside CI. It reads 3.7 pC
+       to 4.9 pC in the first microsecond, peaks of 0.95 mA to 1.39 mA, and
+       settling to 1 % in 0.37 ms to 0.55 ms rather than about 50 us,
+       because the current stands 8 % to 11 % high after the step and
+       settles with the filter.
    * - R5
      - The reference pin leaves 0.37 V of room at ss_cold, too little for a
        stacked pfet cascode as the reference.
      - minor
-     - The datasheet will state the reference's compliance at each corner.
+     - The datasheet states the reference's compliance at each corner
+       (section 7).
      - ``fullscale`` prints 0.369 V at ss_cold, and the crossings reach
-       0.347 V (design note 10). The datasheet stands on the pending list.
+       0.347 V (design note 10).
    * - R6
      - A circuit fault in a drawn cell's schematic stops moving what the rows
        simulate once the core has a layout key.

@@ -21,6 +21,12 @@ fed from Y sets the cascode gates CG. Eight units of M1's own size, one always
 on and groups of 1, 2 and 4 switched by transmission gates in their drain
 paths, form the output.
 
+The datasheet, `doc/datasheet.rst`, gives the characteristics at each corner,
+the typical curves, each change from the classic Wilson mirror with its
+reason, and the behavioural model. The model, `model/tusmi.va`, is Verilog-A
+compiled with OpenVAF, and takes its parameters from transistor block benches
+at each corner.
+
 ## 2. Block diagram
 
 The signal path is shown below.
@@ -58,7 +64,7 @@ The top cell `tusmi` has the ports below, in this order.
 |---------|-----------|--------------------------------------------------|
 | `iref`  | input     | Reference current, 20 uA into the pin            |
 | `out`   | output    | Sink current, 5 uA x (code + 1), 0.45 V to 1.6 V |
-| `code0` | input     | Code bit 0, 1.8 V CMOS, switches 1 unit          |
+| `code0` | input     | Code bit 0, `vss` or `vdd`, switches 1 unit      |
 | `code1` | input     | Code bit 1, switches 2 units                     |
 | `code2` | input     | Code bit 2, switches 4 units                     |
 | `vdd`   | supply    | 1.62 V to 1.98 V                                 |
@@ -80,13 +86,14 @@ are the worst of codes 0 to 7.
 | `noise_100k`     | <= 6 pA/rtHz      | 4.82  | 4.78    | 5.05   | 4.93          | met, extracted  |
 | `headroom`       | <= 1 %            | 0.126 | 0.260   | 0.112  | 0.260         | met, extracted  |
 | `fullscale`      | -1.5 % to 1.5 %   | 0.189 | 0.036   | 0.286  | 0.036         | met, extracted  |
-| `ratio_mismatch` | 3 sigma <= 4 %    | 0.725 |         |        |               | met, extracted, 50 samples |
+| `ratio_mismatch` | mean + 3 sigma <= 4 % | 0.725 |         |        |               | met, extracted, 50 samples |
 | `loop_pm`        | >= 55 deg         | 74.6  | 75.7    | 73.0   | 71.7          | met, extracted  |
 | `supply`         | <= 30 uA          | 10.9  |         |        |               | met, extracted  |
 | `function_tt`    | <= 1.5 %          | 0.207 |         |        |               | met, extracted  |
 | `function`       | <= 1.5 %          | 0.207 | 0.069   | 0.302  | 0.040         | met, extracted  |
 | `powerup`        | <= 3 ms           | 1.46  | 1.78    | 1.17   | 1.08          | met, extracted  |
-| `model_noise`    | -1.5 dB to 1.5 dB |       |         |        |               | open, no model  |
+| `model_noise`    | -1.5 dB to 1.5 dB | 0.0075 | 0.0050 | 0.0123 | 0.0230       | met, model against extracted |
+| `model_in_100k`  | <= 6 pA/rtHz      | 4.82  | 4.79    | 5.06   | 4.95          | met, model (own row) |
 | `noise_1k`       | <= 30 pA/rtHz     | 80.6  | 76.2    | 83.5   | 89.4          | stretch, missed |
 | `headroom_035`   | <= 1 %            | 0.184 | 0.260   | 0.360  | 0.260         | stretch, met    |
 
@@ -106,13 +113,20 @@ given in the table below.
 | M3 margin V_DS - V_dsat (mV)             | schematic | 1061   | 847     | 1277   | 847           |
 | M2 margin V_DS - V_dsat (mV)             | schematic | 538    | 615     | 441    | 615           |
 
+The model rows compare the Verilog-A model, fitted at each corner by the
+model bench from transistor block benches of the same run, with the
+transistors. `model_in_100k` is the project's own row, which holds the
+model's own 100 kHz noise to the specification's limit.
+
 The drawn core has its own configuration, `signoff/core.toml`, which ended
 SIGNOFF PASS in the same run. Its planted fault, the replica cascodes' gates
-strapped to `x` in the layout script, is caught by LVS, and the sink's planted
-fault, the bias mirror's widths swapped, is caught by `headroom` at every
-corner. The sink's own verdict is SIGNOFF OPEN, because the model is not built
-yet. Every item that is not met or not built stands in `signoff/pending`,
-which `make test` prints.
+strapped to `x` in the layout script, is caught by LVS. The sink's planted
+faults are caught too: the bias mirror's widths swapped fails `headroom`, and
+Cf entered ten times too small fails `noise_100k` on the transistors and
+`model_in_100k` on the model, whose filter pole moves from 719 Hz to 3.46 kHz
+at tt. The sink's own verdict is SIGNOFF PASS. The stretch row `noise_1k`
+gates nothing and stands in `signoff/pending` with its figure, beside a limit
+of signoff itself. `make test` prints that list.
 
 `make crossings` ran the sink's benches at fourteen further corners of the
 ranges, with every binding row met. Its figures are in
@@ -149,15 +163,19 @@ capacitance only, so their resistance is given by hand in the design notes
 
 The make targets below cover the project.
 
-| Target           | Does                                                                  |
-|------------------|-----------------------------------------------------------------------|
-| `make sim`       | Function bench at tt on the extracted core, each code's current       |
-| `make gds`       | Draws the core into `build/gds/tusmi_core.gds`                        |
-| `make plots`     | Makes the layout view in `doc/` again                                 |
-| `make test`      | What CI runs: the GDS, signoff run on each configuration, open items  |
-| `make shares`    | Noise shares by block at the four corners, schematic core             |
-| `make margins`   | Replica drain check and master margins, schematic core                |
-| `make crossings` | Sink benches at fourteen crossings of the ranges, outside CI          |
+| Target             | Does                                                                      |
+|--------------------|---------------------------------------------------------------------------|
+| `make sim`         | Function bench at tt on the extracted core, each code's current           |
+| `make gds`         | Draws the core into `build/gds/tusmi_core.gds`                            |
+| `make model`       | Compiles the model into `build/model/tusmi.osdi`                          |
+| `make model-check` | Checks the model's current and noise against its own equations            |
+| `make unittests`   | Tests of the model bench's measurement code                               |
+| `make test`        | What CI runs: GDS, model, tests, signoff run on each configuration        |
+| `make curves`      | Datasheet benches and the model bench at the four corners, outside CI     |
+| `make plots`       | Draws the datasheet's curves and the layout view in `doc/` from those runs |
+| `make shares`      | Noise shares by block at the four corners, schematic core                 |
+| `make margins`     | Replica drain check and master margins, schematic core                    |
+| `make crossings`   | Sink benches at fourteen crossings of the ranges, outside CI              |
 
 `make sim CORNER=ss_cold` runs the function bench at another corner of
 `signoff/tusmi.limits.toml`. Design notes are in `doc/design_notes.rst`, and
@@ -168,16 +186,20 @@ the review of the plan and of the first landing in `doc/design_review.rst`.
 The project needs the tools below on `PATH`, and the SKY130 kit (sky130A)
 under `PDK_ROOT`.
 
-| Tool                    | Use                                              |
-|-------------------------|--------------------------------------------------|
-| `signoff`               | Sign-off of every configuration in `signoff/`    |
-| ngspice 45              | Every bench, run through `signoff`               |
-| Magic, netgen, KLayout  | DRC, LVS and extraction, run through `signoff`   |
-| Python 3 with `klayout` | The layout script and its view                   |
-| GNU make                | The targets above                                |
+| Tool                          | Use                                              |
+|-------------------------------|--------------------------------------------------|
+| `signoff`                     | Sign-off of every configuration in `signoff/`    |
+| ngspice 45                    | Every bench, through `signoff` but for the model check |
+| OpenVAF                       | Compiles the Verilog-A model to OSDI             |
+| Magic, netgen, KLayout        | DRC, LVS and extraction, run through `signoff`   |
+| Python 3 with `klayout`       | The layout script and its view                   |
+| Python 3 with numpy and scipy | The model bench's fits and their tests           |
+| Python 3 with matplotlib      | The datasheet's curves                           |
+| GNU make                      | The targets above                                |
 
-`.ci/run` installs make with apt and the `klayout` module with pip where the
-machine lacks them.
+`.ci/run` installs make with apt, and the `klayout`, numpy and scipy modules
+with pip, where the machine lacks them. `make test` installs numpy and scipy
+and `make plots` installs matplotlib the same way.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the pending list.
