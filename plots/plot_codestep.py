@@ -10,21 +10,11 @@ The edge times are read from each corner's deck in that run.
 usage: python3 plots/plot_codestep.py RUN PNG
 """
 import re
-import sys
-from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = {                     # corner, colour
-    "tt":            "black",
-    "ss_cold":       "tab:blue",
-    "ff_hot":        "tab:red",
-    "ss_cold_lowrc": "tab:purple",
-}
+from common import CORNERS, arguments, fail, plt, require, save, table
+
 EDGES = [                       # deck parameter, panel title, note position
     ("tup",   "Code 0 to 7", (0.97, 0.70)),
     ("tdown", "Code 7 to 0", (0.97, 0.97)),
@@ -32,10 +22,6 @@ EDGES = [                       # deck parameter, panel title, note position
 LIMITS = (0, 50)                # output current axis, uA
 BAND = "1 % of the final value, tt"
 SUFFIX = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def fail(message):
-    sys.exit(f"plot_codestep: {message}")
 
 
 def parameter(deck, name):
@@ -49,19 +35,8 @@ def parameter(deck, name):
 def load(folder):
     """Time, output current in uA and the edge times of one corner."""
     deck, path = folder / "run.sp", folder / "codestep.txt"
-    for needed in (deck, path):
-        if not needed.is_file():
-            fail(f"{needed} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-    if header != ["time", "iout"]:
-        fail(f"{path} has the columns {header}, not time and iout")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        fail(f"{path} is malformed: {error}")
-    if data.shape[0] < 1000 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        fail(f"{path} is malformed: {data.shape[0]} rows of {data.shape[1]} columns")
+    require(deck)
+    data = table(path, ["time", "iout"], 1000)
     if np.any(np.diff(data[:, 0]) < 0):
         fail(f"{path} has a time column that runs backwards")
     text = deck.read_text()
@@ -71,9 +46,7 @@ def load(folder):
     return data[:, 0], data[:, 1] * 1e6, edges
 
 
-if len(sys.argv) != 3:
-    fail("usage: plot_codestep.py RUN PNG")
-run, target = Path(sys.argv[1]), Path(sys.argv[2])
+run, target = arguments()
 runs = {corner: load(run / "spec" / "codestep" / corner) for corner in CORNERS}
 
 # ------------------------------------------------------------------------------
@@ -82,7 +55,6 @@ runs = {corner: load(run / "spec" / "codestep" / corner) for corner in CORNERS}
 # Time runs on a log scale from 0.1 ns after the edge, so the ns switching and
 # the filter's settling over hundreds of us share one axis.
 
-plt.rcParams.update({"font.size": 8})
 figure, panels = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100, sharey=True)
 
 for (name, title, place), axes in zip(EDGES, panels):
@@ -125,9 +97,4 @@ order = sorted(range(len(labels)), key=lambda index: labels[index] == BAND)
 panels[0].legend([handles[index] for index in order], [labels[index] for index in order],
                  loc="lower right", frameon=True, framealpha=0.9, fontsize=7)
 figure.suptitle("Output current after a code step, 1.0 V output, extracted core", fontsize=9)
-figure.text(0.01, 0.01, f"signoff sim, bench codestep, run {run}", fontsize=6, color="0.4")
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-
-target.parent.mkdir(parents=True, exist_ok=True)
-figure.savefig(target, metadata={"Software": None})
-print(f"plot_codestep: wrote {target}")
+save(figure, "codestep", run, target)

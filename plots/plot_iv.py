@@ -8,14 +8,9 @@ The image is generated from the run folder given to
 
 usage: python3 plots/plot_iv.py RUN PNG
 """
-import sys
-from pathlib import Path
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
+
+from common import arguments, fail, plt, save, table
 
 CODES = range(8)
 CORNERS = [                     # corner, line width, style
@@ -26,42 +21,22 @@ CORNERS = [                     # corner, line width, style
 WINDOW = (0.45, 1.6)            # output range of the specification, V
 
 
-def fail(message):
-    sys.exit(f"plot_iv: {message}")
-
-
 def load(path):
     """Sweep voltage and one current column a code, from a wrdata file."""
-    if not path.is_file():
-        fail(f"{path} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-    expected = [f"i_code{code}" for code in CODES]
-    if len(header) != len(expected) + 1 or any(
-            not name.endswith(want) for name, want in zip(header[1:], expected)):
-        fail(f"{path} has the columns {header}, not the sweep and i_code0 to i_code7")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        fail(f"{path} is malformed: {error}")
-    if data.shape[0] < 100 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        fail(f"{path} is malformed: {data.shape[0]} rows of {data.shape[1]} columns")
+    data = table(path, ["v-sweep"] + [f"i_code{code}" for code in CODES], 100)
     volts = data[:, 0]
     if volts[0] > 0.01 or volts[-1] < 1.79 or np.any(np.diff(volts) <= 0):
         fail(f"{path} does not sweep the output from 0 V to 1.8 V")
     return volts, data[:, 1:] * 1e6
 
 
-if len(sys.argv) != 3:
-    fail("usage: plot_iv.py RUN PNG")
-run, target = Path(sys.argv[1]), Path(sys.argv[2])
+run, target = arguments()
 curves = {corner: load(run / "spec" / "iv" / corner / "iv.txt") for corner, _, _ in CORNERS}
 
 # ------------------------------------------------------------------------------
 # Figure
 # ------------------------------------------------------------------------------
 
-plt.rcParams.update({"font.size": 8})
 figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
 colours = plt.cm.viridis(np.linspace(0.0, 0.8, len(CODES)))
 
@@ -92,9 +67,4 @@ axes.set_xlabel("Output voltage (V)")
 axes.set_ylabel("Output current (uA)")
 axes.set_title("Output current against output voltage, codes 0 to 7, extracted core")
 axes.grid(True, color="0.85", linewidth=0.5)
-figure.text(0.01, 0.01, f"signoff sim, bench iv, run {run}", fontsize=6, color="0.4")
-figure.tight_layout(rect=(0, 0.03, 0.95, 1))
-
-target.parent.mkdir(parents=True, exist_ok=True)
-figure.savefig(target, metadata={"Software": None})
-print(f"plot_iv: wrote {target}")
+save(figure, "iv", run, target, right=0.95)

@@ -10,69 +10,30 @@ margin are the ones its run printed.
 
 usage: python3 plots/plot_loop.py RUN PNG
 """
-import re
-import sys
-from pathlib import Path
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = {                     # corner, colour
-    "tt":            "black",
-    "ss_cold":       "tab:blue",
-    "ff_hot":        "tab:red",
-    "ss_cold_lowrc": "tab:purple",
-}
-
-
-def fail(message):
-    sys.exit(f"plot_loop: {message}")
-
-
-def figure_of(log, name):
-    """A figure that the run printed as "name = value"."""
-    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        fail(f"the run printed {name} {len(found)} times, not once")
-    return float(found[0])
+from common import CORNERS, arguments, fail, figure_of, plt, require, save, table
 
 
 def load(folder):
     """Frequency, |t| in dB, phase in degrees, crossover and margin."""
     path, log = folder / "loop.txt", folder / "run.log"
-    for needed in (path, log):
-        if not needed.is_file():
-            fail(f"{needed} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-    if header != ["frequency", "tmag", "tph"]:
-        fail(f"{path} has the columns {header}, not frequency, tmag and tph")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        fail(f"{path} is malformed: {error}")
-    if data.shape[0] < 100 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        fail(f"{path} is malformed: {data.shape[0]} rows of {data.shape[1]} columns")
+    data = table(path, ["frequency", "tmag", "tph"], 100)
     if np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] <= 0):
         fail(f"{path} has falling frequencies or a magnitude that is not positive")
+    require(log)
     text = log.read_text(errors="replace")
     crossover, margin = figure_of(text, "ugf_hz"), figure_of(text, "pm_deg")
     return data[:, 0], 20 * np.log10(data[:, 1]), data[:, 2], crossover, margin
 
 
-if len(sys.argv) != 3:
-    fail("usage: plot_loop.py RUN PNG")
-run, target = Path(sys.argv[1]), Path(sys.argv[2])
+run, target = arguments()
 runs = {corner: load(run / "spec" / "loop" / corner) for corner in CORNERS}
 
 # ------------------------------------------------------------------------------
 # Figure
 # ------------------------------------------------------------------------------
 
-plt.rcParams.update({"font.size": 8})
 figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
 
 for corner, colour in CORNERS.items():
@@ -106,9 +67,4 @@ phase.set_ylabel("Phase of T (deg)")
 phase.grid(True, which="major", color="0.85", linewidth=0.5)
 
 gain.set_title("Wilson loop gain, opened at M3's gate, code 7, extracted core")
-figure.text(0.01, 0.01, f"signoff sim, bench loop, run {run}", fontsize=6, color="0.4")
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-
-target.parent.mkdir(parents=True, exist_ok=True)
-figure.savefig(target, metadata={"Software": None})
-print(f"plot_loop: wrote {target}")
+save(figure, "loop", run, target)

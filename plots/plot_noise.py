@@ -11,44 +11,17 @@ freq_hz,transistors_pa_rthz,model_pa_rthz and one row a frequency.
 
 usage: python3 plots/plot_noise.py RUN PNG
 """
-import sys
-from pathlib import Path
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = {                     # corner, colour
-    "tt":            "black",
-    "ss_cold":       "tab:blue",
-    "ff_hot":        "tab:red",
-    "ss_cold_lowrc": "tab:purple",
-}
-HEADER = "freq_hz,transistors_pa_rthz,model_pa_rthz"
+from common import CORNERS, arguments, fail, plt, save, table
+
 SPAN = (10.0, 10e6)             # frequency range drawn, Hz
 LIMIT = (100e3, 6.0)            # specification point, Hz and pA/rtHz
 
 
-def fail(message):
-    sys.exit(f"plot_noise: {message}")
-
-
 def load(path):
     """Frequency, transistor noise and model noise of one corner."""
-    if not path.is_file():
-        fail(f"{path} is missing")
-    with open(path) as handle:
-        header = handle.readline().strip()
-    if header != HEADER:
-        fail(f"{path} starts with '{header}', not '{HEADER}'")
-    try:
-        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-    except ValueError as error:
-        fail(f"{path} is malformed: {error}")
-    if data.shape[0] < 20 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        fail(f"{path} is malformed: {data.shape[0]} rows of {data.shape[1]} columns")
+    data = table(path, ["freq_hz", "transistors_pa_rthz", "model_pa_rthz"], 20, delimiter=",")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0) or np.any(data <= 0):
         fail(f"{path} has falling frequencies or a value that is not positive")
@@ -58,16 +31,13 @@ def load(path):
     return frequency, data[:, 1], data[:, 2]
 
 
-if len(sys.argv) != 3:
-    fail("usage: plot_noise.py RUN PNG")
-run, target = Path(sys.argv[1]), Path(sys.argv[2])
+run, target = arguments()
 runs = {corner: load(run / "spec" / "model" / corner / "noise.csv") for corner in CORNERS}
 
 # ------------------------------------------------------------------------------
 # Figure
 # ------------------------------------------------------------------------------
 
-plt.rcParams.update({"font.size": 8})
 figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
 
 for corner, colour in CORNERS.items():
@@ -89,9 +59,4 @@ axes.set_xlabel("Frequency (Hz)")
 axes.set_ylabel("Output current noise (pA/rtHz)")
 axes.set_title("Output current noise, code 7, 1.0 V, extracted core and model")
 axes.grid(True, which="major", color="0.85", linewidth=0.5)
-figure.text(0.01, 0.01, f"signoff sim, bench model, run {run}", fontsize=6, color="0.4")
-figure.tight_layout(rect=(0, 0.03, 1, 1))
-
-target.parent.mkdir(parents=True, exist_ok=True)
-figure.savefig(target, metadata={"Software": None})
-print(f"plot_noise: wrote {target}")
+save(figure, "model", run, target)

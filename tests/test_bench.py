@@ -38,6 +38,10 @@ class RunDeck(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.run_deck("broken", self.folder, [], ["divider.txt"], decks=CASES)
 
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.run_deck("garbled", self.folder, [], ["divider.txt"], decks=CASES)
+
     def test_missing_output_fails(self):
         with self.assertRaises(bench.BenchError):
             bench.run_deck("divider", self.folder, [], ["absent.txt"], decks=CASES)

@@ -66,7 +66,10 @@ def run_deck(name, folder, includes, outputs, label=None, decks=DECKS):
     for line in result.stdout.splitlines():
         match = re.fullmatch(r"\s*(op_\w+) = (\S+)\s*", line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{label}: {line.strip()} is not a number") from None
     return figures
 
 
