@@ -189,7 +189,7 @@ under `PDK_ROOT`.
 | Tool                          | Use                                              |
 |-------------------------------|--------------------------------------------------|
 | `signoff`                     | Sign-off of every configuration in `signoff/`    |
-| ngspice 45                    | Every bench, through `signoff` but for the model check |
+| ngspice 45                    | Every bench through `signoff`, and directly for the model check and the runner's tests |
 | OpenVAF                       | Compiles the Verilog-A model to OSDI             |
 | Magic, netgen, KLayout        | DRC, LVS and extraction, run through `signoff`   |
 | Python 3 with `klayout`       | The layout script and its view                   |
