@@ -14,7 +14,14 @@ kit's model cards, and nothing was simulated in the review. A second reading
 of the plan against the specification added finding 8. Rows R1 to R10 come
 from two later reviews, one of the first landed sink, run at its corners and
 at further crossings of the ranges, and one of the layout plan, read against
-signoff's help and the kit's Magic, netgen and KLayout files. The table below
+signoff's help and the kit's Magic, netgen and KLayout files. Rows R11 to R15
+come from the review of the signed-off sink, and rows D1 to D5 from the
+review of the degeneration plan, which ran the schematic trial at the locked
+corners and crossings before any cell was changed. Rows P1 to P4 are cases
+that this project's own reading of that plan added before the cells were
+changed. R14 was fixed in the model before this change, and R16 to R18 belong
+to the macro and the characterisation, which are not built yet; they stand on
+the pending list. The table below
 gives each failing case, its severity, the fix taken, and the run that covers
 it. The covering runs are those of the README's results table, with the core
 extracted from its layout, unless the entry says that the schematic core was
@@ -189,3 +196,110 @@ run.
      - minor
      - The strap is 2.8 um of met1 fed from the row's centre.
      - Design note 9, by hand: 11.7 uV of spread, 0.014 % of a unit.
+   * - R11
+     - ``noise`` prints its densities without looking at the operating
+       point, and a sink that carries less current makes less noise: with
+       the reference source at zero the row read 0.28 pA/rtHz, met.
+     - serious
+     - The bench takes an operating point first and prints no density unless
+       the code-7 current lies within 2 % of 40 uA.
+     - ``noise`` with ``Iref`` at zero gives no value (design note 11), and
+       the planted code-inversion fault fails ``noise_100k`` at every
+       corner.
+   * - R12
+     - ``supply`` read 0.036 uA with no reference against 30 uA, met.
+     - serious
+     - The same operating-point check as R11.
+     - ``supply`` with ``Iref`` at zero gives no value, and the code-inversion
+       fault fails ``supply`` at every corner.
+   * - R13
+     - ``powerup`` settles against its own last sample and accepts any final
+       current over 20 uA, so a sink stuck at code 3 read 1.47 ms, met.
+     - serious
+     - The final current must lie within 2 % of 40 uA, and the late drift is
+       limited; a check against the bench's own operating point would move
+       with a stuck code.
+     - ``powerup`` with ``code2`` held low gives no value, and the
+       code-inversion fault fails ``powerup`` at every corner.
+   * - R15
+     - Cc's tiles lay over the matched rows with a gap over one column of M1,
+       so M1's gates were 89 % covered by metal and the array's 93 %, a
+       systematic ratio error that no simulation sees.
+     - serious
+     - Cc beside the matched rows in the redrawn core, and every matched gate
+       under the same metal.
+     - Coverage of each group measured from the GDS (design note 12).
+   * - D1
+     - With degenerated units the worst 1 kHz noise is at ss, 1.62 V, 125 C,
+       low R/C, where the filter pole sits near 1 kHz, so a larger Rf adds
+       noise about as fast as it filters it; Cf larger by 2.1 fails the
+       power-up row.
+     - serious
+     - Cf grows by 1.7 (tiles of 58.7 um), Rf stays; budgets of 30 pA/rtHz at
+       the locked corners and 2.5 ms of power-up at ss_cold.
+     - ``noise_1k`` and ``powerup`` at the four locked corners on the
+       extracted core, and ``make crossings`` (design note 10).
+   * - D2
+     - With 20 kOhm under every unit, Y and X rise and the room at ``iref``
+       falls to 0.22 V at ss_cold; a wider LVT M3 gains only 73 mV a decade
+       of width.
+     - serious
+     - A native nfet_03v3_nvt M3 with its body on ``vss``.
+     - The room at ``iref`` printed by ``fullscale`` at every corner and
+       crossing, against 0.35 V.
+   * - D3
+     - A native M3 as wide as the LVT one keeps the array on with no
+       reference when hot (1.83 % of full scale at sf, 125 C), because its
+       threshold goes negative.
+     - serious
+     - M3 of w = 4 um, l = 0.9 um, sized from the no-reference case at the
+       hot corners, and a row of the project's own, ``noref``, at most 1 %
+       of full scale.
+     - ``noref`` at the four locked corners and in ``make crossings``.
+   * - D4
+     - Each unit needs I x Rs + V_dsat, so the output cascode has almost no
+       V_DS at a 0.45 V output when hot, and the 0.35 V stretch row reads
+       1.3 % to 2.2 % there.
+     - moderate
+     - The 0.45 V row is kept; units of larger W/L at the same area are
+       tried for the stretch row, and each attempt is recorded.
+     - ``headroom`` and ``headroom_035`` at the four corners and the
+       crossings; the attempts in design note 13.
+   * - D5
+     - res_high_po_0p35 bars read 1.02 % of ratio mismatch (3 sigma, 50
+       samples, tt).
+     - minor
+     - res_high_po_0p69 at the same resistance.
+     - ``ratio_mismatch`` at the four corners.
+   * - P1
+     - One resistor under a unit of two fingers puts the unit's resistor on
+       one side of the unit, so the resistors' centroid no longer follows
+       the fingers' common centroid.
+     - moderate
+     - Every matched unit is two fingers of w = 6 um, each with its own
+       41.6 kOhm resistor (l = 86.2 um), drawn in the finger's own column.
+     - ``ratio_mismatch`` at the four corners, and LVS of the redrawn core in
+       ``signoff/core.toml``.
+   * - P2
+     - The benches that print saturation margins ignore the drop across each
+       unit's source resistor (the feeder read 226 mV where 108 mV is true
+       at sf, 1.62 V, -40 C).
+     - minor
+     - ``margins.sp`` and ``fullscale.sp`` subtract each device's source
+       voltage from its margin.
+     - ``make margins`` (schematic core) at the four corners.
+   * - P3
+     - No deck that signoff runs checks capm.10, so a MIM tile over poly,
+       diffusion or metal passes DRC.
+     - serious
+     - A KLayout check of capm.10 in the kit's full-deck form runs in
+       ``make test`` on every drawn cell; a pending row says why it stands
+       in.
+     - ``make test``, whose own tests plant a shape inside, across and
+       outside a tile.
+   * - P4
+     - The extracted core had 0.35 pF from ``x`` to ``vss`` that no drawn
+       shape explained, which flatters the loop margin.
+     - minor
+     - Traced in the redrawn core (design note 12).
+     - ``loop_pm`` on the extracted core at the four corners.
