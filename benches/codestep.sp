@@ -102,6 +102,14 @@ while edge < 2
   * last sample outside 1 % of the final value
   let outside = (abs(dev/ifinal) gt 0.01)*after
   let settle = vecmax(time*outside) - t_edge
+
+  * The edge fails where no sample left the band, because the line above then
+  * reads zero or less, which would pass as a settling time.
+  let moved = settle gt 0
+  if moved = 0
+    echo "codestep: no sample of the $name edge left the 1 % band"
+    quit 1
+  end
   if settle > (t_end - t_edge)/2
     echo "codestep: the $name edge settles too late for its final value"
     quit 1

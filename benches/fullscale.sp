@@ -45,10 +45,12 @@ let iref_room_v = v(vdd) - v(iref)
 echo "iref_room_v = $&iref_room_v"
 
 * saturation margins, bias branch
-let mf = v(xdut.xbias.f) - @m.xdut.xbias.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+* The feeder's and the wide-swing diode's V_DS are taken from their source nets,
+* above the source resistors.
+let mf = v(xdut.xbias.f) - v(xdut.xbias.sf) - @m.xdut.xbias.xmf.msky130_fd_pr__nfet_01v8[vdsat]
 let mp1 = v(vdd) - v(xdut.xbias.f) - abs(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
 let mp2 = v(vdd) - v(xdut.cg) - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-let mb = v(xdut.cg) - @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let mb = v(xdut.cg) - v(xdut.xbias.sb) - @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let bias_sat_min_mv = 1000*mf
 if mp1 < bias_sat_min_mv/1000
   let bias_sat_min_mv = 1000*mp1

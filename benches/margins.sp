@@ -1,6 +1,6 @@
-TUSMI master margins and replica drain, schematic only
+TUSMI saturation margins and replica drain, schematic only
 * ------------------------------------------------------------------------------
-* margins.sp    Master margins and replica drain voltage
+* margins.sp    Saturation margins and replica drain voltage
 * ------------------------------------------------------------------------------
 .include cells/tusmi.spice
 
@@ -37,14 +37,48 @@ let vda_v = vda
 echo "vz_vda_mv = $&vz_vda_mv"
 echo "vda_v = $&vda_v"
 
-* V_DS - V_dsat; M4 is a native diode, which runs linear when hot, so it has none
-let m3_mv = 1000*(v(vdd) - v(xdut.y) - @m.xdut.xcore.xmas.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m2_mv = 1000*(v(xdut.y) - @m.xdut.xcore.xmas.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+* V_DS - V_dsat, with V_DS taken above each source resistor
+* M4 is a native diode, which runs linear when hot, so it has no margin here.
+let m3_mv = 1000*(v(vdd) - v(xdut.y) - @m.xdut.xcore.xmas.xm3.msky130_fd_pr__nfet_03v3_nvt[vdsat])
 let c1_mv = 1000*(v(xdut.xcore.xref.w) - v(xdut.xcore.xref.z1) - @m.xdut.xcore.xref.xc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m1_mv = 1000*(v(xdut.xcore.xref.z1) - @m.xdut.xcore.xref.xm1a.msky130_fd_pr__nfet_01v8[vdsat])
+
+* master diode M2, least of its two fingers
+let m2_mv = 1e6
+foreach finger 1 2
+  let next = 1000*(v(xdut.y) - v(xdut.xcore.xmas.sm{$finger}) - @m.xdut.xcore.xmas.xm2{$finger}.msky130_fd_pr__nfet_01v8[vdsat])
+  if next lt m2_mv
+    let m2_mv = next
+  end
+end
+
+* M1, least of its eight fingers
+let m1_mv = 1e6
+let index = 1
+foreach letter a b c d
+  foreach finger 1 2
+    let next = 1000*(v(xdut.xcore.xref.z$&index) - v(xdut.xcore.xref.s{$&index}{$finger}) - @m.xdut.xcore.xref.xm1{$letter}{$finger}.msky130_fd_pr__nfet_01v8[vdsat])
+    if next lt m1_mv
+      let m1_mv = next
+    end
+  end
+  let index = index + 1
+end
+
+* array units, least of the sixteen fingers
+let unit_mv = 1e6
+foreach unit 0 1 2 3 4 5 6 7
+  foreach finger 1 2
+    let next = 1000*(v(xdut.xcore.xarr.a{$unit}) - v(xdut.xcore.xarr.s{$unit}{$finger}) - @m.xdut.xcore.xarr.xu{$unit}{$finger}.msky130_fd_pr__nfet_01v8[vdsat])
+    if next lt unit_mv
+      let unit_mv = next
+    end
+  end
+end
+
 echo "m3_mv = $&m3_mv"
 echo "m2_mv = $&m2_mv"
 echo "c1_mv = $&c1_mv"
 echo "m1_mv = $&m1_mv"
+echo "unit_mv = $&unit_mv"
 .endc
 .end

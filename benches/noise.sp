@@ -24,9 +24,19 @@ Rc2   c2    code2 1k
 XDUT  iref out code0 code1 code2 vdd 0 tusmi
 
 * ------------------------------------------------------------------------------
-* Noise at 1 kHz and 100 kHz
+* Full-scale check and noise at 1 kHz and 100 kHz
 * ------------------------------------------------------------------------------
+* No density is printed unless code 7 carries 40 uA within 2 %, because a
+* starved or mis-coded sink also makes less noise.
 .control
+op
+let iout_ua = -i(Vout)*1e6
+let alive = abs(iout_ua/40 - 1) lt 0.02
+if alive = 0
+  echo "noise: code 7 carries $&iout_ua uA, not 40 uA within 2 %"
+  quit 1
+end
+
 noise v(sense) Vout lin 2 1k 100k 1
 setplot noise1
 

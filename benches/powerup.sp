@@ -25,7 +25,9 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * ------------------------------------------------------------------------------
 * Settling time
 * ------------------------------------------------------------------------------
-* The final value is taken at 8 ms, and drift_pct shows it has stopped moving.
+* The final value is taken at 8 ms. It must lie within 2 % of 40 uA, because a
+* sink stuck at a lower code settles as well, and it must move by less than
+* 0.2 % over the last 1 ms.
 .control
 option method=gear
 save i(Vout)
@@ -33,16 +35,26 @@ tran 1u 8m 0 5u
 let iout = -i(Vout)
 let n = length(iout)
 let ifinal = iout[n-1]
-if ifinal < 20u
-  echo "powerup: no full-scale current at 8 ms"
+let ifinal_ua = ifinal*1e6
+
+* full scale at 8 ms
+let alive = abs(ifinal_ua/40 - 1) lt 0.02
+if alive = 0
+  echo "powerup: $&ifinal_ua uA at 8 ms, not 40 uA within 2 %"
   quit 1
 end
 
+* late drift
 let late = time ge 7m
 let imin_late = vecmin(iout*late + ifinal*(1 - late))
 let imax_late = vecmax(iout*late + ifinal*(1 - late))
 let drift_pct = (imax_late - imin_late)/ifinal*100
 echo "drift_pct = $&drift_pct"
+let steady = drift_pct lt 0.2
+if steady = 0
+  echo "powerup: the current moves by $&drift_pct % over the last 1 ms"
+  quit 1
+end
 
 * last sample outside 1 % of the final value
 let outside = abs(iout/ifinal - 1) gt 0.01
@@ -57,7 +69,6 @@ while k < n - 1
   let k = k + 1
 end
 echo "settle_ms = $&settle_ms"
-let ifinal_ua = ifinal*1e6
 echo "ifinal_ua = $&ifinal_ua"
 
 set wr_singlescale

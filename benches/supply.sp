@@ -24,9 +24,19 @@ Rc2   c2    code2 1k
 XDUT  iref out code0 code1 code2 vdd 0 tusmi
 
 * ------------------------------------------------------------------------------
-* Idle current from a transient
+* Full-scale check and idle current from a transient
 * ------------------------------------------------------------------------------
+* No figure is printed unless code 7 carries 40 uA within 2 %, because a starved
+* or mis-coded sink also draws less supply current.
 .control
+op
+let iout_ua = -i(Vout)*1e6
+let alive = abs(iout_ua/40 - 1) lt 0.02
+if alive = 0
+  echo "supply: code 7 carries $&iout_ua uA, not 40 uA within 2 %"
+  quit 1
+end
+
 * Gear integration, because the trapezoidal rule rang here and gave code 1 a
 * false 16 % error that a finer step only shrank.
 option method=gear

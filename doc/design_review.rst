@@ -203,7 +203,7 @@ run.
      - serious
      - The bench takes an operating point first and prints no density unless
        the code-7 current lies within 2 % of 40 uA.
-     - ``noise`` with ``Iref`` at zero gives no value (design note 11), and
+     - ``noise`` with ``Iref`` at zero gives no value (design note 12), and
        the planted code-inversion fault fails ``noise_100k`` at every
        corner.
    * - R12
@@ -228,7 +228,7 @@ run.
      - serious
      - Cc beside the matched rows in the redrawn core, and every matched gate
        under the same metal.
-     - Coverage of each group measured from the GDS (design note 12).
+     - Coverage of each group measured from the GDS (design note 14).
    * - D1
      - With degenerated units the worst 1 kHz noise is at ss, 1.62 V, 125 C,
        low R/C, where the filter pole sits near 1 kHz, so a larger Rf adds
@@ -264,7 +264,7 @@ run.
      - The 0.45 V row is kept; units of larger W/L at the same area are
        tried for the stretch row, and each attempt is recorded.
      - ``headroom`` and ``headroom_035`` at the four corners and the
-       crossings; the attempts in design note 13.
+       crossings; the attempts in design note 15.
    * - D5
      - res_high_po_0p35 bars read 1.02 % of ratio mismatch (3 sigma, 50
        samples, tt).
@@ -301,5 +301,5 @@ run.
      - The extracted core had 0.35 pF from ``x`` to ``vss`` that no drawn
        shape explained, which flatters the loop margin.
      - minor
-     - Traced in the redrawn core (design note 12).
+     - Traced in the redrawn core (design note 14).
      - ``loop_pm`` on the extracted core at the four corners.
