@@ -10,7 +10,7 @@ CORNER    ?= tt
 CORNERS   := tt,ss_cold,ff_hot,ss_cold_lowrc
 CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
 
-.PHONY: all deps pydeps plotdeps gds model model-check curves plots sim shares margins crossings unittests test clean
+.PHONY: all deps pydeps plotdeps gds capm model model-check curves plots sim shares margins crossings unittests test clean
 
 all: sim
 
@@ -43,6 +43,11 @@ gds: build/gds/tusmi_core.gds
 build/gds/tusmi_core.gds: layout/tusmi_core.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/tusmi_core.py $@
+
+# Neither deck that signoff runs has the kit's rule capm.10, so it is checked
+# here on every GDS that gds leaves in build/gds.
+capm: gds
+	$(PYTHON) layout/capm_check.py build/gds/*.gds
 
 # ------------------------------------------------------------------------------
 # Behavioural model
@@ -132,7 +137,7 @@ crossings: deps gds model
 unittests: deps pydeps
 	$(PYTHON) -m unittest discover -s tests -v
 
-test: deps pydeps gds model unittests model-check
+test: deps pydeps gds capm model unittests model-check
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \

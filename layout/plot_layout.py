@@ -16,11 +16,13 @@ STYLE = [
     ("66/20", 0xe00000, 0),     # poly
     ("68/20", 0x2060ff, 10),    # met1
     ("69/20", 0xe040a0, 10),    # met2
+    ("86/20", 0x8000c0, 1),     # rpm
     ("89/44", 0x505050, 1),     # capm
+    ("71/20", 0xc08000, 0),     # met4
 ]
 
 source, target = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
 
 view = lay.LayoutView()
 index = view.load_layout(source, True)

@@ -6,15 +6,23 @@ import sys
 import klayout.db as db
 
 # ------------------------------------------------------------------------------
+# Unit size (um)
+# ------------------------------------------------------------------------------
+UNIT_W         = 6.0                             # unit finger width
+UNIT_L         = 8.0                             # unit finger length
+RES_L          = 86.2                            # source resistor of one finger
+RES_BARS       = 5                               # straight bars in series, odd
+
+# ------------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
 # ------------------------------------------------------------------------------
 LAYER = {
-    "dnwell": (64, 18), "nwell": (64, 20),  "diff":  (65, 20), "tap":   (65, 44),
-    "poly":   (66, 20), "licon": (66, 44),  "li1":   (67, 20), "mcon":  (67, 44),
-    "met1":   (68, 20), "via":   (68, 44),  "met2":  (69, 20), "via2":  (69, 44),
-    "met3":   (70, 20), "via3":  (70, 44),  "met4":  (71, 20), "capm":  (89, 44),
-    "nsdm":   (93, 44), "psdm":  (94, 20),  "npc":   (95, 20), "hvi":   (75, 20),
-    "lvtn":   (125, 44), "lvid": (81, 60),
+    "nwell":   (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li1":   (67, 20), "mcon":  (67, 44),
+    "met1":    (68, 20), "via":   (68, 44), "met2":  (69, 20), "via2":  (69, 44),
+    "met3":    (70, 20), "via3":  (70, 44), "met4":  (71, 20), "capm":  (89, 44),
+    "nsdm":    (93, 44), "psdm":  (94, 20), "npc":   (95, 20), "rpm":   (86, 20),
+    "hvi":     (75, 20), "lvtn":  (125, 44), "lvid": (81, 60),
 }
 LABEL_DATATYPE = 5
 PIN_DATATYPE   = 16
@@ -48,6 +56,16 @@ COLUMNS = {
 }
 DUMMY_COLUMN = 7
 
+
+def sources(unit):
+    """Source nets of a unit's upper and lower finger, as the schematic names them."""
+    if unit == "M2":
+        return "xmas/sm1", "xmas/sm2"
+    if unit.startswith("M1"):
+        return tuple(f"xref/s{'ABCD'.index(unit[2]) + 1}{finger}" for finger in (1, 2))
+    return tuple(f"xarr/s{unit[1]}{finger}" for finger in (1, 2))
+
+
 # channel tracks, top to bottom
 CHANNEL = ["d0", "d1", "d2", "d3", "z1", "z2", "a0", "a1", "a2", "a3", "vss", "y",
            "a4", "a5", "a6", "a7", "z3", "z4", "w", "d4", "d5", "d6", "d7"]
@@ -55,33 +73,44 @@ CHANNEL = ["d0", "d1", "d2", "d3", "z1", "z2", "a0", "a1", "a2", "a3", "vss", "y
 # ------------------------------------------------------------------------------
 # Floorplan (um, origin at the channel's centre)
 # ------------------------------------------------------------------------------
-PITCH          = 7.0                             # column pitch
+HALF           = UNIT_W / 2
+PITCH          = UNIT_W + 1.0                    # column pitch
 SD             = 0.5                             # source and drain row
 TRACK          = 0.6                             # track pitch
 WIRE           = 0.3                             # met1 lane, met2 track
-STRAP_WIDTH    = 2.8                             # source strap, met1
+GATE_X         = -HALF - 0.335                   # unit gate contacts
 
 CASCODE_Y      = (len(CHANNEL) - 1) * TRACK / 2 + 0.6
 MIRROR_Y       = CASCODE_Y + 2.35
-STRAP_Y        = MIRROR_Y + 8.4
-RING_Y         = STRAP_Y + STRAP_WIDTH + 0.65
-VDD_Y          = RING_Y + 1.6
-MIRROR_TRACKS  = {"g": MIRROR_Y + 3.5, "y": MIRROR_Y + 5.5}
+UNIT_TOP       = MIRROR_Y + 2 * SD + UNIT_L
+TAP_Y          = UNIT_TOP + 0.35                 # substrate strip over each row
+MIRROR_TRACKS  = {"g": MIRROR_Y + SD + UNIT_L * 3 / 8, "y": MIRROR_Y + SD + UNIT_L * 5 / 8}
 CASCODE_TRACKS = [CASCODE_Y + 0.75, CASCODE_Y + 1.25]
 LANES          = {1: (-1.5, -0.5), -1: (0.5, 1.5)}   # unit drain, cascode drain
 
-ROW_LEFT       = -DUMMY_COLUMN * PITCH - 3.505
-ROW_RIGHT      = DUMMY_COLUMN * PITCH + 3.2
-BUS_X          = -DUMMY_COLUMN * PITCH - 4.2     # first gate bus left of the rows
-RING_LEFT      = -DUMMY_COLUMN * PITCH - 7.0
-RING_RIGHT     = DUMMY_COLUMN * PITCH + 4.0
+BAR            = round(RES_L / RES_BARS / 0.005) * 0.005
+BAR_PITCH      = PITCH / RES_BARS
+HEAD           = 2.08                            # poly past each end of a bar's body
+RES_Y          = TAP_Y + 1.4                     # bottom of the bars' poly
+RES_TOP        = RES_Y + BAR + 2 * HEAD
+RING_Y         = RES_TOP + 0.8
+VDD_Y          = RING_Y + 1.6
 
-M3_LANE_X      = RING_LEFT - 6.8                 # M3's source lane
-M4_X           = RING_LEFT - 8.0                 # M4's diffusion
-X_EXIT_Y       = -9.5                            # x down to M4 and up to Cc
+ROW_LEFT       = -DUMMY_COLUMN * PITCH - HALF - 0.505
+ROW_RIGHT      = DUMMY_COLUMN * PITCH + HALF + 0.2
+BUS_X          = -DUMMY_COLUMN * PITCH - HALF - 1.2   # first gate bus left of the rows
+RING_LEFT      = -DUMMY_COLUMN * PITCH - HALF - 4.0
+RING_RIGHT     = DUMMY_COLUMN * PITCH + HALF + 1.0
+
+NATIVE_X       = RING_LEFT - 8.0                 # M3 and M4
+M3_Y           = 0.8
+M3_LANE_X      = NATIVE_X + 1.2                  # M3's source lane
+X_EXIT_Y       = -9.5                            # x down to M4 and to Cc
 
 MIM            = 35.0
-CC_LEFT        = RING_LEFT - 4.0
+MIM_GAP        = 1.0
+CC_LEFT        = NATIVE_X - 1.1
+CC_TOP         = -RING_Y - 2.6
 
 FAN_X          = RING_RIGHT + 1.5
 NFET_BUS_X     = FAN_X + 6.0
@@ -96,8 +125,16 @@ DRIVER_Y       = -5.6                            # D0, E0, D1, E1, D2, E2 upward
 SLICES   = {0: 17.6, 1: 14.4, 2: 11.2, 3: 8.0, 4: -9.5, 5: -12.7, 6: -15.9, 7: -19.1}
 TG_GATES = {0: ("vdd", "vss"), 1: ("p0", "n0"), 2: ("p1", "n1"), 3: ("p1", "n1"),
             4: ("p2", "n2"), 5: ("p2", "n2"), 6: ("p2", "n2"), 7: ("p2", "n2")}
-NFET_BUS = {net: NFET_BUS_X + TRACK * i for i, net in enumerate(("vdd", "p0", "p1", "p2"))}
-PFET_BUS = {net: PFET_BUS_X + TRACK * i for i, net in enumerate(("vss", "n0", "n1", "n2"))}
+
+
+def gate_bus(side, first, start):
+    """Bus tracks for the nets that drive one side of the transmission gates."""
+    nets = [first] + sorted({gates[side] for gates in TG_GATES.values()} - {first})
+    return {net: start + TRACK * i for i, net in enumerate(nets)}
+
+
+NFET_BUS = gate_bus(0, "vdd", NFET_BUS_X)
+PFET_BUS = gate_bus(1, "vss", PFET_BUS_X)
 
 # ------------------------------------------------------------------------------
 # Drawing
@@ -143,7 +180,9 @@ def inner_label(metal, net, x, y):
     """Name an inner net as the schematic does. Netgen cannot tell the units
     apart, so without it their nets come out of extraction unnamed and the
     benches cannot probe them."""
-    label(metal, ("xref/" if net[0] in "zw" else "xarr/") + net, x, y, pin=False)
+    if "/" not in net:
+        net = ("xref/" if net[0] in "zw" else "xarr/") + net
+    label(metal, net, x, y, pin=False)
 
 
 def cuts(layer, x1, y1, x2, y2, size, space):
@@ -235,6 +274,59 @@ def fingers(x1, x2, y0, lengths, left=0.15, right=0.15):
 
 
 # ------------------------------------------------------------------------------
+# Source resistors
+# ------------------------------------------------------------------------------
+def resistor_bar(x):
+    """One res_high_po_0p69 bar on the resistor row, in the shapes that Magic's
+    own generator draws. Returns the met1 of its lower and upper head."""
+    body = (RES_Y + HEAD, RES_Y + HEAD + BAR)
+    rect("poly", x - 0.345, RES_Y, x + 0.345, RES_TOP)
+    rect("polyres", x - 0.345, body[0], x + 0.345, body[1])
+    rect("npc", x - 0.44, RES_Y - 0.095, x + 0.44, RES_TOP + 0.095)
+
+    # heads
+    rect("licon", x - 0.095, body[0] - 2.0, x + 0.095, body[0])
+    rect("licon", x - 0.095, body[1], x + 0.095, body[1] + 2.0)
+    rect("li1", x - 0.345, RES_Y, x + 0.345, body[0] + 0.08)
+    rect("li1", x - 0.345, body[1] - 0.08, x + 0.345, RES_TOP)
+    for offset in (-0.265, 0.095):
+        for i in range(6):
+            low = body[0] - 0.185 - 0.36 * i
+            high = body[1] + 0.015 + 0.36 * i
+            rect("mcon", x + offset, low, x + offset + 0.17, low + 0.17)
+            rect("mcon", x + offset, high, x + offset + 0.17, high + 0.17)
+    lower = (x - 0.295, RES_Y + 0.03, x + 0.295, body[0] + 0.055)
+    upper = (x - 0.295, body[1] - 0.055, x + 0.295, RES_TOP - 0.03)
+    rect("met1", *lower)
+    rect("met1", *upper)
+    return lower, upper
+
+
+def source_resistor(source_y, dummy):
+    """The bars of one finger's resistor in series, from the finger's source
+    row to the guard ring. Dummy bars have both heads on vss."""
+    xs = [(i - (RES_BARS - 1) / 2) * BAR_PITCH for i in range(RES_BARS)]
+    heads = [resistor_bar(x) for x in xs]
+
+    if dummy:
+        for (lower, upper), x in zip(heads, xs):
+            rect("li1", x - 0.345, TAP_Y + 0.3, x + 0.345, RES_Y + 0.1)
+            rect("met1", upper[0], upper[1], upper[2], RING_Y + 0.3)
+        return
+
+    # series joins, alternately at the upper and lower heads
+    for i in range(RES_BARS - 1):
+        end = 1 if i % 2 == 0 else 0
+        first, second = heads[i][end], heads[i + 1][end]
+        rect("met1", first[0], first[1], second[2], first[3])
+
+    # first bar to the source row, last bar to the ring
+    lower, upper = heads[0][0], heads[-1][1]
+    rect("met1", lower[0], source_y, lower[2], lower[1])
+    rect("met1", upper[0], upper[1], upper[2], RING_Y + 0.3)
+
+
+# ------------------------------------------------------------------------------
 # Matched rows
 # ------------------------------------------------------------------------------
 def track_y(net):
@@ -250,8 +342,9 @@ def cascode_tracks():
 
 
 def column_half(column, side, unit):
-    """A unit's finger and its cascode's finger, drawn up from the channel in a
-    frame that is mirrored for the lower row. unit None draws dummies."""
+    """A unit's finger, its cascode's finger and the finger's source resistor,
+    drawn up from the channel in a frame that is mirrored for the lower row.
+    unit None draws dummies."""
     mirror_gate, drain, gate, cascode_drain = UNITS[unit] if unit else ("vss",) * 4
     lane_drain, lane_cascode = LANES[side]
 
@@ -262,25 +355,29 @@ def column_half(column, side, unit):
         poly_contact(-2.4, cascode_gate_y)
         rect("lvtn", -PITCH / 2, low - 0.18, PITCH / 2, high + 0.18)
 
-        # unit finger
-        (unit_d, unit_s), _ = fingers(-3.0, 3.0, MIRROR_Y, [8.0], left=0.5)
-        poly_contact(-3.335, MIRROR_TRACKS.get(mirror_gate, MIRROR_TRACKS["g"]))
+        # unit finger and its source row
+        (unit_d, unit_s), _ = fingers(-HALF, HALF, MIRROR_Y, [UNIT_L], left=0.5)
+        poly_contact(GATE_X, MIRROR_TRACKS.get(mirror_gate, MIRROR_TRACKS["g"]))
         cuts("mcon", unit_s[0] + 0.05, unit_s[1] + 0.08, unit_s[2] - 0.05, unit_s[3] - 0.08, 0.17, 0.19)
+        rect("met1", GATE_X - 0.17 if unit is None else unit_s[0], unit_s[1], unit_s[2], unit_s[3])
+        source_resistor(unit_s[1], unit is None)
 
         if unit is None:
-            # every terminal on the strap
-            rect("li1", -3.505, cascode_d[1], -3.165, unit_d[3])
-            rect("li1", -3.505, cascode_d[1], cascode_d[2], cascode_d[3])
-            rect("li1", -3.505, cascode_s[1], cascode_s[2], cascode_s[3])
-            rect("li1", -3.505, unit_d[1], unit_d[2], unit_d[3])
-            rect("li1", -3.505, cascode_gate_y - 0.165, -2.235, cascode_gate_y + 0.165)
-            for y in (CASCODE_Y + 0.25, CASCODE_Y + 1.75, MIRROR_Y + 0.25, MIRROR_TRACKS["g"]):
-                mcon(-3.335, y)
-            vwire("met1", -3.335, CASCODE_Y + 0.25, STRAP_Y + 1.0, 0.34)
+            # every terminal on the substrate strip
+            rect("li1", GATE_X - 0.17, cascode_d[1], GATE_X + 0.17, unit_d[3])
+            rect("li1", GATE_X - 0.17, cascode_d[1], cascode_d[2], cascode_d[3])
+            rect("li1", GATE_X - 0.17, cascode_s[1], cascode_s[2], cascode_s[3])
+            rect("li1", GATE_X - 0.17, unit_d[1], unit_d[2], unit_d[3])
+            rect("li1", GATE_X - 0.17, cascode_gate_y - 0.165, -2.235, cascode_gate_y + 0.165)
+            for y in (CASCODE_Y + 0.25, CASCODE_Y + 1.75, MIRROR_Y + 0.25, MIRROR_TRACKS["g"],
+                      TAP_Y + 0.3):
+                mcon(GATE_X, y)
+            vwire("met1", GATE_X, CASCODE_Y + 0.25, TAP_Y + 0.3, 0.34)
             return
 
-        via(-3.335, MIRROR_TRACKS[mirror_gate])
-        mcon(-3.335, MIRROR_TRACKS[mirror_gate])
+        label("met1", sources(unit)[side < 0], 0.0, (unit_s[1] + unit_s[3]) / 2, pin=False)
+        via(GATE_X, MIRROR_TRACKS[mirror_gate])
+        mcon(GATE_X, MIRROR_TRACKS[mirror_gate])
 
         if gate is None:
             # dummy cascode over M2, tied to the channel's vss track
@@ -305,7 +402,7 @@ def column_half(column, side, unit):
 
 
 def matched_rows():
-    """Both rows with their straps; returns {net: x of each lane} for the channel."""
+    """Both rows with their resistors; returns {net: x of each lane} for the channel."""
     lanes = {}
     for column in range(-DUMMY_COLUMN, DUMMY_COLUMN + 1):
         for side in (1, -1):
@@ -317,12 +414,14 @@ def matched_rows():
                 lanes.setdefault(drain, []).append(column * PITCH + lane_drain)
                 lanes.setdefault(cascode_drain or "vss", []).append(column * PITCH + lane_cascode)
 
-    # source straps, fed from the centre
+    # implants and the substrate strip between the units and their resistors
+    first_bar = -DUMMY_COLUMN * PITCH - (RES_BARS - 1) / 2 * BAR_PITCH
     for side in (1, -1):
         with frame(mirror=side < 0):
-            rect("met1", ROW_LEFT, STRAP_Y, ROW_RIGHT, STRAP_Y + STRAP_WIDTH)
-            rect("met1", -2.0, STRAP_Y, 2.0, RING_Y + 0.6)
-            rect("nsdm", ROW_LEFT + 0.38, CASCODE_Y - 0.125, ROW_RIGHT - 0.03, MIRROR_Y + 9.125)
+            rect("nsdm", ROW_LEFT + 0.38, CASCODE_Y - 0.125, ROW_RIGHT - 0.03, UNIT_TOP + 0.125)
+            tap(RING_LEFT, TAP_Y, RING_RIGHT, TAP_Y + 0.6, metal=False)
+            rect("psdm", first_bar - 0.455, RES_Y - 0.11, -first_bar + 0.455, RES_TOP + 0.11)
+            rect("rpm", first_bar - 0.635, RES_Y - 0.2, -first_bar + 0.635, RES_TOP + 0.2)
     return lanes
 
 
@@ -336,108 +435,84 @@ def guard_ring():
 
 
 # ------------------------------------------------------------------------------
-# Feedback transistor M3 in its own p-well
+# Native devices M3 and M4
 # ------------------------------------------------------------------------------
-def feedback_device(x0, y0):
-    """M3, 8 fingers of 6 um. Magic grows the isolated p-well only about
-    0.55 um from taps and diffusion, so the y taps sit 0.3 um from the
-    diffusion on three sides. Returns the top of the vdd lane."""
-    hole = (-1.3, -1.4, 7.5, 9.9)
+def native(x0, y0, lengths):
+    """nfet_03v3_nvt fingers 4 um wide with their gates joined on li1 at the
+    left. Without lvid Magic extracts nfet_05v0_nvt, and no DRC rule notices.
+    Returns the contact rows' li1 bands and the gates' contact point."""
     with frame(x0, y0):
-        bands, gates = fingers(0.0, 6.0, 0.0, [0.5] * 8, left=0.5)
-        rect("nsdm", -0.125, -0.125, 6.125, 8.625)
-        rect("lvtn", -0.68, 0.32, 6.33, 8.18)
-
-        # gates to xg
-        for low, high in gates:
-            poly_contact(-0.335, (low + high) / 2)
-        rect("li1", -0.5, gates[0][0] + 0.085, -0.17, gates[-1][1] - 0.085)
-        for low, high in gates[::2]:
-            mcon(-0.335, high + 0.25)
-        vwire("met1", -0.335, 1.25, 7.25)
-        label("met1", "xg", -0.335, 4.25)
-
-        # body taps on y
-        tap(6.3, -0.9, 6.9, 9.4, metal=False)
-        tap(-0.5, -0.9, 6.3, -0.3, metal=False)
-        tap(-0.5, 8.8, 6.3, 9.4, metal=False)
-        rect("psdm", 6.125, -1.025, 7.025, 9.525)
-        for band in bands[::2]:
-            rect("li1", band[0], band[1], 6.86, band[3])
-
-        # sources and body to y, drains to vdd
-        for band in bands[::2]:
-            mcon(4.5, (band[1] + band[3]) / 2)
-        mcon(4.5, -0.6)
-        vwire("met1", 4.5, -1.15, 8.25)
-        via(4.5, -1.15)
-        for band in bands[1::2]:
-            mcon(1.5, (band[1] + band[3]) / 2)
-        vwire("met1", 1.5, 1.25, hole[3] + 0.85)
-
-        # deep n-well under an n-well ring on vdd
-        outer = (hole[0] - 1.7, hole[1] - 1.7, hole[2] + 1.7, hole[3] + 1.7)
-        rect("dnwell", hole[0] - 1.3, hole[1] - 1.3, hole[2] + 1.3, hole[3] + 1.3)
-        rect("nwell", outer[0], outer[1], hole[0], outer[3])
-        rect("nwell", hole[2], outer[1], outer[2], outer[3])
-        rect("nwell", hole[0], outer[1], hole[2], hole[1])
-        rect("nwell", hole[0], hole[3], hole[2], outer[3])
-        tap(hole[0] - 1.1, hole[1] - 1.1, hole[0] - 0.6, hole[3] + 1.1, "n")
-        tap(hole[2] + 0.6, hole[1] - 1.1, hole[2] + 1.1, hole[3] + 1.1, "n")
-        tap(hole[0] - 0.6, hole[1] - 1.1, hole[2] + 0.6, hole[1] - 0.6, "n")
-        tap(hole[0] - 0.6, hole[3] + 0.6, hole[2] + 0.6, hole[3] + 1.1, "n")
-    return x0 + 1.5, y0 + hole[3] + 0.85
-
-
-# ------------------------------------------------------------------------------
-# Added diode M4
-# ------------------------------------------------------------------------------
-def added_diode(x0, y0):
-    """M4, native and thick-oxide. Without lvid Magic extracts nfet_05v0_nvt,
-    and no DRC rule notices. Returns the x contact."""
-    with frame(x0, y0):
-        bands, gates = fingers(0.0, 4.0, 0.0, [0.9, 0.9], left=0.5)
-        rect("nsdm", -0.125, -0.125, 4.125, 3.425)
-        rect("lvtn", -0.8, -0.3, 4.45, 3.6)
-        rect("lvid", -0.8, -0.3, 4.45, 3.6)
-        rect("hvi", -1.1, -0.6, 4.75, 3.9)
-
-        # gates and drain to x
+        bands, gates = fingers(0.0, 4.0, 0.0, lengths, left=0.5)
+        height = bands[-1][3] + 0.085
+        rect("nsdm", -0.125, -0.125, 4.125, height + 0.125)
+        rect("lvtn", -0.8, -0.3, 4.45, height + 0.3)
+        rect("lvid", -0.8, -0.3, 4.45, height + 0.3)
+        rect("hvi", -1.1, -0.6, 4.75, height + 0.6)
         for low, high in gates:
             poly_contact(-0.335, (low + high) / 2)
         rect("li1", -0.5, gates[0][0] + 0.1, -0.17, gates[-1][1] - 0.1)
-        rect("li1", -0.5, bands[1][1], bands[1][2], bands[1][3])
-        mcon(-0.335, 1.65)
+    return [(band[0] + x0, band[1] + y0, band[2] + x0, band[3] + y0) for band in bands], \
+        (x0 - 0.335, y0 + (gates[0][0] + gates[-1][1]) / 2)
 
-        # sources to w
-        for band in bands[::2]:
-            mcon(3.0, (band[1] + band[3]) / 2)
-        vwire("met1", 3.0, 0.25, 3.05)
-        via(3.0, 3.05)
-    return x0 - 0.335, y0 + 1.65
+
+def feedback_device():
+    """M3, body on the substrate. Returns its drain's x."""
+    (source, drain), (gate_x, gate_y) = native(NATIVE_X, M3_Y, [0.9])
+    mcon(gate_x, gate_y)
+    label("met1", "xg", gate_x, gate_y)
+
+    mcon(M3_LANE_X, (source[1] + source[3]) / 2)
+    vwire("met1", M3_LANE_X, (source[1] + source[3]) / 2, track_y("y"))
+    via(M3_LANE_X, track_y("y"))
+
+    drain_x = NATIVE_X + 3.0
+    mcon(drain_x, (drain[1] + drain[3]) / 2)
+    vwire("met1", drain_x, (drain[1] + drain[3]) / 2, VDD_Y)
+    via(drain_x, VDD_Y)
+    return drain_x
+
+
+def added_diode():
+    """M4, gates and drain to x, sources to w. Returns the x contact."""
+    y0 = track_y("w") - 3.05
+    (source, drain, source_top), (gate_x, gate_y) = native(NATIVE_X, y0, [0.9, 0.9])
+    rect("li1", gate_x - 0.165, drain[1], drain[2], drain[3])
+    mcon(gate_x, y0 + 1.65)
+
+    lane = NATIVE_X + 3.0
+    for band in (source, source_top):
+        mcon(lane, (band[1] + band[3]) / 2)
+    vwire("met1", lane, y0 + 0.25, track_y("w"))
+    via(lane, track_y("w"))
+    return gate_x, y0 + 1.65
 
 
 # ------------------------------------------------------------------------------
 # Compensation capacitor Cc
 # ------------------------------------------------------------------------------
-def mim_tile(x, y):
-    """One cap_mim_m3_1 of MIM x MIM. The top metal is drawn as strips over the
-    via3 columns, because Magic adds a met4-to-met3 term under a full plate
-    that the capm between them screens."""
+def mim_tile(x, y, contact_y):
+    """One cap_mim_m3_1 of MIM x MIM, its top plate reached by one row of via3
+    under a narrow met4 bar. Magic counts met4 over a tile as coupling to the
+    bottom plate, which the capm between them screens, so no more met4 is
+    drawn over a tile than the bar."""
     rect("capm", x, y, x + MIM, y + MIM)
-    for i in range(17):
-        left = x + 1.4 + 2.0 * i
-        rect("met4", left - 0.1, y + 1.0, left + 0.3, y + MIM - 1.0)
-        cuts("via3", left, y + 1.4, left + 0.2, y + MIM - 1.4, 0.2, 1.8)
+    cuts("via3", x + 1.4, contact_y - 0.1, x + MIM - 1.4, contact_y + 0.1, 0.2, 1.8)
 
 
 def compensation(x_contact):
+    """Four tiles in a row under the guard ring, their bottom plate on the
+    vss plate that covers the matched rows."""
+    bottom = CC_TOP - MIM
+    right = CC_LEFT + 4 * MIM + 3 * MIM_GAP
+    bar_y = CC_TOP - 1.25
     for i in range(4):
-        mim_tile(CC_LEFT + i * (MIM + 1.0), -MIM / 2)
-    right = CC_LEFT + 4 * MIM + 3.0
-    rect("met3", CC_LEFT - 0.5, -RING_Y - 0.6, right + 0.5, RING_Y + 0.6)
-    rect("met4", CC_LEFT, -0.5, right, 0.5)
-    hwire("met4", x_contact, CC_LEFT + 2.0, X_EXIT_Y, 1.0)
+        mim_tile(CC_LEFT + i * (MIM + MIM_GAP), bottom, bar_y)
+    rect("met3", CC_LEFT - 0.5, bottom - 0.5, right + 0.5, -RING_Y - 0.6)
+    rect("met3", RING_LEFT - 0.6, -RING_Y - 0.6, RING_RIGHT + 0.6, RING_Y + 0.6)
+
+    # top plate bar and the drop from M4
+    hwire("met4", min(x_contact, CC_LEFT + 1.2), right - 1.2, bar_y, 0.5)
+    vwire("met4", x_contact, X_EXIT_Y, bar_y, 0.5)
 
     # bottom plate on the guard ring
     for x in range(-40, 41, 10):
@@ -455,6 +530,7 @@ def fan_x(k):
 
 def switches():
     bus_ends = {}
+    buses = {**NFET_BUS, **PFET_BUS}
 
     # transmission gates, one slice per unit
     for k, y0 in SLICES.items():
@@ -501,9 +577,8 @@ def switches():
 
         mcon(DRIVER_P + 0.5, y0 + 0.9)
         via(DRIVER_P + 0.5, y0 + 0.9)
-        bus = PFET_BUS if output[0] == "n" else NFET_BUS
-        hwire("met2", DRIVER_P + 0.5, bus[output], y0 + 0.9)
-        via(bus[output], y0 + 0.9)
+        hwire("met2", DRIVER_P + 0.5, buses[output], y0 + 0.9)
+        via(buses[output], y0 + 0.9)
         bus_ends.setdefault(output, []).append(y0 + 0.9)
 
         x = DRIVER_N + 1.335 if first else DRIVER_P - 0.335
@@ -523,9 +598,9 @@ def switches():
     well_top = SLICES[0] + 3.4
     rect("nwell", TG_P - 0.6, SLICES[7] - 0.5, DRIVER_P + 2.4, well_top)
     tap(TG_P, well_top - 1.1, DRIVER_P + 2.0, well_top - 0.6, "n")
-    tap(PFET_BUS["n2"] + 0.7, DRIVER_Y - 1.8, DRIVER_P + 2.0, DRIVER_Y - 1.3, "n")
+    tap(max(PFET_BUS.values()) + 0.7, DRIVER_Y - 1.8, DRIVER_P + 2.0, DRIVER_Y - 1.3, "n")
     tap(DRIVER_N - 0.2, DRIVER_Y - 1.8, DRIVER_N + 1.2, DRIVER_Y - 1.3, "p")
-    tap(RING_RIGHT + 0.6, -RING_Y - 0.6, DRIVER_N + 1.5, -RING_Y, "p")
+    tap(RING_RIGHT + 0.6, -RING_Y - 0.6, DRIVER_N + 1.5, -RING_Y)
 
     # supply rails
     vwire("met1", DRIVER_P + 1.4, DRIVER_Y - 1.55, VDD_Y)
@@ -534,7 +609,7 @@ def switches():
 
     # gate buses
     for net, ends in bus_ends.items():
-        x = NFET_BUS.get(net, PFET_BUS.get(net))
+        x = buses[net]
         vwire("met1", x, min(ends), max(ends))
         if net not in ("vdd", "vss"):
             inner_label("met1", net, x, min(ends))
@@ -547,7 +622,7 @@ def switches():
 # Core
 # ------------------------------------------------------------------------------
 def channel(lanes):
-    ends = {"y": M3_LANE_X, "w": M4_X + 3.0, "vss": RING_RIGHT + 0.3}
+    ends = {"y": M3_LANE_X, "w": NATIVE_X + 3.0, "vss": RING_RIGHT + 0.3}
     ends.update({f"d{k}": fan_x(k) for k in range(8)})
     for net, xs in lanes.items():
         y = track_y(net)
@@ -557,7 +632,9 @@ def channel(lanes):
     via(RING_RIGHT + 0.3, track_y("vss"))
 
 
-def gate_buses():
+def gate_buses(x_contact):
+    """Gate tracks run over every column, dummies too, so that every matched
+    gate has the same met2 above it."""
     rows = [(MIRROR_TRACKS[net], net) for net in ("y", "g")]
     rows += [(y, net) for net, y in cascode_tracks().items()]
     buses = {"y": BUS_X}
@@ -566,7 +643,7 @@ def gate_buses():
 
     for y, net in rows:
         for side in (1, -1):
-            hwire("met2", buses[net], (DUMMY_COLUMN - 1) * PITCH - 2.2, side * y)
+            hwire("met2", buses[net], ROW_RIGHT, side * y)
             via(buses[net], side * y)
 
     for net, x in buses.items():
@@ -577,7 +654,7 @@ def gate_buses():
         if net == "x":
             ends.append(X_EXIT_Y)
             via(x, X_EXIT_Y)
-            hwire("met2", x, M4_X - 0.335, X_EXIT_Y)
+            hwire("met2", x, x_contact, X_EXIT_Y)
         vwire("met1", x, min(ends), max(ends))
         if net in ("y", "g", "cg"):
             label("met1", net, x, max(ends))
@@ -586,19 +663,16 @@ def gate_buses():
 def core(path):
     channel(matched_rows())
     guard_ring()
-    gate_buses()
 
-    vdd_x, vdd_y = feedback_device(M3_LANE_X - 4.5, track_y("y") + 1.15)
-    vwire("met1", vdd_x, vdd_y, VDD_Y)
-    via(vdd_x, VDD_Y)
-
-    x_x, x_y = added_diode(M4_X, track_y("w") - 3.05)
+    x_x, x_y = added_diode()
     vwire("met1", x_x, x_y, X_EXIT_Y)
     via(x_x, X_EXIT_Y)
     via2(x_x, X_EXIT_Y)
     via3(x_x, X_EXIT_Y)
     label("met1", "x", x_x, x_y)
+    gate_buses(x_x)
 
+    vdd_x = feedback_device()
     switches()
     hwire("met2", vdd_x, DRIVER_P + 1.4, VDD_Y)
     label("met2", "vdd", 0.0, VDD_Y)
