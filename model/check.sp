@@ -1,6 +1,6 @@
-TUSMI behavioural model check, DC and output noise at 27 C
+TUSMI behavioural model check, DC, output noise and code step at 27 C
 * ------------------------------------------------------------------------------
-* check.sp    Behavioural model DC and noise check
+* check.sp    Behavioural model DC, noise and code-step check
 * ------------------------------------------------------------------------------
 * Run it from the project root with ngspice -b model/check.sp, after make model.
 
@@ -13,16 +13,18 @@ Vrs   rs    0     1.8
 Iref  rs    iref  20u
 Vout  out   0     dc 1.0 ac 1
 H1    sense 0     Vout 1
-Vc0   code0 0     1.8
-Vc1   code1 0     1.8
-Vc2   code2 0     1.8
+Vc0   code0 0     dc 1.8 pwl(0 1.8 10u 1.8 10.001u 0)
+Vc1   code1 0     dc 1.8 pwl(0 1.8 10u 1.8 10.001u 0)
+Vc2   code2 0     dc 1.8 pwl(0 1.8 10u 1.8 10.001u 0)
 
 NDUT  iref out code0 code1 code2 vdd 0 tusmi_model
 
 .model tusmi_model tusmi
 + iu  = 5e-6     iref_nom = 20e-6   go  = 2e-4    vk  = 0.08   mk = 2.0
 + vx  = 1.1      rx       = 20e3    gmu = 60e-6   rf  = 5e6    cg = 40e-12
++ cu  = 0.4e-12  qu       = 100e-15
 + sw  = 1.9e-23  kf       = 2e-19   af  = 1.0
++ sws = 0.4e-23  kfs      = 1e-19   afs = 0.8
 + svw = 1e-15    svf      = 1e-11   afv = 1.0
 + idd = 11e-6    vsmooth  = 0.02
 
@@ -47,9 +49,14 @@ let cg     = @tusmi_model[cg]
 let sw     = @tusmi_model[sw]
 let kf     = @tusmi_model[kf]
 let af     = @tusmi_model[af]
+let sws    = @tusmi_model[sws]
+let kfs    = @tusmi_model[kfs]
+let afs    = @tusmi_model[afs]
+let cu     = @tusmi_model[cu]
 let svw    = @tusmi_model[svw]
 let svf    = @tusmi_model[svf]
 let afv    = @tusmi_model[afv]
+let qu     = @tusmi_model[qu]
 let idd    = @tusmi_model[idd]
 let vx     = @tusmi_model[vx]
 let fourkt = 4*1.380649e-23*(27 + 273.15)
@@ -57,20 +64,23 @@ let fourkt = 4*1.380649e-23*(27 + 273.15)
 * failing defaults
 * A let whose right-hand side fails leaves the old vector, and an if on a
 * missing vector is false, so every figure starts out failing.
-let fails       = 0
-let iout_c7_ua  = 1e9
-let vref_v      = 1e9
-let idd_ua      = 1e9
-let knee_0mv    = 1e9
-let knee_100mv  = 1e9
-let knee_1800mv = 1e9
-let scale_10u   = 1e9
-let scale_30u   = 1e9
-let err7_db     = 1e9
-let iout_c0_ua  = 1e9
-let err0_db     = 1e9
-let array_ratio = 1e9
-let gate_ratio  = 1e9
+let fails        = 0
+let iout_c7_ua   = 1e9
+let vref_v       = 1e9
+let idd_ua       = 1e9
+let knee_0mv     = 1e9
+let knee_100mv   = 1e9
+let knee_1800mv  = 1e9
+let scale_10u    = 1e9
+let scale_30u    = 1e9
+let err7_db      = 1e9
+let knee_ratio   = 1e9
+let step_ratio   = 1e9
+let iout_c0_ua   = 1e9
+let err0_db      = 1e9
+let array_ratio  = 1e9
+let shared_ratio = 1e9
+let gate_error   = 1e9
 
 * operating point, code 7
 op
@@ -142,9 +152,11 @@ set plot7 = $curplot
 let freq = real(frequency)
 let s7 = onoise_spectrum^2
 let array7 = onoise_ndut_array^2 + onoise_ndut_array_flicker^2
+let shared7 = onoise_ndut_array_shared^2 + onoise_ndut_array_shared_flicker^2
 let gate7 = onoise_ndut_gate_line^2 + onoise_ndut_gate_line_flicker^2 + onoise_ndut_rf^2
-let lowpass = 1 + (2*pi*freq*rf*cg)^2
-let hand7 = sw + kf/freq^af + (8*gmu)^2*(svw + svf/freq^afv + fourkt*rf)/lowpass
+let lowpass7 = 1 + (2*pi*freq*rf*cg)^2
+let hand7 = sw + kf/freq^af + sws + kfs/freq^afs
+let hand7 = hand7 + (8*gmu)^2*(svw + svf/freq^afv + fourkt*rf)/lowpass7
 let in7_1k = sqrt(s7[0])*1e12
 let in7_100k = sqrt(s7[1])*1e12
 let hand7_1k = sqrt(hand7[0])*1e12
@@ -157,6 +169,35 @@ echo "in7_100k_hand_pa = $&hand7_100k"
 echo "noise7_err_db = $&err7_db"
 if err7_db > 0.1
   echo "check: code 7 noise misses the hand formula"
+  let fails = fails + 1
+end
+
+* array noise near the knee, code 7
+alter Vout dc 0.1
+noise v(sense) Vout lin 2 1k 100k 1
+setplot previous
+let array_knee = onoise_ndut_array^2 + onoise_ndut_array_flicker^2
+let array_knee = array_knee + onoise_ndut_array_shared^2 + onoise_ndut_array_shared_flicker^2
+let knee_hand = tanh((0.1/vk)^mk)^(2/mk)
+let knee_ratio = vecmax(array_knee/({$plot7}.array7 + {$plot7}.shared7))/knee_hand
+echo "knee_noise_ratio = $&knee_ratio"
+if abs(knee_ratio - 1) > 1e-3
+  echo "check: array noise does not follow the knee"
+  let fails = fails + 1
+end
+alter Vout dc 1.0
+
+* code step from 7 to 0, charge off the gate line
+* The edge at 10 us takes 7 qu off G, whose capacitance is then cg + 7 cu.
+tran 0.1u 30u
+let iout = -i(Vout)
+let cg0 = cg + 7*cu
+let step_hand = -gmu*7*qu/cg0*exp(-10u/(rf*cg0))
+meas tran i_after find iout at=20u
+let step_ratio = (i_after - iu)/step_hand
+echo "step_ratio = $&step_ratio"
+if abs(step_ratio - 1) > 1e-2
+  echo "check: code-step charge is off"
   let fails = fails + 1
 end
 
@@ -175,25 +216,29 @@ end
 noise v(sense) Vout lin 2 1k 100k 1
 setplot previous
 let freq = real(frequency)
-let lowpass = 1 + (2*pi*freq*rf*cg)^2
+let lowpass0 = 1 + (2*pi*freq*rf*(cg + 7*cu))^2
 let s0 = onoise_spectrum^2
 let array0 = onoise_ndut_array^2 + onoise_ndut_array_flicker^2
+let shared0 = onoise_ndut_array_shared^2 + onoise_ndut_array_shared_flicker^2
 let gate0 = onoise_ndut_gate_line^2 + onoise_ndut_gate_line_flicker^2 + onoise_ndut_rf^2
-let hand0 = (sw + kf/freq^af)/8 + gmu^2*(svw + svf/freq^afv + fourkt*rf)/lowpass
+let hand0 = (sw + kf/freq^af)/8 + (sws + kfs/freq^afs)/64
+let hand0 = hand0 + gmu^2*(svw + svf/freq^afv + fourkt*rf)/lowpass0
 let in0_1k = sqrt(s0[0])*1e12
 let in0_100k = sqrt(s0[1])*1e12
 let hand0_1k = sqrt(hand0[0])*1e12
 let hand0_100k = sqrt(hand0[1])*1e12
 let err0_db = vecmax(abs(10*log10(s0/hand0)))
 let array_ratio = vecmax(array0/{$plot7}.array7)
-let gate_ratio = vecmax(gate0/{$plot7}.gate7)
+let shared_ratio = vecmax(shared0/{$plot7}.shared7)
+let gate_error = vecmax(abs(64*gate0/{$plot7}.gate7*lowpass0/{$plot7}.lowpass7 - 1))
 echo "in0_1k_pa = $&in0_1k"
 echo "in0_1k_hand_pa = $&hand0_1k"
 echo "in0_100k_pa = $&in0_100k"
 echo "in0_100k_hand_pa = $&hand0_100k"
 echo "noise0_err_db = $&err0_db"
 echo "array_ratio = $&array_ratio"
-echo "gate_ratio = $&gate_ratio"
+echo "shared_ratio = $&shared_ratio"
+echo "gate_error = $&gate_error"
 if err0_db > 0.1
   echo "check: code 0 noise misses the hand formula"
   let fails = fails + 1
@@ -202,8 +247,12 @@ if abs(array_ratio*8 - 1) > 1e-3
   echo "check: array noise does not scale by 1/8"
   let fails = fails + 1
 end
-if abs(gate_ratio*64 - 1) > 1e-3
-  echo "check: gate-line noise does not scale by 1/64"
+if abs(shared_ratio*64 - 1) > 1e-3
+  echo "check: shared array noise does not scale by 1/64"
+  let fails = fails + 1
+end
+if gate_error > 1e-3
+  echo "check: gate-line noise does not scale by 1/64 through the code-0 filter"
   let fails = fails + 1
 end
 

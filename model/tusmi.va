@@ -24,9 +24,14 @@ module tusmi(iref, out, code0, code1, code2, vdd, vss);
     parameter real gmu      = 60e-6   from (0:inf);
     parameter real rf       = 5e6     from (0:inf);
     parameter real cg       = 40e-12  from [0:inf);
+    parameter real cu       = 0.0;
+    parameter real qu       = 0.0;
     parameter real sw       = 1.9e-23 from [0:inf);
     parameter real kf       = 2e-19   from [0:inf);
     parameter real af       = 1.0     from (0:inf);
+    parameter real sws      = 0.0     from [0:inf);
+    parameter real kfs      = 0.0     from [0:inf);
+    parameter real afs      = 1.0     from (0:inf);
     parameter real svw      = 1e-15   from [0:inf);
     parameter real svf      = 1e-11   from [0:inf);
     parameter real afv      = 1.0     from (0:inf);
@@ -58,15 +63,27 @@ module tusmi(iref, out, code0, code1, code2, vdd, vss);
         I(ny, vss) <+ white_noise(svw/(rnorton*rnorton), "gate_line");
         I(ny, vss) <+ flicker_noise(svf/(rnorton*rnorton), afv, "gate_line_flicker");
         I(ny, ng)  <+ V(ny, ng)/rf + white_noise(4*`P_K*$temperature/rf, "rf");
-        I(ng, vss) <+ cg*ddt(V(ng, vss));
+
+        // cg is the line at code 7. Each unit that is off sits in its linear
+        // region and adds cu of channel to G.
+        I(ng, vss) <+ ddt((cg + (8 - n)*cu)*V(ng, vss));
+
+        // Each unit that turns on moves qu onto G, as its channel leaves the
+        // linear region, and one that turns off takes it back.
+        I(vss, ng) <+ ddt(qu*n);
 
         // Output array
         vo   = V(out, vss);
         vpos = 0.5*(vo + sqrt(vo*vo + vclip*vclip));
         knee = pow(tanh(pow(vpos/vk, mk)), 1/mk);
         I(out, vss) <+ n*(iu + gmu*V(ng, vss))*(1 + go*(vo - 1.0))*knee;
-        I(out, vss) <+ white_noise(n/8*sw, "array");
-        I(out, vss) <+ flicker_noise(n/8*kf, af, "array_flicker");
+        I(out, vss) <+ white_noise(n/8*sw*knee*knee, "array");
+        I(out, vss) <+ flicker_noise(n/8*kf*knee*knee, af, "array_flicker");
+
+        // The cascode bias is shared, so its noise adds coherently over the
+        // units that are on.
+        I(out, vss) <+ white_noise(n*n/64*sws*knee*knee, "array_shared");
+        I(out, vss) <+ flicker_noise(n*n/64*kfs*knee*knee, afs, "array_shared_flicker");
 
         // Supply
         I(vdd, vss) <+ idd;

@@ -13,7 +13,8 @@ CASES = ROOT/"tests/cases"
 sys.path.insert(0, str(ROOT/"benches/model"))
 
 from fit import (FitError, density_at, error_db, knee, noise_fit,  # noqa: E402
-                 output_fit, pole_fit, read_wrdata, slope, value_at)
+                 output_fit, pole_fit, read_wrdata, shared_noise_fit, slope,
+                 step_charge, value_at)
 
 
 # ------------------------------------------------------------------------------
@@ -151,6 +152,40 @@ class NoiseFit(unittest.TestCase):
             noise_fit([10, 100, 1000], [3e-12, 2e-12, 1e-12])
 
 
+class SharedNoiseFit(unittest.TestCase):
+
+    f = np.logspace(1, 7, 61)
+
+    def spectra(self, own, shared):
+        own_power = own[0] + own[1]/self.f**own[2]
+        shared_power = shared[0] + shared[1]/self.f**shared[2]
+        full = np.sqrt(own_power + shared_power)
+        one = np.sqrt(own_power/8 + shared_power/64)
+        return full, one
+
+    def test_known_own_and_shared(self):
+        own, shared = (4.8e-24, 1.4e-20, 0.84), (4.2e-25, 4e-21, 0.81)
+        fitted_own, fitted_shared = shared_noise_fit(self.f, *self.spectra(own, shared))
+        for fitted, known in zip(fitted_own + fitted_shared, own + shared):
+            self.assertAlmostEqual(fitted/known, 1, delta=1e-2)
+
+    def test_all_own_leaves_shared_small(self):
+        own = (4.8e-24, 1.4e-20, 0.84)
+        fitted_own, fitted_shared = shared_noise_fit(self.f, *self.spectra(own, (0, 0, 1)))
+        self.assertAlmostEqual(fitted_own[0]/own[0], 1, delta=1e-2)
+        self.assertLess(fitted_shared[0], 1e-3*own[0])
+
+    def test_other_lengths_fail(self):
+        full, one = self.spectra((4.8e-24, 1.4e-20, 0.84), (4.2e-25, 4e-21, 0.81))
+        with self.assertRaises(FitError):
+            shared_noise_fit(self.f, full, one[:-1])
+
+    def test_zero_density_fails(self):
+        full, one = self.spectra((4.8e-24, 1.4e-20, 0.84), (4.2e-25, 4e-21, 0.81))
+        with self.assertRaises(FitError):
+            shared_noise_fit(self.f, full, 0*one)
+
+
 class PoleFit(unittest.TestCase):
 
     def test_known_pole(self):
@@ -165,6 +200,48 @@ class PoleFit(unittest.TestCase):
         f = np.logspace(1, 6, 51)
         with self.assertRaises(FitError):
             pole_fit(f, 0.5/(1 + 1j*f/719.0))
+
+
+# ------------------------------------------------------------------------------
+# Code step
+# ------------------------------------------------------------------------------
+
+class StepCharge(unittest.TestCase):
+
+    tau = 350e-6
+    cg = 65e-12
+    gm = 8*23e-6
+
+    def edge(self, final, units, charge=118e-15, t_edge=10e-6):
+        t = np.linspace(0, 2e-3, 4001)
+        kick = self.gm*units*charge/self.cg*np.exp(-(t - t_edge)/self.tau)
+        return t, final + kick*(t >= t_edge)
+
+    def test_known_charge(self):
+        t, i = self.edge(40e-6, 7)
+        q = step_charge(t, i, 10e-6, 10e-6, 40e-6, self.gm, self.tau, self.cg, 7)
+        self.assertAlmostEqual(q/118e-15, 1, delta=1e-3)
+
+    def test_units_turned_off_give_the_same_charge(self):
+        t, i = self.edge(5e-6, -7)
+        q = step_charge(t, i, 10e-6, 100e-6, 5e-6, self.gm, self.tau, self.cg, -7)
+        self.assertAlmostEqual(q/118e-15, 1, delta=1e-3)
+
+    def test_missed_code_fails(self):
+        t = np.linspace(0, 2e-3, 4001)
+        with self.assertRaises(FitError):
+            step_charge(t, np.full(t.size, 5e-6), 10e-6, 10e-6, 40e-6,
+                        self.gm, self.tau, self.cg, 7)
+
+    def test_sample_past_the_run_fails(self):
+        t, i = self.edge(40e-6, 7)
+        with self.assertRaises(FitError):
+            step_charge(t, i, 1.99e-3, 100e-6, 40e-6, self.gm, self.tau, self.cg, 7)
+
+    def test_no_units_fails(self):
+        t, i = self.edge(40e-6, 7)
+        with self.assertRaises(FitError):
+            step_charge(t, i, 10e-6, 10e-6, 40e-6, self.gm, self.tau, self.cg, 0)
 
 
 class ErrorDb(unittest.TestCase):

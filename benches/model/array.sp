@@ -8,7 +8,8 @@ TUSMI model parameters, array with its gate line held
 * which is then the master's alone. With Rline and Cline set to the line's own
 * impedance, the output noise is the array's own, cascode bias included, with
 * the line loading G as in the sink, because the bias noise on the cascodes
-* reaches G through the units' gate-drain capacitance.
+* reaches G through the units' gate-drain capacitance. That run is made at
+* code 7 and at code 0, as vcode sets.
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -19,11 +20,11 @@ Iref  rs    iref  20u
 Rsh   rs    iref  20Meg
 Vout  out   0     dc 1.0 ac 1
 H1    sense 0     Vout 1
-Vc0   c0    0     {vdd}
+Vc0   c0    0     {vcode}
 Rc0   c0    code0 1k
-Vc1   c1    0     {vdd}
+Vc1   c1    0     {vcode}
 Rc1   c1    code1 1k
-Vc2   c2    0     {vdd}
+Vc2   c2    0     {vcode}
 Rc2   c2    code2 1k
 Vg    gx    gs    dc {vg} ac 1
 Vdg   gs    0     0

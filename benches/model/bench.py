@@ -19,11 +19,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fit import (FitError, density_at, error_db, noise_fit, output_fit,  # noqa: E402
-                 pole_fit, read_wrdata, slope)
+                 pole_fit, read_wrdata, shared_noise_fit, slope, step_charge,
+                 value_at)
 
 DECKS = Path(__file__).resolve().parent
 UNITS = 8
 FULL_SCALE = 40e-6
+
+# Code edges of the step deck, 0 to 7 and back, and the delays at which the
+# model is held to the transistors after each edge.
+STEP_UP = 10e-6
+STEP_DOWN = 1.01e-3
+STEP_DELAYS = (10e-6, 100e-6)
 
 
 class BenchError(Exception):
@@ -89,7 +96,7 @@ def measure(folder, header, netlist, root):
 
     # whole sink
     sink = run_deck("sink", folder, [header, netlist, root/"cells/tusmi.spice"],
-                    ["sink_iv.txt", "sink_iref.txt", "sink_noise.txt"])
+                    ["sink_iv.txt", "sink_iref.txt", "sink_noise.txt", "sink_noise0.txt"])
     vout, (iout,) = read_wrdata(folder/"sink_iv.txt")
     params["iu"], params["go"], params["vk"], params["mk"] = output_fit(vout, iout, UNITS)
     iref, (vref,) = read_wrdata(folder/"sink_iref.txt")
@@ -99,17 +106,23 @@ def measure(folder, header, netlist, root):
     params["idd"] = need(sink, "op_idd", "sink")
     vg = need(sink, "op_vy", "sink")
 
-    # gate-line filter loaded by the array
+    # gate-line filter loaded by the array, codes 7 and 0
     line = folder/"line.spice"
-    line.write_text(f".param vg={vg:.10g}\n")
-    gate = run_deck("gateline", folder, [header, netlist, line], ["gateline_ac.txt"])
-    params["rf"] = need(gate, "op_rf", "gateline")
-    frequency, (response,) = read_wrdata(folder/"gateline_ac.txt", complex_values=True)
-    params["cg"] = 1/(2*math.pi*params["rf"]*pole_fit(frequency, response))
+    capacitance = {}
+    for label, vcode in (("gateline", "{vdd}"), ("gateline_code0", "0")):
+        line.write_text(f".param vg={vg:.10g} vcode={vcode}\n")
+        gate = run_deck("gateline", folder, [header, netlist, line], ["gateline_ac.txt"], label)
+        params["rf"] = need(gate, "op_rf", label)
+        response_file = folder/f"{label}_ac.txt"
+        (folder/"gateline_ac.txt").replace(response_file)
+        frequency, (response,) = read_wrdata(response_file, complex_values=True)
+        capacitance[label] = 1/(2*math.pi*params["rf"]*pole_fit(frequency, response))
+    params["cg"] = capacitance["gateline"]
+    params["cu"] = (capacitance["gateline_code0"] - params["cg"])/(UNITS - 1)
 
     # array with its gate line held
     array_outputs = ["array_gm.txt", "array_noise.txt", "array_vy.txt"]
-    line.write_text(f".param vg={vg:.10g} rline=1m cline=0\n")
+    line.write_text(f".param vg={vg:.10g} rline=1m cline=0 vcode={{vdd}}\n")
     held = run_deck("array", folder, [header, netlist, line], array_outputs, "array_held")
     step, (icode,) = read_wrdata(folder/"array_gm.txt")
     params["gmu"] = slope(step, icode)/UNITS
@@ -117,14 +130,33 @@ def measure(folder, header, netlist, root):
     frequency, (vy_noise,) = read_wrdata(folder/"array_vy.txt")
     params["svw"], params["svf"], params["afv"] = noise_fit(frequency, vy_noise)
 
-    # array with the line's own impedance, made quiet
+    # array with the line's own impedance, made quiet, codes 7 and 0
     cline = params["cg"] - cgate
     if not 0 < cline < params["cg"]:
         raise BenchError(f"the gates' {cgate:.4g} F does not fit in the line's {params['cg']:.4g} F")
-    line.write_text(f".param vg={vg:.10g} rline={params['rf']:.10g} cline={cline:.10g}\n")
-    run_deck("array", folder, [header, netlist, line], array_outputs, "array_loaded")
-    frequency, (array_noise,) = read_wrdata(folder/"array_noise.txt")
-    params["sw"], params["kf"], params["af"] = noise_fit(frequency, array_noise)
+    spectra = []
+    for label, vcode in (("array_loaded", "{vdd}"), ("array_loaded_code0", "0")):
+        line.write_text(f".param vg={vg:.10g} rline={params['rf']:.10g} cline={cline:.10g} "
+                        f"vcode={vcode}\n")
+        run_deck("array", folder, [header, netlist, line], array_outputs, label)
+        noise_file = folder/f"{label}_noise.txt"
+        (folder/"array_noise.txt").replace(noise_file)
+        spectra.append(read_wrdata(noise_file))
+    (frequency, (array_noise,)), (frequency0, (array_noise0,)) = spectra
+    if not np.allclose(frequency, frequency0):
+        raise BenchError("the array's noise sweeps have other frequencies")
+    own, shared = shared_noise_fit(frequency, array_noise, array_noise0, UNITS)
+    params["sw"], params["kf"], params["af"] = own
+    params["sws"], params["kfs"], params["afs"] = shared
+
+    # code step, whole sink
+    time, current = run_step(folder, [header, netlist, root/"cells/tusmi.spice"],
+                             "XDUT iref out code0 code1 code2 vdd 0 tusmi", "step_sink")
+    full = need(sink, "op_iout", "sink")
+    check_step(time, current, full, "step_sink")
+    params["qu"] = step_charge(time, current, STEP_UP, STEP_DELAYS[0], full,
+                               UNITS*params["gmu"], params["rf"]*params["cg"],
+                               params["cg"], UNITS - 1)
 
     for name, value in params.items():
         if not math.isfinite(value):
@@ -132,9 +164,36 @@ def measure(folder, header, netlist, root):
     return params
 
 
+def run_step(folder, includes, instance, label):
+    """Run the step deck on one device under test; returns its current."""
+    dut = folder/f"{label}_dut.spice"
+    dut.write_text(f".param tup={STEP_UP:.10g} tdown={STEP_DOWN:.10g}\n{instance}\n")
+    run_deck("step", folder, includes + [dut], ["step_iout.txt"], label)
+    data = folder/f"{label}.txt"
+    (folder/"step_iout.txt").replace(data)
+    time, (current,) = read_wrdata(data)
+    return time, current
+
+
+def check_step(time, current, full, label):
+    """The sink must sit at code 0 before the step and reach code 7 after it."""
+    start = value_at(time, current, STEP_UP*0.9)
+    top = value_at(time, current, STEP_DOWN*0.999)
+    if abs(start*UNITS/full - 1) > 0.05:
+        raise BenchError(f"{label}: {start:.4g} A before the step is not code 0")
+    if abs(top/full - 1) > 0.05:
+        raise BenchError(f"{label}: {top:.4g} A before the step back is not code 7")
+
+
+def step_samples(time, current):
+    """Currents at the delays after each edge, up first."""
+    return [value_at(time, current, edge + delay)
+            for edge in (STEP_UP, STEP_DOWN) for delay in STEP_DELAYS]
+
+
 def write_params(path, params):
     names = ["iu", "iref_nom", "go", "vk", "mk", "vx", "rx", "gmu", "rf", "cg",
-             "sw", "kf", "af", "svw", "svf", "afv", "idd"]
+             "cu", "qu", "sw", "kf", "af", "sws", "kfs", "afs", "svw", "svf", "afv", "idd"]
     lines = [".model tusmi_model tusmi\n"]
     lines += [f"+ {name:<8} = {params[name]:.8g}\n" for name in names]
     path.write_text("".join(lines))
@@ -157,7 +216,8 @@ def main():
     try:
         params = measure(folder, header, netlist, root)
         write_params(folder/"model_params.spice", params)
-        model = run_deck("model", folder, [header], ["model_iv.txt", "model_noise.txt"])
+        model = run_deck("model", folder, [header],
+                         ["model_iv.txt", "model_noise.txt", "model_noise0.txt"])
 
         frequency, (transistors,) = read_wrdata(folder/"sink_noise.txt")
         model_frequency, (model_noise,) = read_wrdata(folder/"model_noise.txt")
@@ -167,7 +227,25 @@ def main():
         for label, f0 in (("100k", 100e3), ("1k", 1e3)):
             figures[f"in_{label}"] = density_at(frequency, transistors, f0)*1e12
             figures[f"model_in_{label}"] = density_at(frequency, model_noise, f0)*1e12
+
+        # code 0
+        frequency0, (transistors0,) = read_wrdata(folder/"sink_noise0.txt")
+        model_frequency0, (model_noise0,) = read_wrdata(folder/"model_noise0.txt")
+        code0_error = error_db(density_at(model_frequency0, model_noise0, 100e3),
+                               density_at(frequency0, transistors0, 100e3))
         model_fullscale = need(model, "op_iout", "model")
+
+        # code step, model against transistors
+        time, (current,) = read_wrdata(folder/"step_sink.txt")
+        transistor_steps = step_samples(time, current)
+        time, current = run_step(folder, [header, folder/"model_params.spice"],
+                                 "NDUT iref out code0 code1 code2 vdd 0 tusmi_model",
+                                 "step_model")
+        check_step(time, current, model_fullscale, "step_model")
+        model_steps = step_samples(time, current)
+        full = UNITS*params["iu"]
+        kicks = [(sample/full - 1)*100 for sample in (transistor_steps[0], model_steps[0])]
+        step_error = max(abs(m/t - 1)*100 for m, t in zip(model_steps, transistor_steps))
     except (BenchError, FitError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -179,10 +257,14 @@ def main():
 
     print(f"noise_error_db = {error_db(figures['model_in_100k'], figures['in_100k']):.4f}")
     print(f"noise_error_1k_db = {error_db(figures['model_in_1k'], figures['in_1k']):.4f}")
+    print(f"noise_error_code0_db = {code0_error:.4f}")
     for name in ("in_100k", "model_in_100k", "in_1k", "model_in_1k"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"model_fullscale_err_pct = {(model_fullscale/FULL_SCALE - 1)*100:.4f}")
     print(f"model_pole_hz = {1/(2*math.pi*params['rf']*params['cg']):.2f}")
+    print(f"step_kick_pct = {kicks[0]:.4f}")
+    print(f"model_step_kick_pct = {kicks[1]:.4f}")
+    print(f"step_error_pct = {step_error:.4f}")
 
     # parameters, in the units of the datasheet
     print(f"iu_ua = {params['iu']*1e6:.5f}")
@@ -192,8 +274,12 @@ def main():
     print(f"gmu_us = {params['gmu']*1e6:.3f}")
     print(f"rf_mohm = {params['rf']*1e-6:.4f}")
     print(f"cg_pf = {params['cg']*1e12:.3f}")
+    print(f"cu_pf = {params['cu']*1e12:.4f}")
+    print(f"qu_fc = {params['qu']*1e15:.2f}")
     print(f"array_white_pa = {math.sqrt(params['sw'])*1e12:.4f}")
     print(f"array_af = {params['af']:.3f}")
+    print(f"shared_white_pa = {math.sqrt(params['sws'])*1e12:.4f}")
+    print(f"shared_af = {params['afs']:.3f}")
     print(f"gate_white_nv = {math.sqrt(params['svw'])*1e9:.3f}")
     print(f"vx_v = {params['vx']:.4f}")
     print(f"rx_kohm = {params['rx']*1e-3:.3f}")

@@ -159,6 +159,49 @@ def noise_fit(frequency, density, f_max=300e3):
     return white, kf, af
 
 
+def shared_noise_fit(frequency, density_full, density_one, units=8, f_max=300e3):
+    """Own and shared parts of an array's noise, from all units on and one on.
+
+    The own noise of the n units that are on adds as n, and noise that every
+    unit shares (the cascode bias) as n squared, so the array's power is
+    n/units (own) + (n/units)^2 (shared), each white + kf/f^af. The fit is on
+    the logarithm of both powers. Returns (own, shared), each (white, kf, af).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    full = np.asarray(density_full, dtype=float)**2
+    one = np.asarray(density_one, dtype=float)**2
+    if full.shape != frequency.shape or one.shape != frequency.shape:
+        raise FitError("both densities need one value for each frequency")
+    inside = (frequency > 0) & (frequency <= f_max)
+    if np.count_nonzero(inside) < 6:
+        raise FitError("too few points for a noise fit")
+    if np.any(full[inside] <= 0) or np.any(one[inside] <= 0):
+        raise FitError("a noise density is not positive")
+    f = frequency[inside]
+    log_full = np.log(full[inside])
+    log_one = np.log(one[inside])
+    scale = 1/units
+
+    def residual(p):
+        own = np.exp(p[0]) + np.exp(p[1])/f**p[2]
+        shared = np.exp(p[3]) + np.exp(p[4])/f**p[5]
+        return np.concatenate([np.log(own + shared) - log_full,
+                               np.log(scale*own + scale**2*shared) - log_one])
+
+    white, kf, af = noise_fit(frequency, np.sqrt(full), f_max)
+    start = [math.log(0.8*white), math.log(0.8*kf), af,
+             math.log(0.2*white), math.log(0.2*kf), af]
+    low = [-200, -200, 0.3, -200, -200, 0.3]
+    high = [0, 0, 3.0, 0, 0, 3.0]
+    result = least_squares(residual, start, bounds=(low, high))
+    if not result.success:
+        raise FitError(f"shared noise fit failed: {result.message}")
+    x = result.x
+    own = (math.exp(x[0]), math.exp(x[1]), float(x[2]))
+    shared = (math.exp(x[3]), math.exp(x[4]), float(x[5]))
+    return own, shared
+
+
 def pole_fit(frequency, response, f_max=100e3):
     """Pole of a single-pole low-pass from its complex response.
 
@@ -184,6 +227,27 @@ def pole_fit(frequency, response, f_max=100e3):
     if not 0.9 < math.exp(log_gain) < 1.1:
         raise FitError(f"the pass-band gain is {math.exp(log_gain):.3g}, not near 1")
     return math.exp(log_pole)
+
+
+# ------------------------------------------------------------------------------
+# Code step
+# ------------------------------------------------------------------------------
+
+def step_charge(time, current, t_edge, delay, final, gm, tau, cg, units):
+    """Charge moved onto the gate line for each unit that a code edge turns on.
+
+    current is the output current of a sink whose code changes at t_edge by
+    `units` units, negative for units turned off, and final is its settled
+    value at the new code. gm is the sink's transconductance from G at the
+    new code, and the gate line's deviation decays with tau through its
+    capacitance cg. The current `delay` after the edge sets the charge.
+    """
+    if gm <= 0 or tau <= 0 or cg <= 0 or units == 0 or final == 0:
+        raise FitError("a code-step fit needs a positive gm, tau and cg, units and a final current")
+    deviation = value_at(time, current, t_edge + delay) - final
+    if abs(deviation) > 0.5*abs(final):
+        raise FitError(f"the current {delay:g} s after the edge is not near its final value")
+    return deviation/gm*cg*math.exp(delay/tau)/units
 
 
 def error_db(model, reference):

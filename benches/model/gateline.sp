@@ -3,7 +3,8 @@ TUSMI model parameters, gate-line filter loaded by the array
 * gateline.sp    Gate-line filter block bench for the model
 * ------------------------------------------------------------------------------
 * Vf drives the filter from Y's operating point, so G sees the array's gates
-* biased as in the sink. A second filter with 1 V across it gives Rf.
+* biased as in the sink, at code 7 or code 0 as vcode sets. A second filter
+* with 1 V across it gives Rf.
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -13,11 +14,11 @@ Vrs   rs    0     {vdd}
 Iref  rs    iref  20u
 Rsh   rs    iref  20Meg
 Vout  out   0     1.0
-Vc0   c0    0     {vdd}
+Vc0   c0    0     {vcode}
 Rc0   c0    code0 1k
-Vc1   c1    0     {vdd}
+Vc1   c1    0     {vcode}
 Rc1   c1    code1 1k
-Vc2   c2    0     {vdd}
+Vc2   c2    0     {vcode}
 Rc2   c2    code2 1k
 Vf    yf    0     dc {vg} ac 1
 Vra   ra    0     1

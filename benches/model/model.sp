@@ -25,7 +25,7 @@ Rc2   c2    code2 1k
 NDUT  iref out code0 code1 code2 vdd 0 tusmi_model
 
 * ------------------------------------------------------------------------------
-* Operating point, output sweep, output noise
+* Operating point, output sweep, output noise at codes 7 and 0
 * ------------------------------------------------------------------------------
 .control
 op
@@ -38,5 +38,13 @@ wrdata model_iv.txt -i(Vout)
 noise v(sense) Vout dec 10 10 10meg 1
 setplot previous
 wrdata model_noise.txt onoise_spectrum
+
+* code 0
+alter Vc0 dc 0
+alter Vc1 dc 0
+alter Vc2 dc 0
+noise v(sense) Vout dec 10 10 10meg 1
+setplot previous
+wrdata model_noise0.txt onoise_spectrum
 .endc
 .end

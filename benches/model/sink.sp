@@ -23,7 +23,7 @@ Rc2   c2    code2 1k
 XDUT  iref out code0 code1 code2 vdd 0 tusmi
 
 * ------------------------------------------------------------------------------
-* Operating point, output and reference sweeps, output noise
+* Operating point, output and reference sweeps, output noise at codes 7 and 0
 * ------------------------------------------------------------------------------
 .control
 op
@@ -47,5 +47,13 @@ wrdata sink_iref.txt v(iref)
 noise v(sense) Vout dec 10 10 10meg 1
 setplot previous
 wrdata sink_noise.txt onoise_spectrum
+
+* code 0
+alter Vc0 dc 0
+alter Vc1 dc 0
+alter Vc2 dc 0
+noise v(sense) Vout dec 10 10 10meg 1
+setplot previous
+wrdata sink_noise0.txt onoise_spectrum
 .endc
 .end
