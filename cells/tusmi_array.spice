@@ -19,40 +19,40 @@ XE2N  p2  n2    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.
 XE2P  p2  n2    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
 
 * units, same size as M1
-XU01  a0  g   s01 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ always on
-XU02  a0  g   s02 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU11  a1  g   s11 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ bit 0
-XU12  a1  g   s12 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU21  a2  g   s21 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ bit 1
-XU22  a2  g   s22 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU31  a3  g   s31 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU32  a3  g   s32 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU41  a4  g   s41 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ bit 2
-XU42  a4  g   s42 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU51  a5  g   s51 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU52  a5  g   s52 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU61  a6  g   s61 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU62  a6  g   s62 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU71  a7  g   s71 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XU72  a7  g   s72 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XU01  a0  g   s01 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ always on
+XU02  a0  g   s02 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU11  a1  g   s11 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ bit 0
+XU12  a1  g   s12 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU21  a2  g   s21 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ bit 1
+XU22  a2  g   s22 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU31  a3  g   s31 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU32  a3  g   s32 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU41  a4  g   s41 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ bit 2
+XU42  a4  g   s42 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU51  a5  g   s51 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU52  a5  g   s52 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU61  a6  g   s61 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU62  a6  g   s62 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU71  a7  g   s71 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XU72  a7  g   s72 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * source resistors, matched with M1's
-XRS01 s01 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2 $ 41.6 kOhm, as under M1
-XRS02 s02 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS11 s11 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS12 s12 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS21 s21 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS22 s22 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS31 s31 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS32 s32 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS41 s41 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS42 s42 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS51 s51 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS52 s52 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS61 s61 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS62 s62 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS71 s71 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XRS72 s72 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
+XRS01 s01 vss vss sky130_fd_pr__res_high_po_0p69 l=112 $ 54 kOhm, as under M1
+XRS02 s02 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS11 s11 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS12 s12 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS21 s21 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS22 s22 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS31 s31 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS32 s32 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS41 s41 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS42 s42 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS51 s51 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS52 s52 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS61 s61 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS62 s62 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS71 s71 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS72 s72 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 
 * cascodes
 XK0   d0  cg  a0  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ LVT, 0.12 V of V_DS at 0.45 V out

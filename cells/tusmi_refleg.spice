@@ -14,24 +14,24 @@ XC3   w   cg  z3  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2
 XC4   w   cg  z4  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 * M1, four units of two fingers
-XM1A1 z1  y   s11 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ unit finger, L=8 for flicker noise
-XM1A2 z1  y   s12 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XM1B1 z2  y   s21 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XM1B2 z2  y   s22 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XM1C1 z3  y   s31 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XM1C2 z3  y   s32 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XM1D1 z4  y   s41 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-XM1D2 z4  y   s42 vss sky130_fd_pr__nfet_01v8     w=6   l=8   nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XM1A1 z1  y   s11 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ unit finger; W/L=1.33 keeps V_dsat low for the 0.35 V output
+XM1A2 z1  y   s12 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XM1B1 z2  y   s21 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XM1B2 z2  y   s22 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XM1C1 z3  y   s31 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XM1C2 z3  y   s32 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XM1D1 z4  y   s41 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XM1D2 z4  y   s42 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * source resistors, one a finger, matched with the array's
-XR11  s11 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2 $ 41.6 kOhm, 0.1 V at 2.5 uA
-XR12  s12 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XR21  s21 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XR22  s22 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XR31  s31 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XR32  s32 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XR41  s41 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
-XR42  s42 vss vss sky130_fd_pr__res_high_po_0p69 l=86.2
+XR11  s11 vss vss sky130_fd_pr__res_high_po_0p69 l=112 $ 54 kOhm, 0.135 V at 2.5 uA; gm Rs near 2.6 sets the 1 kHz noise
+XR12  s12 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XR21  s21 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XR22  s22 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XR31  s31 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XR32  s32 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XR41  s41 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XR42  s42 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 
 * loop compensation
 XCC1  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ Cc, 4 x 2.45 pF, 62 deg at ss_cold_lowrc needs near 10 pF

@@ -8,9 +8,10 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 # Unit size (um)
 # ------------------------------------------------------------------------------
-UNIT_W         = 6.0                             # unit finger width
-UNIT_L         = 8.0                             # unit finger length
-RES_L          = 86.2                            # source resistor of one finger
+UNIT_W         = 8.0                             # unit finger width
+UNIT_L         = 6.0                             # unit finger length
+RES_L          = 112.0                           # source resistor of one finger
+M3_W           = 2.5                             # native M3, narrow for the no-reference case
 RES_BARS       = 5                               # straight bars in series, odd
 
 # ------------------------------------------------------------------------------
@@ -437,17 +438,17 @@ def guard_ring():
 # ------------------------------------------------------------------------------
 # Native devices M3 and M4
 # ------------------------------------------------------------------------------
-def native(x0, y0, lengths):
-    """nfet_03v3_nvt fingers 4 um wide with their gates joined on li1 at the
+def native(x0, y0, lengths, width=4.0):
+    """nfet_03v3_nvt fingers with their gates joined on li1 at the
     left. Without lvid Magic extracts nfet_05v0_nvt, and no DRC rule notices.
     Returns the contact rows' li1 bands and the gates' contact point."""
     with frame(x0, y0):
-        bands, gates = fingers(0.0, 4.0, 0.0, lengths, left=0.5)
+        bands, gates = fingers(0.0, width, 0.0, lengths, left=0.5)
         height = bands[-1][3] + 0.085
-        rect("nsdm", -0.125, -0.125, 4.125, height + 0.125)
-        rect("lvtn", -0.8, -0.3, 4.45, height + 0.3)
-        rect("lvid", -0.8, -0.3, 4.45, height + 0.3)
-        rect("hvi", -1.1, -0.6, 4.75, height + 0.6)
+        rect("nsdm", -0.125, -0.125, width + 0.125, height + 0.125)
+        rect("lvtn", -0.8, -0.3, width + 0.45, height + 0.3)
+        rect("lvid", -0.8, -0.3, width + 0.45, height + 0.3)
+        rect("hvi", -1.1, -0.6, width + 0.75, height + 0.6)
         for low, high in gates:
             poly_contact(-0.335, (low + high) / 2)
         rect("li1", -0.5, gates[0][0] + 0.1, -0.17, gates[-1][1] - 0.1)
@@ -457,7 +458,7 @@ def native(x0, y0, lengths):
 
 def feedback_device():
     """M3, body on the substrate. Returns its drain's x."""
-    (source, drain), (gate_x, gate_y) = native(NATIVE_X, M3_Y, [0.9])
+    (source, drain), (gate_x, gate_y) = native(NATIVE_X, M3_Y, [0.9], M3_W)
     mcon(gate_x, gate_y)
     label("met1", "xg", gate_x, gate_y)
 
@@ -465,7 +466,7 @@ def feedback_device():
     vwire("met1", M3_LANE_X, (source[1] + source[3]) / 2, track_y("y"))
     via(M3_LANE_X, track_y("y"))
 
-    drain_x = NATIVE_X + 3.0
+    drain_x = NATIVE_X + M3_W - 0.5
     mcon(drain_x, (drain[1] + drain[3]) / 2)
     vwire("met1", drain_x, (drain[1] + drain[3]) / 2, VDD_Y)
     via(drain_x, VDD_Y)
