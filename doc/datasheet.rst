@@ -17,7 +17,9 @@ output is taken from an array of unit transistors behind a gate-line filter.
 
 The reference current enters ``iref``, which is node X of the Wilson loop. It
 flows through the added diode M4, four replica cascodes and the reference
-transistor M1, which is four units wide. The feedback transistor M3 has its
+transistor M1, which is four units wide. Every unit is two fingers, each with
+its own res_high_po resistor under its source. The native feedback
+transistor M3 has its
 gate on X and its drain on ``vdd``. It drives the master diode M2 and sets
 the gate line Y, which also holds M1's gates, so the loop settles where M1
 carries the reference and each of its units carries 5 uA. A filter of Rf
@@ -36,14 +38,15 @@ Figure                             Value
 ================================== ======================================
 Output current                     5 uA x (code + 1), 5 uA to 40 uA
 Reference current                  20 uA
-Output noise at 100 kHz, code 7    4.78 pA/rtHz to 5.05 pA/rtHz
-Full-scale error, code 7           0.036 % to 0.286 %
-Output range within 1 %            0.45 V to 1.6 V
+Output noise at 100 kHz, code 7    1.92 pA/rtHz to 2.61 pA/rtHz
+Output noise at 1 kHz, code 7      17.0 pA/rtHz to 27.7 pA/rtHz
+Full-scale error, code 7           0.101 % to 0.301 %
+Output range within 1 %            0.45 V to 1.6 V (0.35 V, locked corners)
 Supply                             1.62 V to 1.98 V
-Supply current, tt                 10.9 uA
-Model against transistors, 100 kHz 0.005 dB to 0.023 dB
+Supply current, tt                 11.3 uA
+Model against transistors, 100 kHz -0.008 dB to -0.001 dB
 Temperature                        -40 C to 125 C
-Core area (drawn core only)        6,966 um2
+Core area (drawn core only)        23,381 um2
 ================================== ======================================
 
 The signal path is shown below.
@@ -68,9 +71,9 @@ Cell             Contents
 ``tusmi``        Top level: core, bias branch and filter, closes the loop
 ``tusmi_core``   Reference leg, master and array, drawn as one core
 ``tusmi_refleg`` M4, four replica cascodes, M1 (four units), Cc
-``tusmi_master`` M3 (drain on ``vdd``) and the master diode M2
+``tusmi_master`` Native M3 (drain on ``vdd``) and the master diode M2
 ``tusmi_bias``   Feeder on Y, 1:4 pfet mirror, wide-swing LVT diode
-``tusmi_filter`` Rf of 5 MOhm and Cf of 36 pF, from Y to G
+``tusmi_filter`` Rf of 5 MOhm and Cf of 62 pF, from Y to G
 ``tusmi_array``  Eight units with cascodes, transmission gates, bit drivers
 ================ ===========================================================
 
@@ -105,10 +108,10 @@ Parameter                       Min     Typ     Max     Unit   Note
 =============================== ======= ======= ======= ====== ==========================================
 Supply ``vdd``                  1.62    1.8     1.98    V
 Temperature                     -40     27      125     C
-Output voltage ``out``          0.45    1.0     1.6     V      Down to 0.35 V as a stretch row, met
+Output voltage ``out``          0.45    1.0     1.6     V      Down to 0.35 V at the locked corners (stretch row)
 Reference current                       20              uA     Into ``iref``, sourced from ``vdd``
 Reference source impedance              20              MOhm   In parallel with the reference, with its noise
-Room at ``iref`` below ``vdd``  0.369                   V      At ss_cold, CI run, section 7
+Room at ``iref`` below ``vdd``  0.426                   V      At ss_cold, CI run, section 7
 Code input, low                         0               V      ``vss``
 Code input, high                        ``vdd``         V      Driven through 1 kOhm with 1 ns edges in the testbenches
 =============================== ======= ======= ======= ====== ==========================================
@@ -116,8 +119,8 @@ Code input, high                        ``vdd``         V      Driven through 1 
 The output must not stand above ``vdd`` for long. In the power-up bench,
 ``out`` is held at 1.0 V while ``vdd`` ramps from 0 V, and the sink then draws
 6.5 mA at tt and 15.6 mA at ff_hot from ``out`` at the start of the ramp,
-falling below 0.1 mA within 0.64 us at tt and 2.1 us at ff_hot (curves run,
-extracted core). The likely path is the drain junctions of the switches'
+falling below 0.1 mA within 1.5 us at tt and 2.3 us at ff_hot (curves run,
+extracted core, samples at most 1 us apart). The likely path is the drain junctions of the switches'
 pfets, whose wells sit on ``vdd``. A front end that powers ``out`` before
 ``vdd`` must limit this current.
 
@@ -157,7 +160,7 @@ always schematic with estimated wire loads.
 Run              Command                                                  Core
 ================ ======================================================== ==========================
 CI run           ``make test`` in ``.ci/run`` on a clean clone            extracted
-Curves run       ``make curves``, then ``make plots``, on commit 42cdcc0  extracted
+Curves run       ``make curves``, then ``make plots``                     extracted
 Margins run      ``make margins``, four locked corners                    schematic
 Shares run       ``make shares``, four locked corners                     schematic
 Crossings run    ``make crossings``, fourteen corners between the locked  extracted, margins bench
@@ -174,27 +177,33 @@ Verdict column repeats the marks recorded with the CI run.
 ================== ====================== ======= ======= ======= ============= =============================
 Row                Limit                  tt      ss_cold ff_hot  ss_cold_lowrc Verdict
 ================== ====================== ======= ======= ======= ============= =============================
-``noise_100k``     <= 6 pA/rtHz           4.82    4.78    5.05    4.93          met, extracted
-``headroom``       <= 1 %                 0.126   0.260   0.112   0.260         met, extracted
-``fullscale``      -1.5 % to 1.5 %        0.189   0.036   0.286   0.036         met, extracted
-``ratio_mismatch`` \|mean\| + 3 sigma     0.725                                 met, extracted, 50 samples
+``noise_100k``     <= 6 pA/rtHz           2.21    1.92    2.61    2.21          met, extracted
+``headroom``       <= 1 %                 0.048   0.040   0.144   0.049         met, extracted
+``fullscale``      -1.5 % to 1.5 %        0.200   0.101   0.301   0.116         met, extracted
+``ratio_mismatch`` \|mean\| + 3 sigma     0.329                                 met, extracted, 50 samples
                    <= 4 %
-``loop_pm``        >= 55 deg              74.6    75.7    73.0    71.7          met, extracted
-``supply``         <= 30 uA               10.9                                  met, extracted
-``function_tt``    <= 1.5 %               0.207                                 met, extracted
-``function``       <= 1.5 %               0.207   0.069   0.302   0.040         met, extracted
-``powerup``        <= 3 ms                1.46    1.78    1.17    1.08          met, extracted
-``model_noise``    -1.5 dB to 1.5 dB      0.0075  0.0050  0.0123  0.0230        met, model against extracted
-``model_in_100k``  <= 6 pA/rtHz           4.82    4.79    5.06    4.95          met, model (own row)
-``noise_1k``       <= 30 pA/rtHz          80.6    76.2    83.5    89.4          stretch, missed
-``headroom_035``   <= 1 %                 0.184   0.260   0.360   0.260         stretch, met
+``loop_pm``        >= 55 deg              84.8    85.9    83.3    83.7          met, extracted
+``supply``         <= 30 uA               11.3                                  met, extracted
+``function_tt``    <= 1.5 %               0.262                                 met, extracted
+``function``       <= 1.5 %               0.262   0.191   0.346   0.140         met, extracted
+``powerup``        <= 3 ms                2.02    2.42    1.66    1.50          met, extracted
+``model_noise``    -1.5 dB to 1.5 dB      -0.006  -0.008  -0.005  -0.001        met, model against extracted
+``noise_1k``       <= 30 pA/rtHz          21.8    17.0    27.7    26.6          stretch, met
+``headroom_035``   <= 1 %                 0.369   0.187   0.808   0.089         stretch, met
+``noise_1k_own``   <= 30 pA/rtHz          21.8    17.0    27.7    26.6          met, extracted (own row)
+``model_in_100k``  <= 6 pA/rtHz           2.21    1.91    2.61    2.21          met, model (own row)
+``model_in_1k``    <= 30 pA/rtHz          21.8    17.0    27.6    26.6          met, model (own row)
+``noref``          <= 1 %                 0.383   0.283   0.752   0.284         met, extracted (own row)
 ================== ====================== ======= ======= ======= ============= =============================
 
 The model's rows compare the Verilog-A model, fitted at each corner by the
-model bench, with the transistors of the same run (section 9).
-``model_in_100k`` is the project's own row. It holds the model's own 100 kHz
-noise to the specification's limit, so that a long sweep on the model stands
-for the transistors.
+model bench, with the transistors of the same run (section 9). The last four
+rows are the project's own. ``noise_1k_own`` holds the 1 kHz stretch limit as
+a binding row now that it is met. ``model_in_100k`` and ``model_in_1k`` hold
+the model's own noise to the specification's limits, so that a long sweep on
+the model stands for the transistors. ``noref`` holds the output with no
+reference source, which a native M3 could otherwise keep on when hot
+(section 6.6).
 
 Each row is measured as given in the table below.
 
@@ -217,14 +226,19 @@ Row                Measurement
                    final value
 ``model_noise``    Verilog-A model against the transistors, output noise at 100 kHz, code 7,
                    in dB, parameters from the same corner's block benches
-``model_in_100k``  The model's own output noise at 100 kHz, code 7, ``out`` at 1.0 V
 ``noise_1k``       Output current noise at 1 kHz, code 7, ``out`` at 1.0 V (stretch)
 ``headroom_035``   As ``headroom``, with ``out`` swept from 0.35 V (stretch)
+``noise_1k_own``   As ``noise_1k``, held as a binding row
+``model_in_100k``  The model's own output noise at 100 kHz, code 7, ``out`` at 1.0 V
+``model_in_1k``    The model's own output noise at 1 kHz, code 7, ``out`` at 1.0 V
+``noref``          Code 7 current with no reference source and the 20 MOhm shunt kept,
+                   ``out`` at 1.0 V, 5 ms after a 10 us supply ramp, as a share of 40 uA
 ================== ==========================================================================
 
-The crossings run held the full-scale, loop, headroom, noise and power-up rows
-at all fourteen corners between the locked ones, on the extracted core. Its worst figures are given in the TUSMI
-design notes, note 10.
+The crossings run held every binding row and every own row at all fourteen
+corners between the locked ones, on the extracted core. The 0.35 V stretch
+row read up to 1.59 % at three hot crossings with high R/C or the ss or fs
+process. The worst figures are given in the TUSMI design notes, note 10.
 
 5. Typical curves
 =================
@@ -240,7 +254,7 @@ model in their place.
 
    Output current noise from 10 Hz to 10 MHz at code 7, transistors (solid)
    and model (dashed). The model's white floor leaves the transistors above
-   3 MHz, where parasitic poles of the array lift their noise.
+   2 MHz, where parasitic poles of the array lift their noise.
 
 .. figure:: tusmi_iv.png
 
@@ -278,8 +292,8 @@ M3's drain, such as a pfet diode feeding the bias branch, would leave no room
 for the master's leg at 1.62 V and -40 C, so M3 would leave saturation and
 the full scale would collapse. The bias branch therefore has its own feeder on
 Y (section 6.4). The array copies M1 rather than M2 because the loop forces
-M1's current to equal the reference. The margins run gives M3 at least 847 mV and M2 at least
-441 mV above V_dsat (schematic core).
+M1's current to equal the reference. The margins run gives M3 at least 653 mV and M2 at least
+461 mV above V_dsat (schematic core).
 
 6.2 Added diode M4
 ------------------
@@ -290,7 +304,7 @@ cascodes and the array's cascodes work at similar drain voltages. M4 is a
 native nfet_03v3_nvt, because an LVT diode in its place left too little
 voltage across the replica cascodes at ff_hot. At hot corners the native M4
 runs in its linear region, since its threshold is below zero. This is
-harmless, because the replica cascodes keep about 395 mV of margin there
+harmless, because the replica cascodes keep at least 122 mV of margin there
 (crossings run, margins bench on the schematic core).
 
 6.3 Replica cascodes on M1
@@ -300,7 +314,7 @@ Four copies of the array's LVT cascode, gated by CG, sit between M1 and M4.
 With M4 alone above M1, M1's drain would drift with temperature away from the
 array drains, far enough to put M1 in its linear region at ff_hot. With the
 replicas, M1's drain equals the array drains by construction. The margins run
-gives V_Z - V_DA within 2.04 mV at every corner (schematic core, table in
+gives V_Z - V_DA within 3.95 mV at every corner (schematic core, table in
 section 6.10).
 
 6.4 Wide-swing bias branch and LVT cascodes
@@ -313,29 +327,40 @@ that output voltage. The branch is a feeder nfet of a quarter unit on Y, a
 1:4 pfet mirror that makes one unit current, and a weak LVT diode that sets
 CG. The feeder takes its gate from Y rather than G, so CG comes up with the
 master and not a filter time constant later, and its small size keeps the
-load on Y light. The CI run gives the branch at least 268 mV of
-saturation margin (extracted core, ss_cold).
+load on Y light. The feeder carries four unit resistors in series at a
+quarter of the unit current, and the diode one, so CG rises with the units'
+sources. The CI run gives the branch at least 136 mV of saturation margin,
+less the resistor drops (extracted core, ss_cold).
 
 6.5 Gate-line RC filter outside the loop
 ----------------------------------------
 
 Rf (five 1 MOhm pieces of res_high_po_0p35, 5 MOhm) and Cf (nine
-cap_mim_m3_1 pieces, 36 pF) pass Y to G. With the unit gates, G sees 40 pF,
-which puts the filter pole near 800 Hz. The filter keeps the noise of the
-reference, the reference leg and the master off the array at 100 kHz. It sits
-outside the Wilson loop, so the loop sees only Rf's end capacitance at Y and
-not the filter pole. The filter's time constant is held by the power-up row,
-which needs about 6.8 time constants within 3 ms at ss_cold. Rf's own noise
-dominates at 1 kHz, which is why ``noise_1k`` is missed (section 11).
+cap_mim_m3_1 pieces of 58.7 um, 62 pF) pass Y to G. With the unit gates, G
+sees 65 pF at tt, which puts the filter pole near 460 Hz (model bench, CI
+run). The filter keeps the noise of the reference leg and the master off the
+array. It sits outside the Wilson loop, so the loop sees only Rf's end
+capacitance at Y and not the filter pole. The filter's time constant is held
+by the power-up row, which needs about 6.8 time constants within 3 ms at
+ss_cold. Rf's own noise still sets the 1 kHz figure (21.3 of 22.4 pA/rtHz at
+tt, shares run, schematic core). Cf grew by 1.7 in area with the degenerated
+units, rather than Rf, because the worst 1 kHz case is at low R/C and hot,
+where the pole sits near 1 kHz and a larger Rf adds noise about as fast as it
+filters it.
 
-6.6 M3 in its own p-well, body on Y
------------------------------------
+6.6 Native M3
+-------------
 
-M3 is an nfet_01v8_lvt in an isolated p-well with its body on Y and its drain
-on ``vdd``. With its body on ``vss`` it would put X at 1.34 V to 1.45 V at
-ss_cold against a 1.62 V supply (hand calculation, TUSMI design review,
-finding 4), which leaves no room for a real reference source. With the body on its source, X sits 0.369 V below ``vdd`` at ss_cold
-(section 7). M3 is wide (48 um at L = 0.5 um) for the same reason.
+M3 is a native nfet_03v3_nvt of W = 2.5 um, L = 0.9 um, with its body on
+``vss`` and its drain on ``vdd``. The degenerated units raise Y, and X with it,
+by the resistor drop. The first sink's LVT M3 in its own p-well, body on Y,
+then left 0.22 V of room at ``iref`` at ss_cold, and a wider LVT gains only
+73 mV a decade of width (TUSMI design review, D2). The native device's low
+threshold gives the room back, 0.426 V at ss_cold (section 7). Its threshold
+goes negative when hot, so a wide native M3 would hold Y up and keep the
+array on with no reference source (1.83 % of full scale at sf, 1.62 V, 125 C
+with W = 48 um). M3 is therefore narrow, sized from that case, which the
+``noref`` row holds to 1 % of full scale.
 
 6.7 Compensation capacitor Cc on X
 ----------------------------------
@@ -344,7 +369,10 @@ X is the loop's high-impedance node, so Cc there sets the dominant pole. The
 first cut's Cc, half the present value, missed the 55 deg limit at
 ss_cold_lowrc, because a low MIM corner shrinks Cc while the second pole at Y
 stays on gate capacitance. Cc is now four 35 um x 35 um pieces of
-cap_mim_m3_1 (9.8 pF), and ``loop_pm`` reads at least 71.7 deg (CI run, extracted core). The loop
+cap_mim_m3_1 (9.8 pF), and ``loop_pm`` reads at least 83.3 deg (CI run, extracted core). The
+degenerated M1 has a lower transconductance, which moved the crossover from
+2.2 MHz to 3.2 MHz down to 0.82 MHz to 1.23 MHz (CI run against the first
+sink's). The loop
 bench injects a voltage and a current at the break and combines them, because
 a single voltage injection at M3's gate reads the margin high.
 
@@ -359,20 +387,36 @@ a pfet because ``out`` reaches 1.6 V, where an nfet alone with its gate at
 gate, held on, so every unit sees the same series drop. The switches use
 L = 0.5 um to keep their off-state leakage low when hot.
 
-6.9 Unit size
--------------
+6.9 Degenerated units
+---------------------
 
-The units are W = 12 um, L = 8 um in two fingers. The long channel lowers the
-flicker noise, and the large area lowers the mismatch. A smaller unit cannot
-meet the 100 kHz noise and the saturation margin together, because the kit's
-channel noise near this bias is about 4kT x 2.5 x gm and flicker noise is
-worst when cold. Every unit is its own instance, so each draws its own
-mismatch.
+Every matched unit (M1's four, M2 and the eight array units) is two fingers
+of W = 8 um, L = 6 um, and each finger has its own res_high_po_0p69 resistor
+of L = 112 um (54 kOhm, 0.135 V at 2.5 uA) under its source. The first sink
+had undegenerated units of W = 12 um, L = 8 um, and missed the 1 kHz stretch
+row at 76 to 89 pA/rtHz, because Rf's thermal noise on G reached the output
+through the array's full transconductance. The resistor lowers a unit's
+transconductance to 20.8 uS at tt (model bench, CI run), so every voltage
+noise on G, Y and the units' own gates reaches the output reduced, and the
+resistors' own 4kT/R takes the place of most of the channel noise. The
+1 kHz figure fell to 17.0 to 27.7 pA/rtHz and the 100 kHz figure from 4.8 to
+5.1 pA/rtHz to 1.9 to 2.6 pA/rtHz (CI run, extracted core).
+
+Each finger has its own resistor, in its own column, so the resistors share
+the units' common centroid, and every resistor tracks the others in
+temperature. The 0.69 um bar reads 0.57 % of ratio mismatch against 1.02 %
+for a 0.35 um bar of the same resistance (TUSMI design review, D5). A unit of
+W = 6 um, L = 8 um a finger lost the 0.35 V stretch row when hot, because
+each unit needs I x Rs + V_dsat. The wider finger has a lower V_dsat, and the
+longer resistor holds its degenerated transconductance, and with it the
+1 kHz noise, where it was (TUSMI design notes, note 15). Every unit is its
+own instance, so each draws its own mismatch.
 
 6.10 Operating point
 --------------------
 
-The operating point at code 7 with ``out`` at 1.0 V is given below. The
+The operating point at code 7 with ``out`` at 1.0 V is given below. Every
+margin is V_DS - V_dsat less the drop across the device's source resistor. The
 bias-branch margin comes from the CI run's full-scale bench on the extracted
 core. The
 other figures name devices and nets inside the core, so they come from the
@@ -381,11 +425,13 @@ margins run on the schematic core.
 ================================ ========== ======= ======= ======= =============
 Figure                           Core       tt      ss_cold ff_hot  ss_cold_lowrc
 ================================ ========== ======= ======= ======= =============
-Bias-branch margin (mV)          extracted  486     268     393     268
-V_Z - V_DA (mV)                  schematic  -0.90   1.67    -2.04   1.67
-Array drain V_DA (V)             schematic  0.231   0.182   0.291   0.182
-M3 margin V_DS - V_dsat (mV)     schematic  1061    847     1277    847
-M2 margin V_DS - V_dsat (mV)     schematic  538     615     441     615
+Bias-branch margin (mV)          extracted  410     136     416     174
+V_Z - V_DA (mV)                  schematic  -1.98   1.15    -3.95   0.60
+Array drain V_DA (V)             schematic  0.372   0.333   0.423   0.297
+Array unit margin (mV)           schematic  115     90      141     91
+M1 finger margin (mV)            schematic  114     92      137     91
+M3 margin V_DS - V_dsat (mV)     schematic  882     653     1111    699
+M2 margin V_DS - V_dsat (mV)     schematic  558     637     461     629
 ================================ ========== ======= ======= ======= =============
 
 6.11 What the sink does not do
@@ -407,17 +453,17 @@ code 7 with ``out`` at 1.0 V, printed by the full-scale bench in the CI run
 ================ ==============================
 Corner           Room at ``iref`` below ``vdd``
 ================ ==============================
-tt               0.678 V
-ss_cold          0.369 V
-ff_hot           1.018 V
-ss_cold_lowrc    0.369 V
+tt               0.772 V
+ss_cold          0.426 V
+ff_hot           1.151 V
+ss_cold_lowrc    0.481 V
 ================ ==============================
 
-The room is smallest at the slow cold corners, where the supply is lowest and
-M3's threshold is highest. The crossings run read 0.347 V at fs, 1.62 V,
--40 C with low R/C (extracted core). A simple pfet mirror fits in this room
-as the reference source. A stacked pfet cascode does not fit at the slow cold
-corners.
+The room is smallest at the cold corners, where the supply is lowest and
+M3's threshold is highest. The crossings run read 0.432 V at fs, 1.62 V,
+-40 C (extracted core). A simple pfet mirror fits in this room as the
+reference source. A stacked pfet cascode, which needs near 0.5 V, does not fit
+at the cold corners.
 
 8. Code steps
 =============
@@ -426,9 +472,9 @@ A code step disturbs ``out`` twice. When a group turns on, its cascode
 drains, which sat near ``vss`` while the group was off, are charged from
 ``out`` within nanoseconds, and a smaller spike follows a turn-off. The units
 of a group that was off also sit in their linear region, so switching them
-moves charge onto G. After a step from code 0 to 7 the current stands 8 % to
-11 % high (43.2 uA to 44.3 uA after the first microsecond) and then settles
-with the filter's time constant, Rf times C_G, about 0.22 ms at tt.
+moves charge onto G. After a step from code 0 to 7 the current stands 5.4 %
+to 6.6 % high 10 us after the edge (model bench, CI run) and then settles with
+the filter's time constant, Rf times C_G, about 0.34 ms at tt.
 
 The table below gives both parts for the largest steps, code 0 to 7 and back,
 with ``out`` held at 1.0 V by an ideal source (codestep bench, curves run,
@@ -442,21 +488,22 @@ the edge.
 Corner         Step   Spike (pC)   Whole (pC)   Peak (uA) Dip (uA)  Settling to 1 %
                                                                     (us)
 ============== ====== ============ ============ ========= ========= ===============
-tt             0 to 7 4.29         807          1233      -55.7     486
-tt             7 to 0 -0.379       -98.2        117       3.99      489
-ss_cold        0 to 7 3.73         846          955       -42.0     547
-ss_cold        7 to 0 -0.329       -103         82.8      3.85      547
-ff_hot         0 to 7 4.92         773          1388      -73.4     431
-ff_hot         7 to 0 -0.433       -93.8        211       -34.2     434
-ss_cold_lowrc  0 to 7 4.48         635          953       -42.0     366
-ss_cold_lowrc  7 to 0 -0.411       -77.1        82.8      3.85      367
+tt             0 to 7 4.01         846          1781      -59.9     624
+tt             7 to 0 -0.227       -105         124       3.95      635
+ss_cold        0 to 7 3.78         911          1530      -44.6     703
+ss_cold        7 to 0 -0.200       -113         89.2      3.73      713
+ff_hot         0 to 7 4.28         788          1823      -81.6     551
+ff_hot         7 to 0 -0.255       -97.4        229       -36.7     563
+ss_cold_lowrc  0 to 7 4.04         684          1411      -44.7     477
+ss_cold_lowrc  7 to 0 -0.259       -84.7        89.2      3.79      486
 ============== ====== ============ ============ ========= ========= ===============
 
-A front end fed from ``out`` must therefore allow 0.37 ms to 0.55 ms after a
+A front end fed from ``out`` must therefore allow 0.48 ms to 0.71 ms after a
 code change before it relies on the current, and must tolerate a spike of up
-to 1.4 mA lasting nanoseconds, during which the sink briefly sources up to
-73 uA. The function bench, which holds each code for 1 ms, reads every code within
-0.30 % (section 4).
+to 1.8 mA lasting nanoseconds, during which the sink briefly sources up to
+82 uA. The function bench, which holds each code for 1 ms, reads every code
+within 0.35 % (section 4). The larger Cf of the degenerated sink lengthened
+the settling from 0.37 ms to 0.55 ms in the first sink.
 
 9. Behavioural model
 ====================
@@ -476,12 +523,17 @@ where V is the output voltage, each c is a tanh step of its code pin about
 V_G is the voltage on an internal gate node behind Rf and C_G, driven by the
 deviation of the reference current from the one it was fitted at, scaled so
 that the output follows the reference as a mirror does. The reference pin is
-a voltage vx with a slope rx, and ``vdd`` draws idd.
+a voltage vx with a slope rx, and ``vdd`` draws idd. The gate node holds
+C_G + (8 - n) cu, because each unit that is off sits in its linear region and
+adds cu of channel to G, and a charge qu n is moved onto it, so each unit that
+turns on moves qu onto G and the output kicks high after a code step, as the
+transistors do.
 
 The output noise is the array's own white and flicker current noise, n/8 of
-its code 7 value, plus the gate line's voltage noise times n gmu. The gate
-line's noise is the master's white and flicker voltage noise at Y and Rf's
-4kTR, both through the Rf and C_G low-pass.
+its code 7 value, plus a shared part from the cascode bias, (n/8)^2 of its
+code 7 value, both times k(V)^2, plus the gate line's voltage noise times
+n gmu. The gate line's noise is the master's white and flicker voltage noise
+at Y and Rf's 4kTR, both through the Rf and C_G low-pass.
 
 9.2 Parameters from the block benches
 -------------------------------------
@@ -503,32 +555,42 @@ Array, G held       gmu, the gates' capacitance, and the master's noise at Y
 Array, G loaded     The array's own noise, with G fed through a noiseless Rf
                     and C_G, so that the bias noise coupled onto G through the
                     units' gate-drain capacitance is counted as in the sink
+Array, code 0       cu and the shared noise, from the array and gate-line
+                    benches run at code 0
+Code step           qu, from the transistors' current 10 us after a step
+                    from code 0 to 7
 =================== =========================================================
 
-The table below gives the fitted parameters from the curves run, which the CI
-run repeats.
+The table below gives the fitted parameters from the model bench of the CI
+run.
 
 ======================== ======= ======= ======= =============
 Parameter                tt      ss_cold ff_hot  ss_cold_lowrc
 ======================== ======= ======= ======= =============
-Iu (uA)                  5.0094  5.0018  5.0143  5.0018
-go (%/V)                 0.201   0.433   0.130   0.433
-vk (mV)                  103.0   83.2    132.0   83.2
-mk                       1.088   1.064   1.126   1.064
-gmu (uS)                 56.3    65.4    47.1    65.4
+Iu (uA)                  5.010   5.005   5.015   5.006
+go (%/V)                 0.038   0.067   0.029   0.081
+vk (mV)                  182.6   183.3   189.4   149.3
+mk                       1.609   1.821   1.436   1.582
+gmu (uS)                 20.8    20.3    20.8    25.0
 Rf (MOhm)                5.33    5.70    4.99    4.27
-C_G (pF)                 41.6    46.3    37.1    37.7
-Filter pole (Hz)         719     603     859     989
-Array white noise (pA)   4.17    3.96    4.54    4.05
-Array flicker exponent   0.837   0.834   0.839   0.830
-Y white noise (nV)       12.1    9.5     16.0    9.5
-vx (V)                   1.122   1.251   0.962   1.251
-rx (kOhm)                6.39    5.40    7.84    5.40
-idd (uA)                 10.9    10.8    12.2    10.8
+C_G (pF)                 64.7    72.2    57.7    57.9
+Filter pole (Hz)         461     387     553     644
+cu (pF)                  0.434   0.443   0.407   0.412
+qu (fC)                  137     142     136     115
+Array white noise (pA)   2.01    1.70    2.41    1.92
+Array flicker exponent   0.842   0.843   0.842   0.844
+Shared white noise (pA)  0.294   0.344   0.318   0.389
+Y white noise (nV)       17.3    15.2    20.6    13.7
+vx (V)                   1.028   1.194   0.829   1.139
+rx (kOhm)                17.7    17.4    18.4    14.7
+idd (uA)                 11.3    11.2    12.5    11.2
 ======================== ======= ======= ======= =============
 
 Noise densities are per rtHz. The model reads the transistors' 100 kHz noise
-within 0.023 dB and their 1 kHz noise within 0.007 dB at every corner. Its
+within 0.008 dB, their 1 kHz noise within 0.013 dB and their code-0 noise
+within 0.005 dB at every corner. After a step from code 0 to 7 the
+transistors stand 5.4 % to 6.6 % high 10 us after the edge, and the model
+follows them within 0.12 %. Its
 full-scale current is the transistors' own, because Iu is fitted there. The
 bench writes the parameters
 as a ``.model`` card, ``model_params.spice``, in each corner's run folder.
@@ -536,10 +598,11 @@ as a ``.model`` card, ``model_params.spice``, in each corner's run folder.
 9.3 Limits of the model
 -----------------------
 
-The model has no power-up, no code-step spike or overshoot, no mismatch and
-no supply dependence beyond the code thresholds. Its knee is fitted at code 7
+The model has no power-up, no code-step spike, no mismatch and no supply
+dependence beyond the code thresholds. It carries the slow kick after a code
+step, but not the nanosecond spike of section 8. Its knee is fitted at code 7
 and applied to every code, and it still sinks 2.5 % of its current at 0 V.
-Above 3 MHz it leaves out the array's parasitic poles (section 5).
+Above 2 MHz it leaves out the array's parasitic poles (section 5).
 
 10. Layout
 ==========
@@ -556,60 +619,70 @@ The 13 matched units (M1's four, M2 and the eight array units) and their
 cascodes stand in two mirrored rows of 15 columns, with shorted dummies at
 both ends. Each unit has one finger in the upper row and one at the mirrored
 column of the lower row, so M1, M2, the always-on unit and every binary group
-share the centroid in the middle. M3 sits in its own p-well on the left with
-M4 below it. The transmission gates and bit drivers are on the right, and
-Cc's four MIM tiles lie over the core. The source straps are met1, fed from
-each row's centre.
+share the centroid in the middle. Each finger's source resistor is five
+straight bars in the finger's own column beside its row, with five shorted
+dummy bars at each end of each resistor row. The native M3 and M4 sit on the
+left, and the transmission gates and bit drivers on the right. Cc's four MIM
+tiles lie in a row below the matched rows, and a ``vss`` plate on met3 covers
+every matched gate alike, so every group has the same metal above its gates
+(10.0 % met2 and 100 % met3, measured from the GDS).
 
 The figures of the drawn core from the CI run are given below.
 
 =============================== ===================================
 Figure                          Value
 =============================== ===================================
-Size                            153.8 um x 45.3 um, 6,966 um2
-Wiring capacitance (extracted)  1,066 fF
+Size                            178.2 um x 131.2 um, 23,381 um2
+``x`` to ``vss`` (extracted)    33.9 fF
 DRC, KLayout deck and Magic     no violation
-LVS, Magic and netgen           59 devices and 11 ports match
+capm.10, ``make capm``          no violation
+LVS, Magic and netgen           98 devices and 11 ports match
 =============================== ===================================
 
-Extraction is of capacitance only, so the strap resistance is never
-simulated. A hand calculation gives at most 11.7 uV of source drop spread from
-unit to unit, or 0.014 % of a unit's current (TUSMI design notes, note 9).
+No nwell, diffusion, tap, poly, li1 or met1 lies under or across a MIM tile
+(the kit's rule capm.10). Neither deck that signoff runs has that rule, so
+``make capm`` checks it in the form of the kit's full KLayout deck. Extraction
+is of capacitance only, so the wiring resistance to each source resistor is
+never simulated. Near 1 Ohm against 54 kOhm, it moves a finger's current by
+under 0.01 % (hand estimate, TUSMI design notes, note 14).
 
 11. Sign-off and open items
 ===========================
 
 Two configurations sign the sink off. ``signoff/tusmi.toml`` is of kind
-models and holds every locked row of section 4 and the model's own row, run
-on the extracted core with the bias branch and the filter schematic.
+models and holds every locked row of section 4 and the project's own rows,
+run on the extracted core with the bias branch and the filter schematic.
 ``signoff/core.toml`` is of kind analog and holds the core's DRC, LVS and
-extraction with one full-scale row around the drawn core. In the CI run both
-ended SIGNOFF PASS, with every binding row met and only the stretch row
-``noise_1k``, which gates nothing, missed.
+extraction with one full-scale row around the drawn core. In the CI run every
+row was met, both stretch rows included. ``signoff/core.toml`` ended
+SIGNOFF PASS, and ``signoff/tusmi.toml`` SIGNOFF OPEN, because three of its
+fault entries cannot pass in signoff 1.6c (below).
 
-Each configuration carries planted faults, and the CI run caught each one.
-Swapping the bias branch's pfet mirror widths fails ``headroom``. Cf entered
-ten times too small (each MIM plate 4.5 um long in place of 45 um) moves the
-model's filter pole from 719 Hz to 3.46 kHz at tt and fails both
-``noise_100k`` on the transistors and ``model_in_100k`` on the model.
+Each configuration carries planted faults. Swapping the bias branch's pfet
+mirror widths fails ``headroom``. Cf entered ten times too small (each MIM
+plate 5.87 um long in place of 58.7 um) fails ``noise_1k_own`` on the
+transistors and ``model_in_1k`` on the model. With the units degenerated its
+100 kHz noise stays under 6 pA/rtHz, so the 100 kHz rows no longer see it.
 Strapping the replica cascodes' gates to ``x`` in the layout script fails
-LVS.
+LVS. The code bits inverted in the array's schematic and its layout script
+alike leave one unit on at code 7, and the noise, supply and power-up benches
+then stop with a reason rather than print a figure of a dead sink.
 
 The open items are listed below.
 
-- The stretch row ``noise_1k`` is missed at every corner, worst 89.4 pA/rtHz
-  at ss_cold_lowrc against 30 (CI run, extracted core). Rf's own noise gives
-  78.3 pA/rtHz of it at tt (shares run, schematic core), and the power-up row
-  holds the filter's time constant. By hand estimate, meeting the row needs
-  Rf near 0.4 MOhm with near 480 pF on G, or a faster start-up path around
-  Rf (TUSMI design notes, note 2). Neither has been tried. The row gates
-  nothing.
+- signoff 1.6c counts a row that gives no value as a crash and never as a
+  caught fault, so the code-inversion entries on ``noise_100k``, ``supply``
+  and ``powerup`` cannot pass. They stand open on the pending list, and a
+  fourth entry runs ``make alive`` on the faulty copy, which sees each bench
+  stop at 5.0 uA at every corner.
+- Neither DRC deck that signoff runs has the kit's rule capm.10, and
+  ``make capm`` stands in for it (section 10).
 - signoff 1.6c renames a probe of a net inside an extracted cell only when
   that cell is the deck's top instance, so a probe inside the core stops
-  ngspice. V_Z - V_DA is therefore read on the schematic core by the margins
-  run. The two operating points differ little, with a full-scale error of
-  0.1884 % on the schematic core and 0.1886 % on the extracted core at tt
-  (TUSMI design notes, note 7).
+  ngspice. V_Z - V_DA and the saturation margins are therefore read on the
+  schematic core by the margins run. The two operating points differ little,
+  with a full-scale error of 0.2028 % on the schematic core and 0.2002 % on
+  the extracted core at tt (TUSMI design notes, note 7).
 - Two budgets of the design have no testbench and were not measured: the
   off-state leakage into ``out`` and the transmission-gate drop at a 0.45 V
   output. No row judges either.

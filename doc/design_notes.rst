@@ -12,7 +12,10 @@ that it stands. Every figure names the run that made it and says whether the
 core was simulated from its schematic or from its extracted layout. The bias
 branch and the filter are always schematic. Runs named "per corner" are
 ``signoff sim signoff/tusmi.toml BENCH --corner C``, one bench and one corner
-at a time, on the commit that drew the core (2026-12-25, signoff 1.6c).
+at a time (2026-12-25, signoff 1.6c). Notes 1 to 9 and 11 were written for the
+first drawn core, before its units were degenerated, and their figures are of
+that sink. Notes 10 and 12 to 16 are of the degenerated sink and its redrawn
+core.
 
 1. False code-1 error in the transient benches
 ==============================================
@@ -50,9 +53,9 @@ only a larger Cf at a smaller Rf helps within a fixed time constant. The time
 constant itself is held by the power-up row, which needs 6.8 time constants
 within 3 ms at ss_cold. Meeting 30 pA/rtHz needs the filter share near
 22 pA/rtHz, which takes Rf near 0.4 MOhm and near 480 pF on G (near
-0.24 mm2 of cap_mim_m3_1), or a faster start-up path around Rf. No attempt
-at either has been made yet. The row is a stretch row, so it gates nothing,
-and it stands on the pending list with its figure.
+0.24 mm2 of cap_mim_m3_1), or a faster start-up path around Rf. Neither was
+taken. A resistor under every matched unit lowers the array's transconductance
+instead, and the row is now met at every corner (note 13).
 
 3. Bias branch noise over its budget
 ====================================
@@ -158,8 +161,8 @@ The first layouts failed their checks in four ways, each fixed in
 - A full met4 top plate on each Cc tile gave 0.45 pF from x to ``vss`` in
   Magic's extraction, a met4-to-met3 term that the capm between them would
   screen. The top plate is now drawn as met4 strips over the via3 columns,
-  which brings the term down to 0.35 pF (3.6 % of Cc). The remainder was not
-  traced.
+  which brings the term down to 0.35 pF (3.6 % of Cc). The remainder was
+  traced when the core was drawn again (note 14).
 
 M3's body taps on Y sit 0.3 um from its diffusion on three sides instead of
 butting its source fingers, because a butted tap does not fit between the
@@ -168,6 +171,9 @@ body on Y, within Magic's 0.55 um growth of the isolated p-well.
 
 9. Source strap resistance
 ==========================
+
+The redrawn core has no source strap, and note 14 gives the wiring to each
+finger's source resistor. The figures below are of the first drawn core.
 
 Extraction is of capacitance only, so the source strap's resistance is never
 simulated and is given here by hand. Each row's strap is met1, 2.8 um wide
@@ -184,31 +190,42 @@ unit's current at gm/Id = 12. M1's mean drop (12.1 uV) and the array's
 10. Crossings of the ranges
 ===========================
 
-``make crossings`` ran the full-scale, loop, headroom, noise and power-up
-benches on the extracted core, and the margins bench on the schematic core,
-at fourteen corners between the locked ones. Every binding row held at every
-crossing, and no block was changed. The table below gives the worst figure
-of each row across the crossings and where it fell.
+``make crossings`` ran the full-scale, loop, headroom, noise, power-up and
+no-reference benches on the extracted core, and the margins bench on the
+schematic core, at fourteen corners between the locked ones, on the
+degenerated sink. Every binding row and every own row held at every
+crossing, and no block was changed. The 0.35 V stretch row was missed at
+three hot crossings. The table below gives the worst figure of each row
+across the crossings and where it fell.
 
 ================ ================= ===================================
 Figure           Worst             Crossing
 ================ ================= ===================================
-fullscale        0.286 %           ff, 1.98 V, 125 C, RC high
-loop_pm          71.6 deg          fs, 1.62 V, -40 C, RC low
-headroom         0.302 %           fs, 1.62 V, -40 C, RC low
-noise_100k       5.08 pA/rtHz      ss, 1.62 V, 125 C, RC low
-powerup          1.94 ms           ff, 1.98 V, 125 C, RC high
-headroom_035     0.372 %           ss, 1.62 V, 125 C, RC high
-noise_1k         90.8 pA/rtHz      ff, 1.98 V, -40 C, RC low (stretch)
+fullscale        0.281 %           ff, 1.98 V, 125 C, RC high
+loop_pm          83.2 deg          sf, 1.62 V, 125 C
+headroom         0.246 %           ff, 1.98 V, 125 C, RC high
+noise_100k       2.64 pA/rtHz      ss, 1.62 V, 125 C, RC low
+noise_1k         28.6 pA/rtHz      ss, 1.62 V, 125 C, RC low
+powerup          2.70 ms           ff, 1.98 V, 125 C, RC high
+noref            0.938 %           sf, 1.62 V, 125 C
+headroom_035     1.594 % (missed)  ff, 1.98 V, 125 C, RC high
 ================ ================= ===================================
 
-Two plan budgets are missed narrowly at the same crossing (fs, 1.62 V,
--40 C). The room at ``iref`` is 0.347 V, 3 mV under the plan's 0.35 V, and
-M1's drain margin V_DS - V_dsat is 54.7 mV against the plan's 60 mV. No row judges either figure. The datasheet
-will give the reference's compliance from the room printed at each corner.
-At hot crossings the native diode M4 runs in its linear region, because its
-threshold is below zero. This is harmless, since the replica cascodes keep about
-395 mV of margin there.
+The 0.35 V row also read 1.578 % at ss, 1.62 V, 125 C, RC high and 1.575 % at
+fs, 1.98 V, 125 C, and held at the eleven other crossings (0.83 % at worst).
+No row judges a crossing, and note 15 gives the attempts on that row. The
+least room at ``iref`` is 0.432 V (fs, 1.62 V, -40 C), above the plan's
+0.35 V. The margins bench gives at least 82.7 mV to M1's fingers and 81.7 mV
+to the array units less their resistor drops (fs, 1.62 V, -40 C), at least
+122 mV to the replica cascodes (sf, 1.62 V, 125 C), and V_Z - V_DA within
+3.33 mV. Power-up reached 2.70 ms against the 3 ms row at the crossings with
+high R and C and hot, above the plan's 2.5 ms, which the plan sets at ss_cold
+alone. At hot crossings the native diode M4 runs in its linear region,
+because its threshold is below zero, which is harmless while the replica
+cascodes keep that margin.
+
+The first sink's crossings, before the degeneration, read 90.8 pA/rtHz at
+1 kHz at worst and 0.347 V of room at ``iref``.
 
 11. Model noise low with the gate line held
 ===========================================
@@ -231,3 +248,199 @@ Cf (model bench per corner, the fault's patch applied to the filter by hand).
 The first pole fit divided the response by its first point, which lies 0.01 %
 below the pass-band at 10 Hz, and read a known 719 Hz pole 0.011 % high in
 its unit test. It now fits the gain and the pole together.
+
+With the degenerated units the model bench also runs the array and the gate
+line at code 0 and through a code step from 0 to 7 and back, because each unit
+that is off sits in its linear region. Those units add 0.41 pF to 0.44 pF to
+G each and move 115 fC to 142 fC onto G whenever they switch, which holds the
+output 5.4 % to 6.6 % high 10 us after a step from code 0 to 7 (model bench,
+extracted core, four corners). The model carries both, and follows the
+transistors within 0.12 % 10 us and 100 us after each edge. The array's noise
+is split into the units' own noise, which adds with the number of units on,
+and the shared noise of the cascode bias, which adds with its square. This
+took the model's error at code 0 from 0.40 dB to 0.75 dB down to under
+0.005 dB. The step deck integrates with Gear, because the trapezoidal rule got
+the sign of the transistors' kick wrong at 1 us steps.
+
+12. Row benches that passed on a dead sink
+==========================================
+
+The noise and supply benches printed their figures without looking at the
+operating point, and a sink that carries less current also makes less noise
+and draws less supply current. With the reference source at zero the noise
+row read 0.28 pA/rtHz and the supply row 0.036 uA, both met. The power-up
+bench accepted any final current over 20 uA and settled against its own last
+sample, so a sink held at code 3 settled at 20.04 uA and read 1.47 ms, met.
+
+Both the noise and the supply bench now take an operating point first and
+stop with a reason unless code 7 carries 40 uA within 2 %. The power-up bench
+stops unless its current at 8 ms lies within 2 % of 40 uA and moves by less
+than 0.2 % over the last millisecond. A check against the bench's own
+operating point would not do, because a stuck or inverted code moves both
+alike. The code-step bench stops when no sample left the 1 % band, instead
+of printing a zero or negative settling time.
+
+Each guard was shown at tt with a temporary copy of its deck, on the
+schematic core of the first degenerated cut (note 13). With the reference source at zero the noise and supply benches stopped
+at 0.152 uA and gave no value. With ``code2`` held low the power-up bench
+stopped at 20.04 uA, and with every code bit held high the code-step bench
+stopped on its up edge. The sink passes every guard at the four
+locked corners with its power-up current at 40.04 uA to 40.12 uA and a late
+drift under 2e-5 % (``signoff run``, extracted core). The planted code-inversion fault then fails
+``noise_100k``, ``supply`` and ``powerup`` at every corner.
+
+Note that ngspice reads ``<`` inside a ``let`` of a control block as input
+redirection, so the vector is never made and the run is void. The benches use
+``lt`` and ``gt`` there.
+
+13. Degenerated units for the 1 kHz noise
+=========================================
+
+The 1 kHz row was missed by the sink of note 2, because Rf's thermal noise on
+G reached the output through the array's full transconductance. Each matched
+unit (M1's four, M2 and the eight array units) now has res_high_po_0p69 under
+its source, so its transconductance becomes gm / (1 + gm Rs) and the noise on
+G, Y and the units' own gates reaches the output reduced by that factor. The
+bias feeder carries four unit resistors in series at a quarter of the current,
+and the wide-swing diode one, so CG rises with the unit sources.
+
+Each unit is two fingers, and each finger has its own resistor in its own
+column, so the resistors share the units' common centroid. One resistor under
+a unit of two fingers would sit on one side of it. The 0.69 um bar was taken
+over the 0.35 um bar, which read 1.02 % of ratio mismatch against 0.57 % at
+the same resistance in the review's trial. Y and X rise by the resistor drop,
+and a wider LVT M3 gains only 73 mV of room at ``iref`` a decade of width, so
+M3 is a native nfet_03v3_nvt with its body on ``vss``. A native M3 keeps the
+array on with no reference when hot if it is wide, so it is sized from that
+case, which has its own row (``noref``, at most 1 % of full scale). Cf grew
+by 1.7 in area (tiles of 58.7 um) rather than Rf, because the worst 1 kHz case
+sits at ss, 1.62 V, 125 C, low R/C, where the filter pole is near 1 kHz and a
+larger Rf adds noise about as fast as it filters it.
+
+The first degenerated cut used fingers of w = 6 um, l = 8 um over 41.6 kOhm
+(l = 86.2 um) and M3 of w = 4 um. It met every binding row and the 1 kHz row
+on the schematic (29.70 pA/rtHz at ff_hot, per corner, schematic), but lost
+the 0.35 V headroom row at ff_hot (1.12 %). Note 15 gives the attempts on that
+row. The sink now uses fingers of w = 8 um, l = 6 um over 54 kOhm
+(l = 112 um), the bias branch's resistors at l = 56 um, the feeder at
+w = 4 um, l = 6 um, and M3 at w = 2.5 um, l = 0.9 um.
+
+The per-block shares of the noise at tt are given in the table below, in
+pA/rtHz (``make shares``, schematic core).
+
+=============================== ======== ========
+Block                           1 kHz    100 kHz
+=============================== ======== ========
+Total                           22.39    2.252
+Filter (Rf)                     21.29    0.236
+Array units                     5.66     1.569
+Array source resistors          1.55     1.547
+Reference leg                   3.27     0.035
+Bias branch and its resistors   1.47     0.396
+M1 and M2 source resistors      0.93     0.036
+=============================== ======== ========
+
+The filter still sets the 1 kHz figure, now reduced by the degeneration, and
+the 100 kHz figure is near the resistors' own floor. The 1 kHz figure is worst
+at ff_hot (27.66 pA/rtHz, ``signoff run``, extracted core), and the extracted core reads
+0.5 to 0.8 pA/rtHz under its schematic at every corner.
+
+14. Core drawn again
+====================
+
+The core was drawn again for the degenerated units. Each finger's resistor is
+five straight bars of 22.4 um in series, joined at their ends by met1 in the
+finger's own column, and five shorted dummy bars close each end of each
+resistor row. netgen merges the bars into one resistor of l = 112 um, and LVS
+matched 98 devices and 11 ports. M3 is drawn like M4 (diffusion, poly, nsdm,
+lvtn, hvi and lvid), with no deep n-well. A substrate strip on ``vss`` runs
+between each unit row and its resistors, so every device lies within Magic's
+15 um of a tap.
+
+Cc's four tiles now lie in a row below the guard ring, beside the matched
+rows, because the first drawn core had them over the rows with a gap over
+one column of M1 (R15). A ``vss`` plate on met3 covers every matched row, and
+the gate tracks run the full row length. Measured from the GDS by a short klayout.db script outside the project, every group
+(M1, M2, U0, U1, U2 and U3, U4 to U7) has 10.0 % of its gate area under met2
+and 100 % under met3, and none under li1, met1, met4 or a MIM tile. The first
+core had 89.2 % of M1's gate area under MIM against 93.1 % of the array's,
+and 5.9 % of U4 to U7 under met2 against 7.5 % elsewhere, because the gate
+tracks stopped short of column 6.
+
+The 0.35 pF from ``x`` to ``vss`` in the first core's extraction (note 8) came
+from the met4 strips over Cc's tiles. Magic counts met4 over a tile as
+coupling to the bottom plate, although the tile's own top plate lies between
+them. A single tile read 80.9 fF with those strips and 103 fF with a full met4
+plate. Each tile is now reached by one narrow met4 bar over one row of via3,
+and ``x`` has 33.9 fF to ``vss`` in the extraction.
+
+No nwell, diff, tap, poly, li1 or met1 lies under or across a MIM tile
+(the kit's rule capm.10). Neither deck that signoff runs has that rule, so
+``layout/capm_check.py`` checks it in ``make test`` in the form of the kit's
+full KLayout deck, where any edge of those layers inside a tile fails, and
+also flags a shape that covers a whole tile. On the first core it found every
+layer class that the review had found. The redrawn core has none.
+
+The core is 23,381 um2, 3.4 times the first core's 6,966 um2, because of the
+two resistor rows and the row of Cc's tiles. Each finger's resistor chain
+meets the guard ring within about 5 um of a via stack to the met3 plate, near
+1 Ohm, which moves a finger's current by under 0.01 % against its 54 kOhm
+(by hand, not simulated). The source straps of note 9 are gone.
+
+15. Headroom from 0.35 V lost when hot
+======================================
+
+Each degenerated unit needs I x Rs + V_dsat, so the array drain V_DA rose to
+0.39 V at ff_hot in the first degenerated cut, and the output cascode fell
+into its linear region with a 0.35 V output. That cut read 1.12 % on the
+0.35 V stretch row at ff_hot against 1 %, while the 0.45 V row held at 0.16 %
+(per corner, schematic core). Four attempts were made on the schematic core,
+each changing every matched finger alike, in a copy of the project. The table
+below gives the worst figure of the four locked corners for each.
+
+========================================== ============= ============ ==============================
+Attempt                                    headroom_035  noise_1k     Verdict
+                                           (%)           (pA/rtHz)
+========================================== ============= ============ ==============================
+First cut, fingers w = 6, l = 8, 86.2 um   1.121         29.70        0.35 V row missed at ff_hot
+Fingers w = 8, l = 6, same resistor        0.531         33.07        1 kHz row missed
+Fingers w = 9.8, l = 4.9, same resistor    0.422         34.79        1 kHz row missed, ``noref``
+                                                                      at 0.991 %
+Cascodes w = 16, nf = 4, same fingers      0.924         29.92        every row met, 1 kHz margin
+                                                                      0.3 %
+Fingers w = 8, l = 6, resistor 112 um      0.757         28.35        every row met, ``noref``
+                                                                      1.07 % at sf, 1.62 V, 125 C
+========================================== ============= ============ ==============================
+
+A larger W/L lowers V_dsat but raises the degenerated transconductance, and
+with it Rf's noise at the output, so the resistor was lengthened in step with
+the unit's 1/gm in the last attempt. That attempt met every row with margin
+and improved the 100 kHz noise, the mismatch and the loop margin, but the
+wider unit also let more of M3's hot leakage into Y reach the output with no
+reference (1.07 % at sf, 1.62 V, 125 C). M3 narrowed from w = 4 um to 2.5 um
+brought that case back to 0.94 % at 0.435 V of room at ss_cold (schematic),
+and the sink now uses that combination. On the extracted core the 0.35 V row
+reads 0.81 % at ff_hot. No attempt holds it at the hot crossings with high
+resistors or the ss process (1.43 % to 1.54 % at ff, 1.98 V, 125 C, high R/C
+and ss, 1.62 V, 125 C, schematic), which no row judges; note 10 gives the
+extracted figures there.
+
+16. Planted faults after the degeneration
+=========================================
+
+Cf entered ten times too small reads 2.7 to 3.7 pA/rtHz at 100 kHz on the
+degenerated sink (the fault's run in ``signoff run``, extracted core), under
+the 6 pA/rtHz limit, so neither the transistors' nor the model's 100 kHz row
+catches it any longer. The same run reads 42 to 54 pA/rtHz at 1 kHz. The specification's 1 kHz row is a stretch row, and signoff's fault
+check judged nothing on it, so the project holds the same limit in two own
+rows, ``noise_1k_own`` on the transistors and ``model_in_1k`` on the model,
+which catch it.
+
+The code bits inverted (the transmission gates' drives swapped in the array
+and in the layout script alike) leave one unit on at code 7. The noise,
+supply and power-up benches then stop with a reason at 5.0 uA at every
+corner, and their rows give no value. signoff 1.6c reports such an entry as
+"no item went from pass to fail", because it counts a row without a value as
+a crash. The three entries stay in and stand open on the pending list, and a
+fourth entry runs ``make alive`` on the patched copy, which must fail and
+print the benches' own reason.

@@ -19,13 +19,14 @@ come from the review of the signed-off sink, and rows D1 to D5 from the
 review of the degeneration plan, which ran the schematic trial at the locked
 corners and crossings before any cell was changed. Rows P1 to P4 are cases
 that this project's own reading of that plan added before the cells were
-changed. R14 was fixed in the model before this change, and R16 to R18 belong
-to the macro and the characterisation, which are not built yet; they stand on
-the pending list. The table below
+changed. R16 to R18 belong to the macro and the characterisation, which are
+not built yet. The table below
 gives each failing case, its severity, the fix taken, and the run that covers
-it. The covering runs are those of the README's results table, with the core
-extracted from its layout, unless the entry says that the schematic core was
-run.
+it. Rows 1 to 8 and R1 to R10 give the figures that their covering runs read
+on the first drawn core, before the units were degenerated, and the same runs
+on the present sink are in the README's results table. Rows R11 onwards give
+the present sink's figures. The core is extracted from its layout unless the
+entry says that the schematic core was run.
 
 .. list-table::
    :header-rows: 1
@@ -203,15 +204,16 @@ run.
      - serious
      - The bench takes an operating point first and prints no density unless
        the code-7 current lies within 2 % of 40 uA.
-     - ``noise`` with ``Iref`` at zero gives no value (design note 12), and
-       the planted code-inversion fault fails ``noise_100k`` at every
-       corner.
+     - ``noise`` with ``Iref`` at zero stops at 0.152 uA and gives no value
+       (design note 12). With the planted code-inversion fault it stops at
+       5.0 uA at every corner, which ``make alive`` judges, since signoff
+       counts a row without a value as no catch (pending list).
    * - R12
      - ``supply`` read 0.036 uA with no reference against 30 uA, met.
      - serious
      - The same operating-point check as R11.
-     - ``supply`` with ``Iref`` at zero gives no value, and the code-inversion
-       fault fails ``supply`` at every corner.
+     - ``supply`` with ``Iref`` at zero gives no value, and with the
+       code-inversion fault it stops at 5.0 uA, judged by ``make alive``.
    * - R13
      - ``powerup`` settles against its own last sample and accepts any final
        current over 20 uA, so a sink stuck at code 3 read 1.47 ms, met.
@@ -219,8 +221,18 @@ run.
      - The final current must lie within 2 % of 40 uA, and the late drift is
        limited; a check against the bench's own operating point would move
        with a stuck code.
-     - ``powerup`` with ``code2`` held low gives no value, and the
-       code-inversion fault fails ``powerup`` at every corner.
+     - ``powerup`` with ``code2`` held low stops at 20.04 uA and gives no
+       value, and with the code-inversion fault it stops at 5.0 uA at every
+       corner, judged by ``make alive``.
+   * - R14
+     - The model did not follow a code step: the transistors read 8.8 % high
+       10 us after a step from code 0 to 7, and the model not at all.
+     - serious
+     - The model carries the charge that each switched unit moves onto G,
+       and the capacitance that each off unit adds, both fitted from a code
+       step bench at each corner.
+     - The model bench reads the transistors 5.4 % to 6.6 % high 10 us
+       after the step, and the model within 0.12 % of them (design note 11).
    * - R15
      - Cc's tiles lay over the matched rows with a gap over one column of M1,
        so M1's gates were 89 % covered by metal and the array's 93 %, a
@@ -228,7 +240,8 @@ run.
      - serious
      - Cc beside the matched rows in the redrawn core, and every matched gate
        under the same metal.
-     - Coverage of each group measured from the GDS (design note 14).
+     - Measured from the GDS, every group has 10.0 % of its gate area under
+       met2 and 100 % under met3, and none under MIM (design note 14).
    * - D1
      - With degenerated units the worst 1 kHz noise is at ss, 1.62 V, 125 C,
        low R/C, where the filter pole sits near 1 kHz, so a larger Rf adds
@@ -237,16 +250,17 @@ run.
      - serious
      - Cf grows by 1.7 (tiles of 58.7 um), Rf stays; budgets of 30 pA/rtHz at
        the locked corners and 2.5 ms of power-up at ss_cold.
-     - ``noise_1k`` and ``powerup`` at the four locked corners on the
-       extracted core, and ``make crossings`` (design note 10).
+     - ``noise_1k`` reads 17.0 to 27.7 pA/rtHz and ``powerup`` 1.50 ms to
+       2.42 ms at the four corners, and 28.6 pA/rtHz and 2.70 ms at worst in
+       ``make crossings`` (design note 10).
    * - D2
      - With 20 kOhm under every unit, Y and X rise and the room at ``iref``
        falls to 0.22 V at ss_cold; a wider LVT M3 gains only 73 mV a decade
        of width.
      - serious
      - A native nfet_03v3_nvt M3 with its body on ``vss``.
-     - The room at ``iref`` printed by ``fullscale`` at every corner and
-       crossing, against 0.35 V.
+     - The room at ``iref`` printed by ``fullscale``: 0.426 V at ss_cold and
+       0.432 V at the worst crossing, against 0.35 V.
    * - D3
      - A native M3 as wide as the LVT one keeps the array on with no
        reference when hot (1.83 % of full scale at sf, 125 C), because its
@@ -255,7 +269,9 @@ run.
      - M3 of w = 4 um, l = 0.9 um, sized from the no-reference case at the
        hot corners, and a row of the project's own, ``noref``, at most 1 %
        of full scale.
-     - ``noref`` at the four locked corners and in ``make crossings``.
+     - ``noref`` reads 0.28 % to 0.75 % at the four corners and 0.94 % at
+       worst in ``make crossings`` (sf, 1.62 V, 125 C), with M3 of
+       w = 2.5 um.
    * - D4
      - Each unit needs I x Rs + V_dsat, so the output cascode has almost no
        V_DS at a 0.45 V output when hot, and the 0.35 V stretch row reads
@@ -263,14 +279,15 @@ run.
      - moderate
      - The 0.45 V row is kept; units of larger W/L at the same area are
        tried for the stretch row, and each attempt is recorded.
-     - ``headroom`` and ``headroom_035`` at the four corners and the
-       crossings; the attempts in design note 15.
+     - With fingers of w = 8 um, l = 6 um over 54 kOhm, ``headroom_035``
+       reads at most 0.81 % at the four corners, and 1.59 % at three hot
+       crossings that no row judges; the attempts in design note 15.
    * - D5
      - res_high_po_0p35 bars read 1.02 % of ratio mismatch (3 sigma, 50
        samples, tt).
      - minor
      - res_high_po_0p69 at the same resistance.
-     - ``ratio_mismatch`` at the four corners.
+     - ``ratio_mismatch`` reads 0.329 % (50 samples, tt).
    * - P1
      - One resistor under a unit of two fingers puts the unit's resistor on
        one side of the unit, so the resistors' centroid no longer follows
@@ -278,8 +295,8 @@ run.
      - moderate
      - Every matched unit is two fingers of w = 6 um, each with its own
        41.6 kOhm resistor (l = 86.2 um), drawn in the finger's own column.
-     - ``ratio_mismatch`` at the four corners, and LVS of the redrawn core in
-       ``signoff/core.toml``.
+     - ``ratio_mismatch`` 0.329 %, and LVS of the redrawn core in
+       ``signoff/core.toml`` (98 devices match).
    * - P2
      - The benches that print saturation margins ignore the drop across each
        unit's source resistor (the feeder read 226 mV where 108 mV is true
@@ -287,7 +304,8 @@ run.
      - minor
      - ``margins.sp`` and ``fullscale.sp`` subtract each device's source
        voltage from its margin.
-     - ``make margins`` (schematic core) at the four corners.
+     - ``make margins`` (schematic core) gives at least 90 mV to every unit
+       finger less its resistor drop at the four corners.
    * - P3
      - No deck that signoff runs checks capm.10, so a MIM tile over poly,
        diffusion or metal passes DRC.
@@ -295,11 +313,13 @@ run.
      - A KLayout check of capm.10 in the kit's full-deck form runs in
        ``make test`` on every drawn cell; a pending row says why it stands
        in.
-     - ``make test``, whose own tests plant a shape inside, across and
-       outside a tile.
+     - ``make capm`` in ``make test`` finds no violation in the drawn core,
+       and its unit tests plant shapes inside, across and outside a tile.
    * - P4
      - The extracted core had 0.35 pF from ``x`` to ``vss`` that no drawn
        shape explained, which flatters the loop margin.
      - minor
-     - Traced in the redrawn core (design note 14).
-     - ``loop_pm`` on the extracted core at the four corners.
+     - Magic counted the met4 strips over Cc's tiles as coupling to the
+       bottom plate. One narrow met4 bar a tile leaves 33.9 fF (design
+       note 14).
+     - ``loop_pm`` reads at least 83.3 degrees at the four corners.

@@ -14,12 +14,15 @@ source beside sensor front ends.
 The sink is an improved Wilson mirror. The reference transistor M1 (four
 units) carries four copies of the array's LVT cascode, so its drain sits at
 the array's drain voltage at every corner, and the added diode M4 above them
-equalises the two cascode sets. The feedback device M3 drives the master diode
-M2 from `vdd` and sets the gate line Y. A res_high_po and cap_mim_m3_1 filter
+equalises the two cascode sets. The native feedback device M3 drives the
+master diode M2 from `vdd` and sets the gate line Y. A res_high_po and cap_mim_m3_1 filter
 outside the loop passes Y to the array gate line G, and a wide-swing branch
 fed from Y sets the cascode gates CG. Eight units of M1's own size, one always
 on and groups of 1, 2 and 4 switched by transmission gates in their drain
-paths, form the output.
+paths, form the output. Each finger of every matched unit has its own
+res_high_po resistor of 54 kOhm under its source, which lowers a unit's
+transconductance to 20.8 uS at tt, so less of the gate lines' noise reaches
+the output and the 1 kHz noise meets the specification's stretch limit.
 
 The datasheet, `doc/datasheet.rst`, gives the characteristics at each corner,
 the typical curves, each change from the classic Wilson mirror with its
@@ -51,9 +54,9 @@ table below.
 | `tusmi`        | Top level: core, bias branch and filter; closes the loop  |
 | `tusmi_core`   | Reference leg, master and array, drawn as one core        |
 | `tusmi_refleg` | M4, four replica cascodes, M1 (four units), Cc            |
-| `tusmi_master` | M3 (drain on `vdd`) and the master diode M2               |
+| `tusmi_master` | Native M3 (drain on `vdd`) and the master diode M2        |
 | `tusmi_bias`   | Feeder on Y, 1:4 pfet mirror, wide-swing LVT diode        |
-| `tusmi_filter` | Rf of 5 MOhm and Cf of 36 pF from Y to G                  |
+| `tusmi_filter` | Rf of 5 MOhm and Cf of 62 pF from Y to G                  |
 | `tusmi_array`  | Eight units with cascodes, transmission gates and drivers |
 
 ## 3. Ports
@@ -72,65 +75,77 @@ The top cell `tusmi` has the ports below, in this order.
 
 ## 4. Results
 
-The figures below come from `make test` in `.ci/run` on a clean clone on
-2026-12-25 (signoff 1.6c, reports in `build/signoff/tusmi/report.json` and
+The figures below come from `signoff run signoff/tusmi.toml` and
+`signoff run signoff/core.toml`, the runs that `make test` makes in `.ci/run`,
+on 2026-12-25 (signoff 1.6c, reports in `build/signoff/tusmi/report.json` and
 `build/signoff/core/report.json`). Every row simulates the core extracted from
 its layout, with capacitance only, inside the sink, while the bias branch and
-the filter stay schematic with estimated wire loads. Corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot
-(1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V, -40 C, low). Headroom figures
-are the worst of codes 0 to 7.
+the filter stay schematic with estimated wire loads. signoff prints such a
+row as "met on the schematic" because two of the three cells are not drawn.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+capacitors high), ff_hot (1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V,
+-40 C, low). Headroom figures are the worst of codes 0 to 7.
 
 | Row              | Limit             | tt    | ss_cold | ff_hot | ss_cold_lowrc | Verdict         |
 |------------------|-------------------|-------|---------|--------|---------------|-----------------|
-| `noise_100k`     | <= 6 pA/rtHz      | 4.82  | 4.78    | 5.05   | 4.93          | met, extracted  |
-| `headroom`       | <= 1 %            | 0.126 | 0.260   | 0.112  | 0.260         | met, extracted  |
-| `fullscale`      | -1.5 % to 1.5 %   | 0.189 | 0.036   | 0.286  | 0.036         | met, extracted  |
-| `ratio_mismatch` | mean + 3 sigma <= 4 % | 0.725 |         |        |               | met, extracted, 50 samples |
-| `loop_pm`        | >= 55 deg         | 74.6  | 75.7    | 73.0   | 71.7          | met, extracted  |
-| `supply`         | <= 30 uA          | 10.9  |         |        |               | met, extracted  |
-| `function_tt`    | <= 1.5 %          | 0.207 |         |        |               | met, extracted  |
-| `function`       | <= 1.5 %          | 0.207 | 0.069   | 0.302  | 0.040         | met, extracted  |
-| `powerup`        | <= 3 ms           | 1.46  | 1.78    | 1.17   | 1.08          | met, extracted  |
-| `model_noise`    | -1.5 dB to 1.5 dB | 0.0075 | 0.0050 | 0.0123 | 0.0230       | met, model against extracted |
-| `model_in_100k`  | <= 6 pA/rtHz      | 4.82  | 4.79    | 5.06   | 4.95          | met, model (own row) |
-| `noise_1k`       | <= 30 pA/rtHz     | 80.6  | 76.2    | 83.5   | 89.4          | stretch, missed |
-| `headroom_035`   | <= 1 %            | 0.184 | 0.260   | 0.360  | 0.260         | stretch, met    |
+| `noise_100k`     | <= 6 pA/rtHz      | 2.21  | 1.92    | 2.61   | 2.21          | met, extracted  |
+| `headroom`       | <= 1 %            | 0.048 | 0.040   | 0.144  | 0.049         | met, extracted  |
+| `fullscale`      | -1.5 % to 1.5 %   | 0.200 | 0.101   | 0.301  | 0.116         | met, extracted  |
+| `ratio_mismatch` | mean + 3 sigma <= 4 % | 0.329 |     |        |               | met, extracted, 50 samples |
+| `loop_pm`        | >= 55 deg         | 84.8  | 85.9    | 83.3   | 83.7          | met, extracted  |
+| `supply`         | <= 30 uA          | 11.3  |         |        |               | met, extracted  |
+| `function_tt`    | <= 1.5 %          | 0.262 |         |        |               | met, extracted  |
+| `function`       | <= 1.5 %          | 0.262 | 0.191   | 0.346  | 0.140         | met, extracted  |
+| `powerup`        | <= 3 ms           | 2.02  | 2.42    | 1.66   | 1.50          | met, extracted  |
+| `model_noise`    | -1.5 dB to 1.5 dB | -0.006 | -0.008 | -0.005 | -0.001        | met, model against extracted |
+| `noise_1k`       | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.7   | 26.6          | stretch, met    |
+| `headroom_035`   | <= 1 %            | 0.369 | 0.187   | 0.808  | 0.089         | stretch, met    |
+| `noise_1k_own`   | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.7   | 26.6          | met, extracted (own row) |
+| `model_in_100k`  | <= 6 pA/rtHz      | 2.21  | 1.91    | 2.61   | 2.21          | met, model (own row) |
+| `model_in_1k`    | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.6   | 26.6          | met, model (own row) |
+| `noref`          | <= 1 %            | 0.383 | 0.283   | 0.752  | 0.284         | met, extracted (own row) |
 
-The full-scale bench prints the room at `iref` and the bias branch's margin
-from the same run, on the extracted core. The replica drain check and the
-master's margins name parts of the core that extraction renames, so they come
-from `make margins` on the schematic core, run on the same cells the same day
-(the tt point was run again with the final margins bench and matched). Both are
-given in the table below.
+The project's own rows hold the 1 kHz stretch limit as a binding row now that
+it is met, the model's own noise at both frequencies, and the output with no
+reference source (the 20 MOhm shunt kept) against 1 % of full scale. The
+full-scale bench prints the room at `iref` and the bias branch's margin from
+the same run, on the extracted core. The replica drain check and the
+saturation margins name parts of the core that extraction renames, so they
+come from `make margins` on the schematic core, run on the same cells the same
+day. Every saturation margin is taken less the drop across its device's source
+resistor. Both are given in the table below.
 
 | Figure                                   | Netlist   | tt     | ss_cold | ff_hot | ss_cold_lowrc |
 |------------------------------------------|-----------|--------|---------|--------|---------------|
-| Room at `iref` below `vdd` (V)           | extracted | 0.678  | 0.369   | 1.018  | 0.369         |
-| Smallest bias-branch margin (mV)         | extracted | 486    | 268     | 393    | 268           |
-| V_Z - V_DA (mV)                          | schematic | -0.90  | 1.67    | -2.04  | 1.67          |
-| Array drain V_DA (V)                     | schematic | 0.231  | 0.182   | 0.291  | 0.182         |
-| M3 margin V_DS - V_dsat (mV)             | schematic | 1061   | 847     | 1277   | 847           |
-| M2 margin V_DS - V_dsat (mV)             | schematic | 538    | 615     | 441    | 615           |
+| Room at `iref` below `vdd` (V)           | extracted | 0.772  | 0.426   | 1.151  | 0.481         |
+| Smallest bias-branch margin (mV)         | extracted | 410    | 136     | 416    | 174           |
+| V_Z - V_DA (mV)                          | schematic | -1.98  | 1.15    | -3.95  | 0.60          |
+| Array drain V_DA (V)                     | schematic | 0.372  | 0.333   | 0.423  | 0.297         |
+| Smallest array unit margin (mV)          | schematic | 115    | 90      | 141    | 91            |
+| Smallest M1 finger margin (mV)           | schematic | 114    | 92      | 137    | 91            |
+| M3 margin V_DS - V_dsat (mV)             | schematic | 882    | 653     | 1111   | 699           |
+| M2 margin V_DS - V_dsat (mV)             | schematic | 558    | 637     | 461    | 629           |
 
 The model rows compare the Verilog-A model, fitted at each corner by the
 model bench from transistor block benches of the same run, with the
-transistors. `model_in_100k` is the project's own row, which holds the
-model's own 100 kHz noise to the specification's limit.
+transistors.
 
 The drawn core has its own configuration, `signoff/core.toml`, which ended
 SIGNOFF PASS in the same run. Its planted fault, the replica cascodes' gates
-strapped to `x` in the layout script, is caught by LVS. The sink's planted
-faults are caught too: the bias mirror's widths swapped fails `headroom`, and
-Cf entered ten times too small fails `noise_100k` on the transistors and
-`model_in_100k` on the model, whose filter pole moves from 719 Hz to 3.46 kHz
-at tt. The sink's own verdict is SIGNOFF PASS. The stretch row `noise_1k`
-gates nothing and stands in `signoff/pending` with its figure, beside a limit
-of signoff itself. `make test` prints that list.
+strapped to `x` in the layout script, is caught by LVS. In the sink's
+configuration, the bias mirror's widths swapped fail `headroom`, and Cf
+entered ten times too small fails `noise_1k_own` on the transistors and
+`model_in_1k` on the model. The code bits inverted in the array's schematic
+and layout script alike leave one unit on at code 7, and the noise, supply
+and power-up benches then stop with a reason and give no value. signoff 1.6c
+counts a row without a value as a crash, not as a caught fault, so those three
+entries stand open on the pending list with a reason that starts with 'tool:',
+and a fourth entry, `make alive`, sees each bench stop at 5.0 uA at every
+corner. The sink's verdict is therefore SIGNOFF OPEN. `make test` prints that
+list.
 
 `make crossings` ran the sink's benches at fourteen further corners of the
-ranges, with every binding row met. Its figures are in
-`doc/design_notes.rst`, note 10.
+ranges. Its figures are in `doc/design_notes.rst`, note 10.
 
 ## 5. Layout
 
@@ -140,24 +155,30 @@ script, and is shown below (`doc/tusmi_core_layout.png`, made by
 
 ![Drawn core](doc/tusmi_core_layout.png)
 
-The 13 matched units and their cascodes stand in two mirrored rows of 15
-columns, with shorted dummies at both ends. Each unit has one finger in the
-upper row and one in the lower row at the mirrored column, so M1, M2, the
-always-on unit and every binary group share the centroid in the middle. M3
-sits in its own p-well on the left with M4 below it, the transmission gates
-and bit drivers on the right, and Cc's four MIM tiles over the whole core.
-Figures of the drawn core from the same run are given in the table below.
+The 13 matched units stand in two mirrored rows of 15 columns, with shorted
+dummies at both ends, and each unit has one finger in the upper row and one
+in the lower row at the mirrored column, so M1, M2, the always-on unit and
+every binary group share the centroid in the middle. Each finger's source
+resistor lies in its own column beside its row, as five straight bars with
+five dummy bars at each end of the resistor row. Cc's four MIM tiles lie in a
+row below the matched rows, and a `vss` plate on met3 covers every matched
+gate alike. The native M3 and M4 sit on the left, the transmission gates and
+bit drivers on the right. Figures of the drawn core from the same run are
+given in the table below.
 
-| Figure                          | Value                         |
-|---------------------------------|-------------------------------|
-| Size                            | 153.8 um x 45.3 um, 6,966 um2 |
-| Wiring capacitance (extracted)  | 1,066 fF                      |
-| DRC, KLayout deck and Magic     | no violation                  |
-| LVS, Magic and netgen           | 59 devices and 11 ports match |
+| Figure                          | Value                          |
+|---------------------------------|--------------------------------|
+| Size                            | 178.2 um x 131.2 um, 23,381 um2 |
+| `x` to `vss` (extracted)        | 33.9 fF                        |
+| DRC, KLayout deck and Magic     | no violation                   |
+| capm.10 (`make capm`)           | no violation                   |
+| LVS, Magic and netgen           | 98 devices and 11 ports match  |
 
-The source straps are met1 fed from each row's centre. Extraction is of
-capacitance only, so their resistance is given by hand in the design notes
-(note 9).
+Neither DRC deck that signoff runs has the kit's rule capm.10, so
+`make capm` checks it on every drawn cell in the form of the kit's full
+KLayout deck, and the pending list says why it stands in. Extraction is of
+capacitance only, so the resistance of the wiring to each source resistor is
+given by hand in the design notes (note 14).
 
 ## 6. Use
 
@@ -174,7 +195,9 @@ The make targets below cover the project.
 | `make curves`      | Datasheet benches and the model bench at the four corners, outside CI     |
 | `make plots`       | Draws the datasheet's curves and the layout view in `doc/` from those runs |
 | `make shares`      | Noise shares by block at the four corners, schematic core                 |
-| `make margins`     | Replica drain check and master margins, schematic core                    |
+| `make margins`     | Replica drain check and saturation margins, schematic core                |
+| `make alive`       | Noise, supply and power-up benches at the four corners, with each stop's reason |
+| `make capm`        | The kit's rule capm.10 on every GDS in `build/gds`                        |
 | `make crossings`   | Sink benches at fourteen crossings of the ranges, outside CI              |
 
 `make sim CORNER=ss_cold` runs the function bench at another corner of
