@@ -12,10 +12,10 @@ that it stands. Every figure names the run that made it and says whether the
 core was simulated from its schematic or from its extracted layout. The bias
 branch and the filter are always schematic. Runs named "per corner" are
 ``signoff sim signoff/tusmi.toml BENCH --corner C``, one bench and one corner
-at a time (2026-12-25, signoff 1.6c). Notes 1 to 9 and 11 were written for the
-first drawn core, before its units were degenerated, and their figures are of
-that sink. Notes 10 and 12 to 16 are of the degenerated sink and its redrawn
-core.
+at a time (2026-12-25, signoff 1.6c). Notes 1 to 9 and the first part of note
+11 were written for the first drawn core, before its units were degenerated,
+and their figures are of that sink. Note 10, the last paragraph of note 11
+and notes 12 to 16 are of the degenerated sink and its redrawn core.
 
 1. False code-1 error in the transient benches
 ==============================================
