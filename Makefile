@@ -10,7 +10,7 @@ CORNER    ?= tt
 CORNERS   := tt,ss_cold,ff_hot,ss_cold_lowrc
 CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
 
-.PHONY: all deps pydeps plotdeps gds capm model model-check curves plots sim shares margins crossings alive unittests test clean
+.PHONY: all deps pydeps plotdeps gds capm model model-check curves plots sim shares margins crossings unittests test clean
 
 all: sim
 
@@ -126,21 +126,6 @@ crossings: deps gds model
 	$(SIGNOFF) sim benches/crossings.toml margins --schematic --corner $(CROSSINGS) \
 	    --out build/crossings/margins 2>&1 | tee build/crossings/margins.log; \
 	test $${PIPESTATUS[0]} -eq 0 || status=1; \
-	exit $$status
-
-# The noise, supply and power-up benches stop with a reason on a sink that
-# does not carry 40 uA at code 7, and signoff counts such a void as a crash,
-# never as a caught fault. This target runs the three at the four corners and
-# prints each reason, so a fault entry can judge it.
-
-alive: deps gds model
-	@mkdir -p build/alive
-	@status=0; \
-	for bench in noise supply powerup; do \
-	    $(SIGNOFF) sim signoff/tusmi.toml $$bench --corner $(CORNERS) \
-	        --out build/alive/$$bench > build/alive/$$bench.log 2>&1 || status=1; \
-	done; \
-	grep -h "not 40 uA within 2 %" build/alive/*/spec/*/*/run.log; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

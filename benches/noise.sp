@@ -26,23 +26,23 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * ------------------------------------------------------------------------------
 * Full-scale check and noise at 1 kHz and 100 kHz
 * ------------------------------------------------------------------------------
-* No density is printed unless code 7 carries 40 uA within 2 %, because a
-* starved or mis-coded sink also makes less noise.
+* The current is printed first and always. No density follows unless code 7
+* carries 40 uA within 2 %, because a starved or mis-coded sink also makes less
+* noise, and the deck still ends normally so that its current row judges it.
 .control
 op
 let iout_ua = -i(Vout)*1e6
-let alive = abs(iout_ua/40 - 1) lt 0.02
-if alive = 0
-  echo "noise: code 7 carries $&iout_ua uA, not 40 uA within 2 %"
-  quit 1
+echo "iout_ua = $&iout_ua"
+
+if abs(iout_ua/40 - 1) lt 0.02
+  noise v(sense) Vout lin 2 1k 100k 1
+  setplot noise1
+  let in_1k = onoise_spectrum[0]*1e12
+  let in_100k = onoise_spectrum[1]*1e12
+  echo "in_1k = $&in_1k"
+  echo "in_100k = $&in_100k"
+else
+  echo "noise: code 7 carries $&iout_ua uA, not 40 uA within 2 %, so no density is printed"
 end
-
-noise v(sense) Vout lin 2 1k 100k 1
-setplot noise1
-
-let in_1k = onoise_spectrum[0]*1e12
-let in_100k = onoise_spectrum[1]*1e12
-echo "in_1k = $&in_1k"
-echo "in_100k = $&in_100k"
 .endc
 .end

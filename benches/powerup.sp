@@ -25,9 +25,10 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * ------------------------------------------------------------------------------
 * Settling time
 * ------------------------------------------------------------------------------
-* The final value is taken at 8 ms. It must lie within 2 % of 40 uA, because a
-* sink stuck at a lower code settles as well, and it must move by less than
-* 0.2 % over the last 1 ms.
+* The final value, taken at 8 ms, is printed first and always. No settling time
+* follows unless it lies within 2 % of 40 uA, because a sink stuck at a lower
+* code settles as well, and unless it moves by less than 0.2 % over the last
+* 1 ms. The deck still ends normally so that its current row judges it.
 .control
 option method=gear
 save i(Vout)
@@ -36,13 +37,7 @@ let iout = -i(Vout)
 let n = length(iout)
 let ifinal = iout[n-1]
 let ifinal_ua = ifinal*1e6
-
-* full scale at 8 ms
-let alive = abs(ifinal_ua/40 - 1) lt 0.02
-if alive = 0
-  echo "powerup: $&ifinal_ua uA at 8 ms, not 40 uA within 2 %"
-  quit 1
-end
+echo "ifinal_ua = $&ifinal_ua"
 
 * late drift
 let late = time ge 7m
@@ -50,26 +45,29 @@ let imin_late = vecmin(iout*late + ifinal*(1 - late))
 let imax_late = vecmax(iout*late + ifinal*(1 - late))
 let drift_pct = (imax_late - imin_late)/ifinal*100
 echo "drift_pct = $&drift_pct"
-let steady = drift_pct lt 0.2
-if steady = 0
-  echo "powerup: the current moves by $&drift_pct % over the last 1 ms"
-  quit 1
-end
 
-* last sample outside 1 % of the final value
-let outside = abs(iout/ifinal - 1) gt 0.01
-let tout = vecmax(time*outside)
-let k = 0
-let settle_ms = 0
-while k < n - 1
-  if time[k] ge tout
-    let settle_ms = time[k + 1]*1e3
-    break
+let alive = abs(ifinal_ua/40 - 1) lt 0.02
+let steady = drift_pct lt 0.2
+if alive = 0
+  echo "powerup: $&ifinal_ua uA at 8 ms, not 40 uA within 2 %, so no settling time is printed"
+else
+  if steady = 0
+    echo "powerup: the current moves by $&drift_pct % over the last 1 ms, so no settling time is printed"
+  else
+    let outside = abs(iout/ifinal - 1) gt 0.01
+    let tout = vecmax(time*outside)
+    let k = 0
+    let settle_ms = 0
+    while k < n - 1
+      if time[k] ge tout
+        let settle_ms = time[k + 1]*1e3
+        break
+      end
+      let k = k + 1
+    end
+    echo "settle_ms = $&settle_ms"
   end
-  let k = k + 1
 end
-echo "settle_ms = $&settle_ms"
-echo "ifinal_ua = $&ifinal_ua"
 
 set wr_singlescale
 set wr_vecnames

@@ -26,24 +26,25 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * ------------------------------------------------------------------------------
 * Full-scale check and idle current from a transient
 * ------------------------------------------------------------------------------
-* No figure is printed unless code 7 carries 40 uA within 2 %, because a starved
-* or mis-coded sink also draws less supply current.
+* The current is printed first and always. No supply current follows unless
+* code 7 carries 40 uA within 2 %, because a starved or mis-coded sink also
+* draws less, and the deck still ends normally so that its current row judges it.
 .control
 op
 let iout_ua = -i(Vout)*1e6
-let alive = abs(iout_ua/40 - 1) lt 0.02
-if alive = 0
-  echo "supply: code 7 carries $&iout_ua uA, not 40 uA within 2 %"
-  quit 1
-end
+echo "iout_ua = $&iout_ua"
 
 * Gear integration, because the trapezoidal rule rang here and gave code 1 a
 * false 16 % error that a finer step only shrank.
-option method=gear
-tran 0.1u 20u
-let isup = -i(Vdd)
-meas tran idd_a avg isup from=10u to=20u
-let idd = idd_a*1e6
-echo "idd = $&idd"
+if abs(iout_ua/40 - 1) lt 0.02
+  option method=gear
+  tran 0.1u 20u
+  let isup = -i(Vdd)
+  meas tran idd_a avg isup from=10u to=20u
+  let idd = idd_a*1e6
+  echo "idd = $&idd"
+else
+  echo "supply: code 7 carries $&iout_ua uA, not 40 uA within 2 %, so no supply current is printed"
+end
 .endc
 .end
