@@ -8,7 +8,7 @@ PYTHON    ?= python3
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 CORNERS   := tt,ss_cold,ff_hot,ss_cold_lowrc
-CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
+CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot,x_sf_hot_highv,x_fs_hot_highv
 
 .PHONY: all deps pydeps plotdeps gds capm model model-check curves plots sim shares margins crossings unittests test clean
 
@@ -118,7 +118,7 @@ margins: deps model
 crossings: deps gds model
 	@mkdir -p build/crossings
 	@status=0; \
-	for bench in fullscale loop headroom noise powerup noref; do \
+	for bench in fullscale loop headroom noise powerup noref leakage; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
 	        --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
 	    test $${PIPESTATUS[0]} -eq 0 || status=1; \

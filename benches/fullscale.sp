@@ -9,6 +9,7 @@ TUSMI full-scale current, code 7, out at 1.0 V
 * these copies.
 .include cells/tusmi_bias.spice
 .include cells/tusmi_filter.spice
+.include cells/tusmi_clamp.spice
 
 * ------------------------------------------------------------------------------
 * Sources

@@ -28,6 +28,7 @@ Rc2   c2    code2 1k
 XCORE x  xg y g cg out code0 code1 code2 vdd 0 tusmi_core
 XBIAS y  cg vdd 0                              tusmi_bias
 XFILT y  g  0                                  tusmi_filter
+XCLMP x  g  vdd 0                              tusmi_clamp
 Vinj  xg x  dc 0 ac 1
 Iinj  0  x  dc 0 ac 0
 

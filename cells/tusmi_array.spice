@@ -55,7 +55,7 @@ XRS71 s71 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 XRS72 s72 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 
 * cascodes
-XK0   d0  cg  a0  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ LVT, 0.12 V of V_DS at 0.45 V out
+XK0   d0  cg  a0  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ LVT; 27 mV of V_DS left at 0.45 V out at ff_hot
 XK1   d1  cg  a1  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
 XK2   d2  cg  a2  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
 XK3   d3  cg  a3  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16

@@ -32,11 +32,12 @@ Rline gx    g     {rline} noisy=0
 Cline g     0     {cline}
 
 * ------------------------------------------------------------------------------
-* Core and bias branch, top-level wire loads
+* Core, bias branch, clamp, top-level wire loads
 * ------------------------------------------------------------------------------
 * The wire loads repeat those of cells/tusmi.spice and must change with them.
 XCORE iref iref y g cg out code0 code1 code2 vdd 0 tusmi_core
 XBIAS y    cg   vdd 0                              tusmi_bias
+XCLMP iref g    vdd 0                              tusmi_clamp
 CWI   iref 0    10f
 CWY   y    0    10f
 CWG   g    0    10f

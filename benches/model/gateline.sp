@@ -31,6 +31,7 @@ Vrb   rb    0     0
 XFILT yf   g    0                                  tusmi_filter
 XCORE iref iref y g cg out code0 code1 code2 vdd 0 tusmi_core
 XBIAS y    cg   vdd 0                              tusmi_bias
+XCLMP iref g    vdd 0                              tusmi_clamp
 CWI   iref 0    10f
 CWY   y    0    10f
 CWG   g    0    10f

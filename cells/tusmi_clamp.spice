@@ -1,0 +1,18 @@
+* ------------------------------------------------------------------------------
+* tusmi_clamp.spice    Gate-line clamp, holds g at vss while x is low
+* ------------------------------------------------------------------------------
+* Without a reference x falls to vss, and the native M3 still feeds Y when hot,
+* so the array would conduct. The clamp pulls G, after the filter, to vss
+* instead of Y, so that it lies outside the Wilson loop and cannot chatter with
+* it; Y reaches G only through Rf's 5 MOhm, a load of at most 0.1 uA.
+.subckt tusmi_clamp x g vdd vss
+* x:I g:B vdd:B vss:B
+
+* inverter from x, weak pull-up so that the threshold sits near the nfet's Vt
+XKP1  k   x   kp  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two in series, l of 40, under 0.3 uA with x in its range
+XKP2  kp  x   vdd vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKN   k   x   vss vss sky130_fd_pr__nfet_01v8     w=1    l=1  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ holds k near vss from x of 0.8 V, the lowest in normal use
+
+* clamp on G
+XKC   g   k   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=4  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 27 kOhm on, g within 3 mV of vss; long, so its leak moves full scale by 0.02 % at ff_hot
+.ends tusmi_clamp
