@@ -118,7 +118,7 @@ margins: deps model
 crossings: deps gds model
 	@mkdir -p build/crossings
 	@status=0; \
-	for bench in fullscale loop headroom noise powerup noref leakage; do \
+	for bench in fullscale loop headroom noise powerup noref leakage startup; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
 	        --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
 	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
