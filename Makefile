@@ -10,7 +10,7 @@ CORNER    ?= tt
 CORNERS   := tt,ss_cold,ff_hot,ss_cold_lowrc
 CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot,x_sf_hot_highv,x_fs_hot_highv
 
-.PHONY: all deps pydeps plotdeps gds capm model model-check curves plots sim shares margins crossings unittests test clean
+.PHONY: all deps pydeps plotdeps gds capm model model-check curves plots sim shares margins clamp crossings unittests test clean
 
 all: sim
 
@@ -115,10 +115,13 @@ shares: deps model
 margins: deps model
 	$(SIGNOFF) sim signoff/tusmi.toml margins --schematic --corner $(CORNERS) --out build/margins
 
+clamp: deps model
+	$(SIGNOFF) sim signoff/tusmi.toml clamp --schematic --corner $(CORNERS) --out build/clamp
+
 crossings: deps gds model
 	@mkdir -p build/crossings
 	@status=0; \
-	for bench in fullscale loop headroom noise powerup noref leakage startup; do \
+	for bench in fullscale loop headroom noise powerup noref leakage startup clamp; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
 	        --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
 	    test $${PIPESTATUS[0]} -eq 0 || status=1; \

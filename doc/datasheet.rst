@@ -28,7 +28,9 @@ gate line G. Eight units of M1's size mirror G at 5 uA each, every one with an
 LVT cascode and a transmission gate in its drain path. One unit is always on,
 and groups of 1, 2 and 4 units follow ``code0``, ``code1`` and ``code2``. A
 wide-swing bias branch fed from Y sets the cascode gates CG of the array and
-of the replica cascodes.
+of the replica cascodes. While X is low, as when no reference flows, an
+inverter from X drives a clamp that holds G at ``vss``, so the sink is off
+without its reference even when hot, where the native M3 still conducts.
 
 The main figures are given below. The measured ones come from the CI run on
 the extracted core at the four locked corners (section 4).
@@ -40,11 +42,12 @@ Output current                     5 uA x (code + 1), 5 uA to 40 uA
 Reference current                  20 uA
 Output noise at 100 kHz, code 7    1.92 pA/rtHz to 2.61 pA/rtHz
 Output noise at 1 kHz, code 7      17.0 pA/rtHz to 27.7 pA/rtHz
-Full-scale error, code 7           0.101 % to 0.301 %
+Full-scale error, code 7           0.099 % to 0.272 %
 Output range within 1 %            0.45 V to 1.6 V (0.35 V, locked corners)
 Supply                             1.62 V to 1.98 V
 Supply current, tt                 11.3 uA
 Model against transistors, 100 kHz -0.008 dB to -0.001 dB
+Output with ``iref`` at ``vss``    5.40 nA at most, code 7, ``out`` at 1.6 V
 Temperature                        -40 C to 125 C
 Core area (drawn core only)        23,381 um2
 ================================== ======================================
@@ -61,19 +64,20 @@ The signal path is shown below.
              │                                      array cascodes (gate CG) ◄─────────────────────┘
              M1, 4 units (gate Y)                   transmission gates (code0..2) ──► out
              │
-             vss
+             vss                                    X low ──► inverter ──► clamp on G to vss
 
 The sink is built from the hand-written SPICE cells below.
 
 ================ ===========================================================
 Cell             Contents
 ================ ===========================================================
-``tusmi``        Top level: core, bias branch and filter, closes the loop
+``tusmi``        Top level: core, bias branch, filter and clamp, closes the loop
 ``tusmi_core``   Reference leg, master and array, drawn as one core
 ``tusmi_refleg`` M4, four replica cascodes, M1 (four units), Cc
 ``tusmi_master`` Native M3 (drain on ``vdd``) and the master diode M2
 ``tusmi_bias``   Feeder on Y, 1:4 pfet mirror, wide-swing LVT diode
 ``tusmi_filter`` Rf of 5 MOhm and Cf of 62 pF, from Y to G
+``tusmi_clamp``  Inverter from X and an nfet that holds G at ``vss`` while X is low
 ``tusmi_array``  Eight units with cascodes, transmission gates, bit drivers
 ================ ===========================================================
 
@@ -120,9 +124,36 @@ The output must not stand above ``vdd`` for long. In the power-up bench,
 ``out`` is held at 1.0 V while ``vdd`` ramps from 0 V, and the sink then draws
 6.5 mA at tt and 15.6 mA at ff_hot from ``out`` at the start of the ramp,
 falling below 0.1 mA within 1.5 us at tt and 2.3 us at ff_hot (curves run,
-extracted core, samples at most 1 us apart). The likely path is the drain junctions of the switches'
-pfets, whose wells sit on ``vdd``. A front end that powers ``out`` before
-``vdd`` must limit this current.
+extracted core, samples at most 1 us apart). The likely path is the drain junctions
+of the transmission gates' pfets, whose wells sit on ``vdd``. The leakage
+bench holds ``vdd`` at 0 V and reads 49.1 mA to 65.1 mA into ``out`` at
+1.6 V, and at most 194 nA at 0.3 V (CI run, extracted core, four locked
+corners). A front end that powers ``out`` before ``vdd`` must keep it within
+the ratings below or limit this current.
+
+3.1 Absolute maximum ratings
+----------------------------
+
+The ratings below are the limits beyond which the sink is not designed to
+be taken, even briefly. They come from the kit's documented ranges for its
+devices and from the pins' junctions; no stress test was run.
+
+=============================== =============== =============== ====== ==========================================
+Parameter                       Min             Max             Unit   Note
+=============================== =============== =============== ====== ==========================================
+Supply ``vdd`` to ``vss``       -0.3            1.98            V      The kit documents its 1.8 V devices'
+                                                                       models for V_DS and V_GS up to 1.95 V,
+                                                                       so 1.98 V is 30 mV past that range
+``out`` to ``vss``              -0.3            1.98            V      And at most ``vdd`` + 0.3 V, also with
+                                                                       ``vdd`` at 0 V: 207 nA at 0.3 V, 65 mA
+                                                                       at 1.6 V (leakage bench, CI and
+                                                                       crossings runs)
+``iref`` to ``vss``             -0.3            1.98            V      And at most ``vdd`` + 0.3 V; gates of
+                                                                       M3 and the clamp's inverter, and M4
+``code0`` to ``code2``          -0.3            1.98            V      And at most ``vdd`` + 0.3 V; inverter
+                                                                       gates only
+Junction temperature            -40             125             C      The simulated range
+=============================== =============== =============== ====== ==========================================
 
 4. Electrical characteristics
 =============================
@@ -153,8 +184,8 @@ on gate capacitance.
 
 The figures in this datasheet come from the runs below. Every run used
 ngspice through signoff 1.6c on 2026-12-25, on the cells of this release. The
-core is extracted with capacitance only. The bias branch and the filter are
-always schematic with estimated wire loads.
+core is extracted with capacitance only. The bias branch, the filter and the
+gate-line clamp are always schematic with estimated wire loads.
 
 ================ ======================================================== ==========================
 Run              Command                                                  Core
@@ -163,8 +194,12 @@ CI run           ``make test`` in ``.ci/run`` on a clean clone            extrac
 Curves run       ``make curves``, then ``make plots``                     extracted
 Margins run      ``make margins``, four locked corners                    schematic
 Shares run       ``make shares``, four locked corners                     schematic
-Crossings run    ``make crossings``, fourteen corners between the locked  extracted, margins bench
-                 ones                                                     schematic
+Crossings run    ``make crossings``, sixteen corners between the locked   extracted, margins and
+                 ones                                                     clamp benches schematic
+Clamp run        ``make clamp``, the clamp alone at the four locked       none
+                 corners
+Mismatch run     ``signoff sim signoff/tusmi.toml mismatch --corner tt    schematic
+                 --schematic``
 ================ ======================================================== ==========================
 
 4.3 Results
@@ -179,31 +214,48 @@ Row                Limit                  tt      ss_cold ff_hot  ss_cold_lowrc 
 ================== ====================== ======= ======= ======= ============= =============================
 ``noise_100k``     <= 6 pA/rtHz           2.21    1.92    2.61    2.21          met, extracted
 ``headroom``       <= 1 %                 0.048   0.040   0.144   0.049         met, extracted
-``fullscale``      -1.5 % to 1.5 %        0.200   0.101   0.301   0.116         met, extracted
-``ratio_mismatch`` \|mean\| + 3 sigma     0.329                                 met, extracted, 50 samples
+``fullscale``      -1.5 % to 1.5 %        0.198   0.099   0.272   0.115         met, extracted
+``ratio_mismatch`` \|mean\| + 3 sigma     0.327                                 met, extracted, 50 samples
                    <= 4 %
-``loop_pm``        >= 55 deg              84.8    85.9    83.3    83.7          met, extracted
+``loop_pm``        >= 55 deg              84.8    86.0    83.5    83.7          met, extracted
 ``supply``         <= 30 uA               11.3                                  met, extracted
-``function_tt``    <= 1.5 %               0.262                                 met, extracted
-``function``       <= 1.5 %               0.262   0.191   0.346   0.140         met, extracted
-``powerup``        <= 3 ms                2.02    2.42    1.66    1.50          met, extracted
-``model_noise``    -1.5 dB to 1.5 dB      -0.006  -0.008  -0.005  -0.001        met, model against extracted
+``function_tt``    <= 1.5 %               0.260                                 met, extracted
+``function``       <= 1.5 %               0.260   0.189   0.317   0.138         met, extracted
+``powerup``        <= 3 ms                2.02    2.42    1.66    1.49          met, extracted
+``model_noise``    -1.5 dB to 1.5 dB      -0.006  -0.008  -0.005  -0.0005       met, model against extracted
 ``noise_1k``       <= 30 pA/rtHz          21.8    17.0    27.7    26.6          stretch, met
-``headroom_035``   <= 1 %                 0.369   0.187   0.808   0.089         stretch, met
+``headroom_035``   <= 1 %                 0.369   0.187   0.807   0.089         stretch, met
 ``noise_1k_own``   <= 30 pA/rtHz          21.8    17.0    27.7    26.6          met, extracted (own row)
 ``model_in_100k``  <= 6 pA/rtHz           2.21    1.91    2.61    2.21          met, model (own row)
 ``model_in_1k``    <= 30 pA/rtHz          21.8    17.0    27.6    26.6          met, model (own row)
-``noref``          <= 1 %                 0.383   0.283   0.752   0.284         met, extracted (own row)
+``noise_iout``     39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
+``supply_iout``    39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
+``powerup_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
+``noref``          <= 1 %                 0.0001  0.016   0.013   0.032         met, extracted (own row)
+``leakage_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
+``leakage``        <= 10 nA               0.058   0.054   5.40    0.054         met, extracted (own row)
+``startup_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
+``startup_late``   <= 1.5 %               0.055   0.135   0.009   0.001         met, extracted (own row)
 ================== ====================== ======= ======= ======= ============= =============================
 
+The row ``ratio_mismatch`` is a schematic run at tt in the specification's
+terms. That run (``signoff sim signoff/tusmi.toml mismatch --corner tt
+--schematic``, 50 samples, fixed seed) reads 0.343 % (sigma 0.106 %); the CI run's extracted
+core, above, reads 0.327 %.
+
 The model's rows compare the Verilog-A model, fitted at each corner by the
-model bench, with the transistors of the same run (section 9). The last four
-rows are the project's own. ``noise_1k_own`` holds the 1 kHz stretch limit as
-a binding row now that it is met. ``model_in_100k`` and ``model_in_1k`` hold
-the model's own noise to the specification's limits, so that a long sweep on
-the model stands for the transistors. ``noref`` holds the output with no
-reference source, which a native M3 could otherwise keep on when hot
-(section 6.6).
+model bench, with the transistors of the same run (section 9). The rows from
+``noise_1k_own`` on are the project's own. ``noise_1k_own`` holds the 1 kHz
+stretch limit as a binding row now that it is met. ``model_in_100k`` and
+``model_in_1k`` hold the model's own noise to the specification's limits, so
+that a long sweep on the model stands for the transistors. The rows ending in
+``_iout`` hold the code-7 current that the noise, supply, power-up, leakage
+and start-up benches check before any other figure; those benches print
+nothing more on a sink that misses 40 uA by 2 %, so a dead or mis-coded sink
+fails these rows rather than passing the others. ``noref`` and ``leakage``
+hold the sink off without its reference, which the native M3 would otherwise
+prevent when hot (section 6.6), and ``startup_late`` shows it settled after a
+reference that arrives late.
 
 Each row is measured as given in the table below.
 
@@ -233,12 +285,19 @@ Row                Measurement
 ``model_in_1k``    The model's own output noise at 1 kHz, code 7, ``out`` at 1.0 V
 ``noref``          Code 7 current with no reference source and the 20 MOhm shunt kept,
                    ``out`` at 1.0 V, 5 ms after a 10 us supply ramp, as a share of 40 uA
+``*_iout``         Code 7 current at the operating point of the named bench, ``out`` at
+                   1.0 V (``powerup_iout`` 8 ms and ``startup_iout`` 7 ms after the supply)
+``leakage``        Current into ``out`` at 1.6 V, code 7, ``iref`` held at ``vss``
+``startup_late``   Code 7 current 3 ms after a reference that arrives 1 ms after the
+                   supply, against its value at 7 ms; no figure unless it moves by less
+                   than 0.2 % over the last 1 ms
 ================== ==========================================================================
 
-The crossings run held every binding row and every own row at all fourteen
-corners between the locked ones, on the extracted core. The 0.35 V stretch
-row read up to 1.59 % at three hot crossings with high R/C or the ss or fs
-process. The worst figures are given in the TUSMI design notes, note 10.
+The crossings run held every binding row and every own row at all sixteen
+corners between the locked ones, on the extracted core, with at most
+6.06 nA on ``leakage`` and 0.273 % on ``noref``. The 0.35 V stretch row read
+up to 1.59 % at three hot crossings with high R/C or the ss or fs process.
+The worst figures are given in the TUSMI design notes, note 10.
 
 5. Typical curves
 =================
@@ -359,8 +418,29 @@ then left 0.22 V of room at ``iref`` at ss_cold, and a wider LVT gains only
 threshold gives the room back, 0.426 V at ss_cold (section 7). Its threshold
 goes negative when hot, so a wide native M3 would hold Y up and keep the
 array on with no reference source (1.83 % of full scale at sf, 1.62 V, 125 C
-with W = 48 um). M3 is therefore narrow, sized from that case, which the
-``noref`` row holds to 1 % of full scale.
+with W = 48 um). M3 is therefore narrow. Even at W = 2.5 um it held Y near
+0.28 V with ``iref`` held at ``vss``, so the output read 221 nA at code 7 at
+ff_hot and 342 nA at sf, 1.98 V, 125 C, and 1.04 % of full scale with no
+reference source at that crossing. The kit's native model stops at
+L = 0.908 um, and a bleed from Y large enough to stop the leak took the room
+at ``iref`` below its budget.
+
+6.6.1 Gate-line clamp
+~~~~~~~~~~~~~~~~~~~~~
+
+The cell ``tusmi_clamp`` turns the sink off without its reference. An
+inverter with its input on X (a pull-down nfet of 1 um x 1 um under two
+0.5 um x 20 um pfets in series) drives an nfet of 0.42 um x 4 um from G to
+``vss``. The inverter switches at 0.39 V to 0.60 V of X, while X is at least
+0.78 V in use (clamp and crossings runs, CI run). The clamp acts on G, after the filter, rather than on Y: a
+clamp on Y lies inside the Wilson loop, and every sizing of one that was run
+oscillated with no reference at some corner. On G it loads Y only through
+Rf's 5 MOhm. In use its off current, at most 17 pA at ff_hot, lowers full
+scale by 0.015 %. With ``iref`` at ``vss`` and ``out`` at 1.6 V the output
+reads at most 5.40 nA at code 7 (CI run, ff_hot); with no reference source it
+reads at most 0.032 % of full scale, steady to 1e-8 % over the bench's last
+1 ms. The ``leakage``, ``noref`` and ``startup_late`` rows hold those cases
+(TUSMI design notes, note 17).
 
 6.7 Compensation capacitor Cc on X
 ----------------------------------
@@ -369,9 +449,9 @@ X is the loop's high-impedance node, so Cc there sets the dominant pole. The
 first cut's Cc, half the present value, missed the 55 deg limit at
 ss_cold_lowrc, because a low MIM corner shrinks Cc while the second pole at Y
 stays on gate capacitance. Cc is now four 35 um x 35 um pieces of
-cap_mim_m3_1 (9.8 pF), and ``loop_pm`` reads at least 83.3 deg (CI run, extracted core). The
+cap_mim_m3_1 (9.8 pF), and ``loop_pm`` reads at least 83.5 deg (CI run, extracted core). The
 degenerated M1 has a lower transconductance, which moved the crossover from
-2.2 MHz to 3.2 MHz down to 0.82 MHz to 1.23 MHz (CI run against the first
+2.2 MHz to 3.2 MHz down to 0.82 MHz to 1.22 MHz (CI run against the first
 sink's). The loop
 bench injects a voltage and a current at the break and combines them, because
 a single voltage injection at M3's gate reads the margin high.
@@ -426,7 +506,7 @@ margins run on the schematic core.
 Figure                           Core       tt      ss_cold ff_hot  ss_cold_lowrc
 ================================ ========== ======= ======= ======= =============
 Bias-branch margin (mV)          extracted  410     136     416     174
-V_Z - V_DA (mV)                  schematic  -1.98   1.15    -3.95   0.60
+V_Z - V_DA (mV)                  schematic  -1.98   1.15    -3.97   0.60
 Array drain V_DA (V)             schematic  0.372   0.333   0.423   0.297
 Array unit margin (mV)           schematic  115     90      141     91
 M1 finger margin (mV)            schematic  114     92      137     91
@@ -654,9 +734,7 @@ models and holds every locked row of section 4 and the project's own rows,
 run on the extracted core with the bias branch and the filter schematic.
 ``signoff/core.toml`` is of kind analog and holds the core's DRC, LVS and
 extraction with one full-scale row around the drawn core. In the CI run every
-row was met, both stretch rows included. ``signoff/core.toml`` ended
-SIGNOFF PASS, and ``signoff/tusmi.toml`` SIGNOFF OPEN, because three of its
-fault entries cannot pass in signoff 1.6c (below).
+row was met, both stretch rows included. Both configurations ended SIGNOFF PASS, with every planted fault caught.
 
 Each configuration carries planted faults. Swapping the bias branch's pfet
 mirror widths fails ``headroom``. Cf entered ten times too small (each MIM
@@ -665,24 +743,24 @@ transistors and ``model_in_1k`` on the model. With the units degenerated its
 100 kHz noise stays under 6 pA/rtHz, so the 100 kHz rows no longer see it.
 Strapping the replica cascodes' gates to ``x`` in the layout script fails
 LVS. The code bits inverted in the array's schematic and its layout script
-alike leave one unit on at code 7, and the noise, supply and power-up benches
-then stop with a reason rather than print a figure of a dead sink.
+alike leave one unit on at code 7. The noise, supply and power-up benches
+then print 5.0 uA as the current that they check and no further figure, so
+``noise_iout``, ``supply_iout`` and ``powerup_iout`` fail. The gate-line
+clamp's instance left out of the top level lets the hot native M3 hold the
+array on with ``iref`` at ``vss``, which fails ``leakage``.
 
 The open items are listed below.
 
-- signoff 1.6c counts a row that gives no value as a crash and never as a
-  caught fault, so the code-inversion entries on ``noise_100k``, ``supply``
-  and ``powerup`` cannot pass. They stand open on the pending list, and a
-  fourth entry runs ``make alive`` on the faulty copy, which sees each bench
-  stop at 5.0 uA at every corner.
 - Neither DRC deck that signoff runs has the kit's rule capm.10, and
   ``make capm`` stands in for it (section 10).
 - signoff 1.6c renames a probe of a net inside an extracted cell only when
   that cell is the deck's top instance, so a probe inside the core stops
   ngspice. V_Z - V_DA and the saturation margins are therefore read on the
   schematic core by the margins run. The two operating points differ little,
-  with a full-scale error of 0.2028 % on the schematic core and 0.2002 % on
-  the extracted core at tt (TUSMI design notes, note 7).
-- Two budgets of the design have no testbench and were not measured: the
-  off-state leakage into ``out`` and the transmission-gate drop at a 0.45 V
-  output. No row judges either.
+  with a full-scale error of 0.2008 % on the schematic core and 0.1983 % on
+  the extracted core at tt (CI run and ``signoff sim`` of the full-scale bench
+  with ``--schematic``; TUSMI design notes, note 7).
+- The transmission-gate drop at a 0.45 V output has no testbench of its own
+  and was not measured; the ``headroom`` row judges its effect. The
+  off-state leakage into ``out`` is measured by the ``leakage`` bench and
+  held by its row.

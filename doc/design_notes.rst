@@ -190,10 +190,12 @@ unit's current at gm/Id = 12. M1's mean drop (12.1 uV) and the array's
 10. Crossings of the ranges
 ===========================
 
-``make crossings`` ran the full-scale, loop, headroom, noise, power-up and
-no-reference benches on the extracted core, and the margins bench on the
-schematic core, at fourteen corners between the locked ones, on the
-degenerated sink. Every binding row and every own row held at every
+``make crossings`` ran the full-scale, loop, headroom, noise, power-up,
+no-reference, leakage and start-up benches on the extracted core, and the
+margins and clamp benches on the schematic, at sixteen corners between the
+locked ones, on the degenerated sink with its gate-line clamp. The last two
+crossings, sf and fs at 1.98 V, 125 C with low R/C, were added for the hot
+native M3 (note 17). Every binding row and every own row held at every
 crossing, and no block was changed. The 0.35 V stretch row was missed at
 three hot crossings. The table below gives the worst figure of each row
 across the crossings and where it fell.
@@ -201,28 +203,34 @@ across the crossings and where it fell.
 ================ ================= ===================================
 Figure           Worst             Crossing
 ================ ================= ===================================
-fullscale        0.281 %           ff, 1.98 V, 125 C, RC high
-loop_pm          83.2 deg          sf, 1.62 V, 125 C
+fullscale        0.280 %           sf, 1.98 V, 125 C, RC low
+loop_pm          83.3 deg          ss, 1.62 V, 125 C, RC low
 headroom         0.246 %           ff, 1.98 V, 125 C, RC high
 noise_100k       2.64 pA/rtHz      ss, 1.62 V, 125 C, RC low
 noise_1k         28.6 pA/rtHz      ss, 1.62 V, 125 C, RC low
 powerup          2.70 ms           ff, 1.98 V, 125 C, RC high
-noref            0.938 %           sf, 1.62 V, 125 C
-headroom_035     1.594 % (missed)  ff, 1.98 V, 125 C, RC high
+noref            0.273 %           fs, 1.62 V, -40 C
+leakage          6.06 nA           sf, 1.62 V, 125 C
+startup_late     0.516 %           ff, 1.98 V, 125 C, RC high
+headroom_035     1.592 % (missed)  ff, 1.98 V, 125 C, RC high
 ================ ================= ===================================
 
-The 0.35 V row also read 1.578 % at ss, 1.62 V, 125 C, RC high and 1.575 % at
-fs, 1.98 V, 125 C, and held at the eleven other crossings (0.83 % at worst).
-No row judges a crossing, and note 15 gives the attempts on that row. The
-least room at ``iref`` is 0.432 V (fs, 1.62 V, -40 C), above the plan's
-0.35 V. The margins bench gives at least 82.7 mV to M1's fingers and 81.7 mV
-to the array units less their resistor drops (fs, 1.62 V, -40 C), at least
-122 mV to the replica cascodes (sf, 1.62 V, 125 C), and V_Z - V_DA within
-3.33 mV. Power-up reached 2.70 ms against the 3 ms row at the crossings with
-high R and C and hot, above the plan's 2.5 ms, which the plan sets at ss_cold
-alone. At hot crossings the native diode M4 runs in its linear region,
-because its threshold is below zero, which is harmless while the replica
-cascodes keep that margin.
+The 0.35 V row also read 1.576 % at ss, 1.62 V, 125 C, RC high and 1.574 % at
+fs, 1.98 V, 125 C, RC high, and held at the thirteen other crossings (0.83 %
+at worst). No row judges a crossing, and note 15 gives the attempts on that
+row. The least room at ``iref`` is 0.432 V (fs, 1.62 V, -40 C), above the
+plan's 0.35 V. The margins bench gives at least 82.7 mV to M1's fingers and
+81.7 mV to the array units less their resistor drops (fs, 1.62 V, -40 C), at
+least 104 mV to the replica cascodes (sf, 1.98 V, 125 C), and V_Z - V_DA
+within 4.43 mV. Power-up reached 2.70 ms against the 3 ms row at the
+crossings with high R and C and hot, above the plan's 2.5 ms, which the plan
+sets at ss_cold alone. At hot crossings the native diode M4 runs in its
+linear region, because its threshold is below zero, which is harmless while
+the replica cascodes keep that margin. Every current row read 40.04 uA to
+40.11 uA. The no-reference and start-up benches stayed steady at every
+crossing (drift over the last 1 ms at most 1.1e-6 % and 0.0071 %), so the
+clamp did not chatter. With ``vdd`` at 0 V the leakage bench read at most
+207 nA into ``out`` at 0.3 V (fs, 1.98 V, 125 C).
 
 The first sink's crossings, before the degeneration, read 90.8 pA/rtHz at
 1 kHz at worst and 0.347 V of room at ``iref``.
@@ -444,3 +452,95 @@ corner, and their rows give no value. signoff 1.6c reports such an entry as
 a crash. The three entries stay in and stand open on the pending list, and a
 fourth entry runs ``make alive`` on the patched copy, which must fail and
 print the benches' own reason.
+
+The benches were then changed so that a dead sink ends the run normally. Each
+prints the current that it checks before any other figure (``iout_ua`` in
+noise and supply, ``ifinal_ua`` in powerup) and stops there unless it lies
+within 2 % of 40 uA. Own rows ``noise_iout``, ``supply_iout`` and
+``powerup_iout`` hold those currents to 39.2 uA to 40.8 uA, and the three
+code-inversion entries aim at them. On the patched copy at tt (schematic bias
+and filter, patched and rebuilt core) each bench printed 5.01 uA and its
+current row failed, while the density, supply and settling rows gave no
+value. ``make alive`` and its entry were removed.
+
+17. The sink left on by the hot native M3
+=========================================
+
+With ``iref`` held at ``vss`` the native M3 still conducts when hot, because
+its threshold is below zero, and holds Y near 0.28 V, where the array
+conducts. With ``out`` at 1.6 V the output read 221 nA at code 7 at ff_hot
+and 342 nA at sf, 1.98 V, 125 C, and with no reference source the
+no-reference row read 1.037 % at that crossing, against the plan's 10 nA and
+the 1 % row. Each attempt below was run in a patched copy of the project on
+the schematic cells (``signoff sim benches/crossings.toml`` with the leakage,
+no-reference and full-scale benches and ``--schematic``). The leak columns
+are the code-7 current at ff_hot and at sf, 1.98 V, 125 C; the room is
+``vdd`` less ``iref`` at ss_cold.
+
+====================================== ========== ========== ======== =================================
+Attempt                                Leak       Leak       Room at  Verdict
+                                       ff_hot     sf, 1.98 V ss_cold
+                                       (nA)       (nA)       (V)
+====================================== ========== ========== ======== =================================
+None, the sink as it stood             220.7      342.0      0.435    both rows missed hot
+Bleed from Y to ``vss``, 500 kOhm      38.3       72.1       0.415    leak missed
+Bleed from Y to ``vss``, 200 kOhm      22.2       40.3       0.391    leak missed
+Bleed from Y to ``vss``, 100 kOhm      14.7       25.5       0.358    leak missed; 7.5 uA more in M3
+Two M3 in series, l = 0.9 um each      112.7      175.5      0.362    leak missed
+Clamp on Y, inverter from X            4.0        5.0        0.435    chatters with no reference
+Clamp on G, inverter from X            3.4        3.7        0.435    chosen
+====================================== ========== ========== ======== =================================
+
+A longer M3 cannot be entered as such: the kit's native model is binned only
+up to l = 0.908 um, and l = 2 um stopped ngspice with no valid model, so two
+devices in series stood in for one of 1.8 um. A bleed costs its current in M3
+in normal use, and the room at ``iref`` with it, long before the leak comes
+down: by estimate from the slopes at 125 C, M3's leak grows about tenfold
+for each 0.1 V that Y falls, so Y must fall by some 0.15 V for the array to
+fall twentyfold.
+
+The clamp on Y, an nfet from Y to ``vss`` driven through an inverter from X,
+brought the leak to 5 nA, but it lies inside the Wilson loop. With no
+reference X sits at the inverter's threshold, and the loop then ran as a
+relaxation oscillator: at tt the output moved between 0 and 77 nA with a
+period near 50 us, K swung from 0.06 V to 1.6 V and Y from 0.17 V to 0.47 V
+while X moved by 30 mV, and the no-reference bench stopped on its drift check
+(0.205 % of full scale over the last 1 ms). Four further sizings (clamp
+w = 0.42 um, l = 4 um; a 20 kOhm resistor in series with the clamp; the
+inverter's threshold lowered with an LVT or a wider pull-down and a weaker
+pull-up) each chattered at two to five of the ten corners tried.
+
+The sink therefore clamps G, after the filter, in a cell of its own
+(``tusmi_clamp``): the same inverter from X drives an nfet from G to ``vss``.
+G lies outside the loop, which sees only the clamp's pull through Rf's
+5 MOhm, under 0.1 uA, so nothing can chatter. With X at ``vss`` the clamp
+holds G within a few millivolts of ``vss`` and the array's own leak remains.
+The attempts above used pull-up pfets of 0.42 um; the cell's are 0.5 um
+wide, because at 0.42 um and l = 20 um the kit's ss card has a negative Pclm,
+which ngspice rejects unless its model check is off, as it is in signoff's
+runs. The figures below are the cell's as built.
+
+The clamp bench sweeps X with the clamp alone (``make clamp`` at the four
+locked corners, ``make crossings`` at the sixteen others). The inverter's
+threshold, X where K crosses half the supply, lies at 0.39 V to 0.60 V, the
+lowest at sf, 1.62 V, 125 C and the highest at ss, 1.98 V, -40 C. In use X is
+at least 0.78 V (``vdd`` less the largest room at ``iref``, 1.200 V at sf,
+1.98 V, 125 C, extracted core), and with X at 0.77 V the inverter draws at
+most 75 nA and the clamp passes at most 17 pA, which lowers full scale
+through Rf by about 0.015 % at ff_hot. With X at ``vss`` the clamp sinks
+6.3 uA to 22 uA from G held at 0.75 V, where Y can push at most 0.1 uA
+through Rf.
+
+The CI run (extracted core, four locked corners) reads at most 5.40 nA on
+the leakage row (ff_hot), 0.032 % on the no-reference row, 2.42 ms of
+power-up at ss_cold, at least 83.5 deg of loop margin, and 0.135 % at most
+on ``startup_late``, where the reference arrives 1 ms after the supply. Note
+10 gives the crossings: 6.06 nA and 0.273 % at worst, the latter at fs,
+1.62 V, -40 C, where X with no reference sits near the inverter's threshold
+and the clamp holds G in part. The no-reference and start-up benches'
+drift over their last 1 ms stayed under 1.1e-6 % and 0.0071 % at every
+corner, so the clamp did not chatter with the loop. The leakage bench also
+reads the current into ``out`` with ``vdd`` at 0 V: 49.1 mA to 65.1 mA at
+1.6 V, through the junctions of the transmission gates' pfets by the
+review's reading, and at most 194 nA at 0.3 V at the locked corners (207 nA
+at the crossings), which the datasheet's absolute maximum ratings use.

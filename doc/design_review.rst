@@ -20,7 +20,9 @@ review of the degeneration plan, which ran the schematic trial at the locked
 corners and crossings before any cell was changed. Rows P1 to P4 are cases
 that this project's own reading of that plan added before the cells were
 changed. R16 to R18 belong to the macro and the characterisation, which are
-not built yet. The table below
+not built yet. Rows R19 to R24 come from the review of the degenerated sink,
+which ran it at the four corners, at eight further corners and with a second
+mismatch seed. The table below
 gives each failing case, its severity, the fix taken, and the run that covers
 it. Rows 1 to 8 and R1 to R10 give the figures that their covering runs read
 on the first drawn core, before the units were degenerated, and the same runs
@@ -205,15 +207,14 @@ entry says that the schematic core was run.
      - The bench takes an operating point first and prints no density unless
        the code-7 current lies within 2 % of 40 uA.
      - ``noise`` with ``Iref`` at zero stops at 0.152 uA and gives no value
-       (design note 12). With the planted code-inversion fault it stops at
-       5.0 uA at every corner, which ``make alive`` judges, since signoff
-       counts a row without a value as no catch (pending list).
+       (design note 12). With the planted code-inversion fault it prints
+       5.0 uA at every corner, which ``noise_iout`` fails (R19).
    * - R12
      - ``supply`` read 0.036 uA with no reference against 30 uA, met.
      - serious
      - The same operating-point check as R11.
      - ``supply`` with ``Iref`` at zero gives no value, and with the
-       code-inversion fault it stops at 5.0 uA, judged by ``make alive``.
+       code-inversion fault ``supply_iout`` reads 5.0 uA and fails (R19).
    * - R13
      - ``powerup`` settles against its own last sample and accepts any final
        current over 20 uA, so a sink stuck at code 3 read 1.47 ms, met.
@@ -222,8 +223,8 @@ entry says that the schematic core was run.
        limited; a check against the bench's own operating point would move
        with a stuck code.
      - ``powerup`` with ``code2`` held low stops at 20.04 uA and gives no
-       value, and with the code-inversion fault it stops at 5.0 uA at every
-       corner, judged by ``make alive``.
+       value, and with the code-inversion fault ``powerup_iout`` reads 5.0 uA
+       at every corner and fails (R19).
    * - R14
      - The model did not follow a code step: the transistors read 8.8 % high
        10 us after a step from code 0 to 7, and the model not at all.
@@ -323,3 +324,64 @@ entry says that the schematic core was run.
        bottom plate. One narrow met4 bar a tile leaves 33.9 fF (design
        note 14).
      - ``loop_pm`` reads at least 83.3 degrees at the four corners.
+   * - R19
+     - The sink's sign-off ended OPEN: with the code bits inverted the
+       noise, supply and power-up benches quit ngspice with status 1, which
+       signoff takes as no catch, as it documents.
+     - serious
+     - Each guarded bench prints the code-7 current that it checks first,
+       always, and ends normally without its other figures on a sink off
+       40 uA by 2 %; own rows ``noise_iout``, ``supply_iout`` and
+       ``powerup_iout`` hold that current to 39.2 uA to 40.8 uA, and the
+       code-inversion entries aim at them. ``make alive`` and the three
+       'tool:' rows were removed.
+     - ``signoff run signoff/tusmi.toml`` in the CI run ends SIGNOFF PASS,
+       every fault caught; the current rows read 40.04 uA to 40.11 uA, and
+       5.0 uA under the fault (design note 16).
+   * - R20
+     - The native M3 held the array on with no reference when hot: 1.037 %
+       of full scale with no reference source at sf, 1.98 V, 125 C, and
+       221 nA (ff_hot) and 342 nA (sf, 1.98 V, 125 C) into ``out`` at 1.6 V
+       at code 7 with ``iref`` at ``vss``.
+     - serious
+     - A clamp from G to ``vss`` driven by an inverter from X, in its own
+       cell ``tusmi_clamp``. Bleeds from Y, two M3 in series and clamps on
+       Y were run and failed (design note 17); a clamp on Y chattered with
+       the loop. The crossings gained sf and fs at 1.98 V, 125 C, and the
+       benches ``leakage`` and ``startup`` came in with their rows.
+     - ``leakage`` reads at most 5.40 nA (ff_hot) against 10 nA, ``noref``
+       at most 0.032 %, and ``startup_late`` at most 0.135 % with no drift,
+       at the four corners in the CI run; the crossings in design note 10.
+       The planted fault ``clamp_missing`` fails ``leakage``.
+   * - R21
+     - The array cascode's comment gave 0.12 V of V_DS at a 0.45 V output,
+       where 27 mV remain at ff_hot.
+     - minor
+     - Comment corrected in ``cells/tusmi_array.spice``.
+     - A comment has no run of its own; ``headroom`` reads 0.144 % at
+       ff_hot in the CI run.
+   * - R22
+     - Each drawn finger resistor has five bar heads, 57.0 kOhm against the
+       55.4 kOhm simulated, so CG sits 3 mV off the drawn unit sources.
+     - minor
+     - The bias branch's resistors are to be drawn as the same bars with
+       the bias branch's layout, which is not drawn yet.
+     - Open until the bias branch is drawn; no run covers it yet.
+   * - R23
+     - The datasheet gave the extracted core's mismatch, where the
+       specification's row is a schematic run at tt.
+     - minor
+     - The datasheet and README quote the row's own schematic run and give
+       the extracted figure beside it.
+     - ``signoff sim signoff/tusmi.toml mismatch --corner tt --schematic``
+       reads 0.343 % (sigma 0.106 %, 50 samples); the CI run's extracted
+       core 0.327 %.
+   * - R24
+     - The power-up bench drives ``out`` at 1.0 V while ``vdd`` ramps from
+       0 V, and the pins' junctions to ``vdd`` then conduct milliamperes.
+     - minor
+     - The datasheet gives absolute maximum ratings with ``out`` against
+       ``vdd``, and the leakage bench reads the current into ``out`` with
+       ``vdd`` at 0 V.
+     - ``leakage`` reads 49.1 mA to 65.1 mA at 1.6 V and at most 194 nA at
+       0.3 V with ``vdd`` at 0 V (CI run).

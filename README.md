@@ -51,12 +51,13 @@ table below.
 
 | Cell           | Block                                                     |
 |----------------|-----------------------------------------------------------|
-| `tusmi`        | Top level: core, bias branch and filter; closes the loop  |
+| `tusmi`        | Top level: core, bias branch, filter, clamp; closes the loop |
 | `tusmi_core`   | Reference leg, master and array, drawn as one core        |
 | `tusmi_refleg` | M4, four replica cascodes, M1 (four units), Cc            |
 | `tusmi_master` | Native M3 (drain on `vdd`) and the master diode M2        |
 | `tusmi_bias`   | Feeder on Y, 1:4 pfet mirror, wide-swing LVT diode        |
 | `tusmi_filter` | Rf of 5 MOhm and Cf of 62 pF from Y to G                  |
+| `tusmi_clamp`  | Inverter from X and an nfet holding G at `vss` while X is low |
 | `tusmi_array`  | Eight units with cascodes, transmission gates and drivers |
 
 ## 3. Ports
@@ -90,24 +91,40 @@ capacitors high), ff_hot (1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V,
 |------------------|-------------------|-------|---------|--------|---------------|-----------------|
 | `noise_100k`     | <= 6 pA/rtHz      | 2.21  | 1.92    | 2.61   | 2.21          | met, extracted  |
 | `headroom`       | <= 1 %            | 0.048 | 0.040   | 0.144  | 0.049         | met, extracted  |
-| `fullscale`      | -1.5 % to 1.5 %   | 0.200 | 0.101   | 0.301  | 0.116         | met, extracted  |
-| `ratio_mismatch` | mean + 3 sigma <= 4 % | 0.329 |     |        |               | met, extracted, 50 samples |
-| `loop_pm`        | >= 55 deg         | 84.8  | 85.9    | 83.3   | 83.7          | met, extracted  |
+| `fullscale`      | -1.5 % to 1.5 %   | 0.198 | 0.099   | 0.272  | 0.115         | met, extracted  |
+| `ratio_mismatch` | mean + 3 sigma <= 4 % | 0.327 |     |        |               | met, extracted, 50 samples |
+| `loop_pm`        | >= 55 deg         | 84.8  | 86.0    | 83.5   | 83.7          | met, extracted  |
 | `supply`         | <= 30 uA          | 11.3  |         |        |               | met, extracted  |
-| `function_tt`    | <= 1.5 %          | 0.262 |         |        |               | met, extracted  |
-| `function`       | <= 1.5 %          | 0.262 | 0.191   | 0.346  | 0.140         | met, extracted  |
-| `powerup`        | <= 3 ms           | 2.02  | 2.42    | 1.66   | 1.50          | met, extracted  |
-| `model_noise`    | -1.5 dB to 1.5 dB | -0.006 | -0.008 | -0.005 | -0.001        | met, model against extracted |
+| `function_tt`    | <= 1.5 %          | 0.260 |         |        |               | met, extracted  |
+| `function`       | <= 1.5 %          | 0.260 | 0.189   | 0.317  | 0.138         | met, extracted  |
+| `powerup`        | <= 3 ms           | 2.02  | 2.42    | 1.66   | 1.49          | met, extracted  |
+| `model_noise`    | -1.5 dB to 1.5 dB | -0.006 | -0.008 | -0.005 | -0.0005       | met, model against extracted |
 | `noise_1k`       | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.7   | 26.6          | stretch, met    |
-| `headroom_035`   | <= 1 %            | 0.369 | 0.187   | 0.808  | 0.089         | stretch, met    |
+| `headroom_035`   | <= 1 %            | 0.369 | 0.187   | 0.807  | 0.089         | stretch, met    |
 | `noise_1k_own`   | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.7   | 26.6          | met, extracted (own row) |
 | `model_in_100k`  | <= 6 pA/rtHz      | 2.21  | 1.91    | 2.61   | 2.21          | met, model (own row) |
 | `model_in_1k`    | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.6   | 26.6          | met, model (own row) |
-| `noref`          | <= 1 %            | 0.383 | 0.283   | 0.752  | 0.284         | met, extracted (own row) |
+| `noise_iout`     | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
+| `supply_iout`    | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
+| `powerup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
+| `noref`          | <= 1 %            | 0.0001 | 0.016  | 0.013  | 0.032         | met, extracted (own row) |
+| `leakage_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
+| `leakage`        | <= 10 nA          | 0.058 | 0.054   | 5.40   | 0.054         | met, extracted (own row) |
+| `startup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
+| `startup_late`   | <= 1.5 %          | 0.055 | 0.135   | 0.009  | 0.001         | met, extracted (own row) |
+
+The specification's `ratio_mismatch` row is a schematic run at tt: `signoff
+sim signoff/tusmi.toml mismatch --corner tt --schematic` read 0.343 %
+(sigma 0.106 %, 50 samples) on the same cells.
 
 The project's own rows hold the 1 kHz stretch limit as a binding row now that
-it is met, the model's own noise at both frequencies, and the output with no
-reference source (the 20 MOhm shunt kept) against 1 % of full scale. The
+it is met, the model's own noise at both frequencies, the code-7 current that
+each guarded bench checks before its other figures (the `_iout` rows), the
+output with no reference source (the 20 MOhm shunt kept) against 1 % of full
+scale, the current into `out` at 1.6 V with `iref` held at `vss` against
+10 nA, and the output 3 ms after a reference that arrives 1 ms after the
+supply. The gate-line clamp (`tusmi_clamp`) holds those off-state rows; the
+design notes, note 17, give its choice and the attempts that failed. The
 full-scale bench prints the room at `iref` and the bias branch's margin from
 the same run, on the extracted core. The replica drain check and the
 saturation margins name parts of the core that extraction renames, so they
@@ -119,7 +136,7 @@ resistor. Both are given in the table below.
 |------------------------------------------|-----------|--------|---------|--------|---------------|
 | Room at `iref` below `vdd` (V)           | extracted | 0.772  | 0.426   | 1.151  | 0.481         |
 | Smallest bias-branch margin (mV)         | extracted | 410    | 136     | 416    | 174           |
-| V_Z - V_DA (mV)                          | schematic | -1.98  | 1.15    | -3.95  | 0.60          |
+| V_Z - V_DA (mV)                          | schematic | -1.98  | 1.15    | -3.97  | 0.60          |
 | Array drain V_DA (V)                     | schematic | 0.372  | 0.333   | 0.423  | 0.297         |
 | Smallest array unit margin (mV)          | schematic | 115    | 90      | 141    | 91            |
 | Smallest M1 finger margin (mV)           | schematic | 114    | 92      | 137    | 91            |
@@ -136,16 +153,16 @@ strapped to `x` in the layout script, is caught by LVS. In the sink's
 configuration, the bias mirror's widths swapped fail `headroom`, and Cf
 entered ten times too small fails `noise_1k_own` on the transistors and
 `model_in_1k` on the model. The code bits inverted in the array's schematic
-and layout script alike leave one unit on at code 7, and the noise, supply
-and power-up benches then stop with a reason and give no value. signoff 1.6c
-counts a row without a value as a crash, not as a caught fault, so those three
-entries stand open on the pending list with a reason that starts with 'tool:',
-and a fourth entry, `make alive`, sees each bench stop at 5.0 uA at every
-corner. The sink's verdict is therefore SIGNOFF OPEN. `make test` prints that
-list.
+and layout script alike leave one unit on at code 7. The noise, supply and
+power-up benches print the code-7 current that they check before any other
+figure and stop there on such a sink, so `noise_iout`, `supply_iout` and
+`powerup_iout` read 5.0 uA and catch it. The clamp's instance left out of
+the top level lets the hot native M3 hold the array on, which `leakage`
+catches. Both configurations end SIGNOFF PASS with every fault caught.
+`make test` prints the open items after the verdicts.
 
-`make crossings` ran the sink's benches at fourteen further corners of the
-ranges. Its figures are in `doc/design_notes.rst`, note 10.
+`make crossings` ran the sink's benches at sixteen further corners of the
+ranges. Its figures are in `doc/design_notes.rst`, notes 10 and 17.
 
 ## 5. Layout
 
@@ -196,9 +213,9 @@ The make targets below cover the project.
 | `make plots`       | Draws the datasheet's curves and the layout view in `doc/` from those runs |
 | `make shares`      | Noise shares by block at the four corners, schematic core                 |
 | `make margins`     | Replica drain check and saturation margins, schematic core                |
-| `make alive`       | Noise, supply and power-up benches at the four corners, with each stop's reason |
 | `make capm`        | The kit's rule capm.10 on every GDS in `build/gds`                        |
-| `make crossings`   | Sink benches at fourteen crossings of the ranges, outside CI              |
+| `make clamp`       | The gate-line clamp alone: threshold and currents at the four corners     |
+| `make crossings`   | Sink benches at sixteen crossings of the ranges, outside CI               |
 
 `make sim CORNER=ss_cold` runs the function bench at another corner of
 `signoff/tusmi.limits.toml`. Design notes are in `doc/design_notes.rst`, and
