@@ -206,7 +206,7 @@ Mismatch run     ``signoff sim signoff/tusmi.toml mismatch --corner tt    schema
 -----------
 
 The table below gives every locked row at the four corners from the CI run,
-on the extracted core with the bias branch and the filter schematic. The
+on the extracted core with the bias branch, the filter and the clamp schematic. The
 Verdict column repeats the marks recorded with the CI run.
 
 ================== ====================== ======= ======= ======= ============= =============================
@@ -679,7 +679,9 @@ as a ``.model`` card, ``model_params.spice``, in each corner's run folder.
 -----------------------
 
 The model has no power-up, no code-step spike, no mismatch and no supply
-dependence beyond the code thresholds. It carries the slow kick after a code
+dependence beyond the code thresholds. It takes the reference as given and
+has no gate-line clamp, so it does not show the sink off without its
+reference. It carries the slow kick after a code
 step, but not the nanosecond spike of section 8. Its knee is fitted at code 7
 and applied to every code, and it still sinks 2.5 % of its current at 0 V.
 Above 2 MHz it leaves out the array's parasitic poles (section 5).
@@ -688,8 +690,8 @@ Above 2 MHz it leaves out the array's parasitic poles (section 5).
 ==========
 
 The core (``tusmi_core``) is drawn by a klayout.db script and is shown below.
-The bias branch and the filter are not drawn yet, so every layout figure is
-of the core alone.
+The bias branch, the filter and the gate-line clamp are not drawn yet, so
+every layout figure is of the core alone.
 
 .. figure:: tusmi_core_layout.png
 
@@ -731,7 +733,7 @@ under 0.01 % (hand estimate, TUSMI design notes, note 14).
 
 Two configurations sign the sink off. ``signoff/tusmi.toml`` is of kind
 models and holds every locked row of section 4 and the project's own rows,
-run on the extracted core with the bias branch and the filter schematic.
+run on the extracted core with the bias branch, the filter and the clamp schematic.
 ``signoff/core.toml`` is of kind analog and holds the core's DRC, LVS and
 extraction with one full-scale row around the drawn core. In the CI run every
 row was met, both stretch rows included. Both configurations ended SIGNOFF PASS, with every planted fault caught.

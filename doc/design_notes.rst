@@ -544,3 +544,9 @@ reads the current into ``out`` with ``vdd`` at 0 V: 49.1 mA to 65.1 mA at
 1.6 V, through the junctions of the transmission gates' pfets by the
 review's reading, and at most 194 nA at 0.3 V at the locked corners (207 nA
 at the crossings), which the datasheet's absolute maximum ratings use.
+
+The measurement code of the leakage, start-up and clamp benches has
+known-answer tests (``tests/test_decks.py``, in ``make unittests``): each runs
+the bench's own deck with its cell replaced by a small subcircuit of known
+currents from ``tests/cases``, including a dead sink, a moving current and a
+clamp that never switches, which must give no figure or fail.

@@ -1,0 +1,109 @@
+# ------------------------------------------------------------------------------
+# test_decks.py    Known answers for the measurement code of three benches
+# ------------------------------------------------------------------------------
+# Each test runs a bench's own deck with its cell replaced by a known-answer
+# subcircuit from tests/cases, at 1.8 V, and reads the figures it prints.
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT/"tests/cases"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
+def run_bench(bench, include, case):
+    """Runs benches/BENCH.sp with its .include of INCLUDE replaced by CASE."""
+    text = (ROOT/"benches"/f"{bench}.sp").read_text()
+    line = f".include {include}\n"
+    if text.count(line) != 1:
+        raise AssertionError(f"{bench}.sp does not include {include} once")
+    title, rest = text.split("\n", 1)
+    rest = rest.replace(line, ".param vdd=1.8\n" + (CASES/case).read_text())
+    folder = Path(tempfile.mkdtemp())
+    try:
+        (folder/"deck.sp").write_text(title + "\n" + rest)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=600)
+    finally:
+        shutil.rmtree(folder)
+    figures = {}
+    for text_line in done.stdout.splitlines():
+        match = FIGURE.match(text_line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return done.returncode, figures, done.stdout
+
+
+class Startup(unittest.TestCase):
+
+    def test_known_overshoot(self):
+        code, figures, _ = run_bench("startup", "cells/tusmi.spice", "startup_settles.spice")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["ifinal_ua"], 40.0, places=3)
+        self.assertAlmostEqual(figures["err_3ms_pct"], 1.667, delta=0.01)
+        self.assertAlmostEqual(figures["settle_ms"], 3.20, delta=0.01)
+
+    def test_known_dip(self):
+        code, figures, _ = run_bench("startup", "cells/tusmi.spice", "startup_dips.spice")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["err_3ms_pct"], 1.667, delta=0.01)
+        self.assertAlmostEqual(figures["settle_ms"], 3.20, delta=0.01)
+
+    def test_dead_sink_gives_no_error(self):
+        code, figures, out = run_bench("startup", "cells/tusmi.spice", "startup_dead.spice")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["ifinal_ua"], 20.0, places=3)
+        self.assertNotIn("err_3ms_pct", figures)
+        self.assertNotIn("settle_ms", figures)
+        self.assertIn("not 40 uA within 2 %", out)
+
+    def test_moving_current_gives_no_error(self):
+        code, figures, out = run_bench("startup", "cells/tusmi.spice", "startup_chatter.spice")
+        self.assertEqual(code, 0)
+        self.assertGreater(figures["drift_pct"], 0.2)
+        self.assertNotIn("err_3ms_pct", figures)
+        self.assertIn("moves by", out)
+
+
+class Leakage(unittest.TestCase):
+
+    def test_known_currents(self):
+        code, figures, _ = run_bench("leakage", "cells/tusmi.spice", "leakage_known.spice")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["iout_ua"], 40.0, places=3)
+        self.assertAlmostEqual(figures["leak_code7_na"], 3.8, delta=0.01)
+        self.assertAlmostEqual(figures["leak_code0_na"], 2.0, delta=0.01)
+        self.assertAlmostEqual(figures["iout_unpowered_ma"], 1.6, delta=0.001)
+        self.assertAlmostEqual(figures["iout_unpowered_0v3_na"], 3e5, delta=300)
+
+    def test_dead_sink_gives_no_leak(self):
+        code, figures, out = run_bench("leakage", "cells/tusmi.spice", "leakage_dead.spice")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["iout_ua"], 20.0, places=3)
+        self.assertNotIn("leak_code7_na", figures)
+        self.assertIn("not 40 uA within 2 %", out)
+
+
+class Clamp(unittest.TestCase):
+
+    def test_known_threshold_and_currents(self):
+        code, figures, _ = run_bench("clamp", "cells/tusmi_clamp.spice", "clamp_known.spice")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["xth_v"], 0.45, delta=1e-4)
+        self.assertAlmostEqual(figures["ig_on_ua"], 1.0, delta=1e-4)
+        self.assertAlmostEqual(figures["ig_off_pa"], 230000, delta=100)
+        self.assertAlmostEqual(figures["idd_na"], 1.54, delta=1e-3)
+
+    def test_stuck_clamp_fails(self):
+        code, figures, out = run_bench("clamp", "cells/tusmi_clamp.spice", "clamp_stuck.spice")
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("xth_v", figures)
+        self.assertIn("never falls", out)
+
+
+if __name__ == "__main__":
+    unittest.main()

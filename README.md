@@ -23,6 +23,9 @@ paths, form the output. Each finger of every matched unit has its own
 res_high_po resistor of 54 kOhm under its source, which lowers a unit's
 transconductance to 20.8 uS at tt, so less of the gate lines' noise reaches
 the output and the 1 kHz noise meets the specification's stretch limit.
+While X is low, as with no reference, an inverter from X drives a clamp that
+holds G at `vss`, so the sink is off without its reference even when hot,
+where the native M3 still conducts.
 
 The datasheet, `doc/datasheet.rst`, gives the characteristics at each corner,
 the typical curves, each change from the classic Wilson mirror with its
@@ -43,7 +46,7 @@ The signal path is shown below.
           │                                      array cascodes (gate CG) ◄─────────────────────┘
           M1, 4 units (gate Y)                   transmission gates (code0..2) ──► out
           │
-          vss
+          vss                                    X low ──► inverter ──► clamp on G to vss
 ```
 
 Each block is one hand-written SPICE subcircuit under `cells/`, listed in the
@@ -80,9 +83,10 @@ The figures below come from `signoff run signoff/tusmi.toml` and
 `signoff run signoff/core.toml`, the runs that `make test` makes in `.ci/run`,
 on 2026-12-25 (signoff 1.6c, reports in `build/signoff/tusmi/report.json` and
 `build/signoff/core/report.json`). Every row simulates the core extracted from
-its layout, with capacitance only, inside the sink, while the bias branch and
-the filter stay schematic with estimated wire loads. signoff prints such a
-row as "met on the schematic" because two of the three cells are not drawn.
+its layout, with capacitance only, inside the sink, while the bias branch, the
+filter and the gate-line clamp stay schematic with estimated wire loads.
+signoff prints such a row as "met on the schematic" because three of the four
+cells are not drawn.
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high), ff_hot (1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V,
 -40 C, low). Headroom figures are the worst of codes 0 to 7.
@@ -207,7 +211,7 @@ The make targets below cover the project.
 | `make gds`         | Draws the core into `build/gds/tusmi_core.gds`                            |
 | `make model`       | Compiles the model into `build/model/tusmi.osdi`                          |
 | `make model-check` | Checks the model's current and noise against its own equations            |
-| `make unittests`   | Tests of the model bench's measurement code                               |
+| `make unittests`   | Tests of the measurement code: the model bench, the capm.10 check, and the leakage, start-up and clamp decks with known-answer cells |
 | `make test`        | What CI runs: GDS, model, tests, signoff run on each configuration        |
 | `make curves`      | Datasheet benches and the model bench at the four corners, outside CI     |
 | `make plots`       | Draws the datasheet's curves and the layout view in `doc/` from those runs |
