@@ -18,8 +18,9 @@ XDUT  x g vdd 0 tusmi_clamp
 * ------------------------------------------------------------------------------
 * Threshold, and the currents with x at vss and at 0.77 V
 * ------------------------------------------------------------------------------
-* 0.77 V is the lowest x of the sink in use (vdd less the largest room at iref,
-* sf, 1.98 V, 125 C). The threshold is x where k crosses half the supply.
+* 0.77 V lies just under the lowest x of the sink in use, 0.78 V (vdd less the
+* largest room at iref, sf, 1.98 V, 125 C, extracted core). The threshold is x
+* where k crosses half the supply.
 .control
 dc Vx 0 1.6 1m
 let vx = v(x)

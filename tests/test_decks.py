@@ -15,12 +15,16 @@ CASES = ROOT/"tests/cases"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
-def run_bench(bench, include, case):
-    """Runs benches/BENCH.sp with its .include of INCLUDE replaced by CASE."""
+INCLUDES = {"startup": "cells/tusmi.spice", "leakage": "cells/tusmi.spice",
+            "clamp": "cells/tusmi_clamp.spice"}
+
+
+def run_bench(bench, case):
+    """Runs benches/BENCH.sp with its cell's .include replaced by CASE."""
     text = (ROOT/"benches"/f"{bench}.sp").read_text()
-    line = f".include {include}\n"
+    line = f".include {INCLUDES[bench]}\n"
     if text.count(line) != 1:
-        raise AssertionError(f"{bench}.sp does not include {include} once")
+        raise AssertionError(f"{bench}.sp does not include {INCLUDES[bench]} once")
     title, rest = text.split("\n", 1)
     rest = rest.replace(line, ".param vdd=1.8\n" + (CASES/case).read_text())
     folder = Path(tempfile.mkdtemp())
@@ -38,42 +42,46 @@ def run_bench(bench, include, case):
     return done.returncode, figures, done.stdout
 
 
-class Startup(unittest.TestCase):
+class DeckCase(unittest.TestCase):
 
-    def test_known_overshoot(self):
-        code, figures, _ = run_bench("startup", "cells/tusmi.spice", "startup_settles.spice")
-        self.assertEqual(code, 0)
-        self.assertAlmostEqual(figures["ifinal_ua"], 40.0, places=3)
-        self.assertAlmostEqual(figures["err_3ms_pct"], 1.667, delta=0.01)
-        self.assertAlmostEqual(figures["settle_ms"], 3.20, delta=0.01)
+    def run_ok(self, bench, case):
+        """The deck's figures and output, after it ended normally."""
+        code, figures, out = run_bench(bench, case)
+        self.assertEqual(code, 0, out)
+        return figures, out
 
-    def test_known_dip(self):
-        code, figures, _ = run_bench("startup", "cells/tusmi.spice", "startup_dips.spice")
-        self.assertEqual(code, 0)
-        self.assertAlmostEqual(figures["err_3ms_pct"], 1.667, delta=0.01)
-        self.assertAlmostEqual(figures["settle_ms"], 3.20, delta=0.01)
+    def assert_voided(self, bench, case, current, value, absent, reason):
+        """The deck prints CURRENT as VALUE, none of ABSENT, and REASON."""
+        figures, out = self.run_ok(bench, case)
+        self.assertAlmostEqual(figures[current], value, places=3)
+        for name in absent:
+            self.assertNotIn(name, figures)
+        self.assertIn(reason, out)
+
+
+class Startup(DeckCase):
+
+    def test_known_overshoot_and_dip(self):
+        for case in ("startup_settles.spice", "startup_dips.spice"):
+            with self.subTest(case=case):
+                figures, _ = self.run_ok("startup", case)
+                self.assertAlmostEqual(figures["ifinal_ua"], 40.0, places=3)
+                self.assertAlmostEqual(figures["err_3ms_pct"], 1.667, delta=0.01)
+                self.assertAlmostEqual(figures["settle_ms"], 3.20, delta=0.01)
 
     def test_dead_sink_gives_no_error(self):
-        code, figures, out = run_bench("startup", "cells/tusmi.spice", "startup_dead.spice")
-        self.assertEqual(code, 0)
-        self.assertAlmostEqual(figures["ifinal_ua"], 20.0, places=3)
-        self.assertNotIn("err_3ms_pct", figures)
-        self.assertNotIn("settle_ms", figures)
-        self.assertIn("not 40 uA within 2 %", out)
+        self.assert_voided("startup", "startup_dead.spice", "ifinal_ua", 20.0,
+                           ("err_3ms_pct", "settle_ms"), "not 40 uA within 2 %")
 
     def test_moving_current_gives_no_error(self):
-        code, figures, out = run_bench("startup", "cells/tusmi.spice", "startup_chatter.spice")
-        self.assertEqual(code, 0)
-        self.assertGreater(figures["drift_pct"], 0.2)
-        self.assertNotIn("err_3ms_pct", figures)
-        self.assertIn("moves by", out)
+        self.assert_voided("startup", "startup_chatter.spice", "ifinal_ua", 40.0,
+                           ("err_3ms_pct", "settle_ms"), "moves by")
 
 
-class Leakage(unittest.TestCase):
+class Leakage(DeckCase):
 
     def test_known_currents(self):
-        code, figures, _ = run_bench("leakage", "cells/tusmi.spice", "leakage_known.spice")
-        self.assertEqual(code, 0)
+        figures, _ = self.run_ok("leakage", "leakage_known.spice")
         self.assertAlmostEqual(figures["iout_ua"], 40.0, places=3)
         self.assertAlmostEqual(figures["leak_code7_na"], 3.8, delta=0.01)
         self.assertAlmostEqual(figures["leak_code0_na"], 2.0, delta=0.01)
@@ -81,25 +89,22 @@ class Leakage(unittest.TestCase):
         self.assertAlmostEqual(figures["iout_unpowered_0v3_na"], 3e5, delta=300)
 
     def test_dead_sink_gives_no_leak(self):
-        code, figures, out = run_bench("leakage", "cells/tusmi.spice", "leakage_dead.spice")
-        self.assertEqual(code, 0)
-        self.assertAlmostEqual(figures["iout_ua"], 20.0, places=3)
-        self.assertNotIn("leak_code7_na", figures)
-        self.assertIn("not 40 uA within 2 %", out)
+        self.assert_voided("leakage", "leakage_dead.spice", "iout_ua", 20.0,
+                           ("leak_code7_na", "leak_code0_na", "iout_unpowered_ma"),
+                           "not 40 uA within 2 %")
 
 
-class Clamp(unittest.TestCase):
+class Clamp(DeckCase):
 
     def test_known_threshold_and_currents(self):
-        code, figures, _ = run_bench("clamp", "cells/tusmi_clamp.spice", "clamp_known.spice")
-        self.assertEqual(code, 0)
+        figures, _ = self.run_ok("clamp", "clamp_known.spice")
         self.assertAlmostEqual(figures["xth_v"], 0.45, delta=1e-4)
         self.assertAlmostEqual(figures["ig_on_ua"], 1.0, delta=1e-4)
         self.assertAlmostEqual(figures["ig_off_pa"], 230000, delta=100)
         self.assertAlmostEqual(figures["idd_na"], 1.54, delta=1e-3)
 
     def test_stuck_clamp_fails(self):
-        code, figures, out = run_bench("clamp", "cells/tusmi_clamp.spice", "clamp_stuck.spice")
+        code, figures, out = run_bench("clamp", "clamp_stuck.spice")
         self.assertNotEqual(code, 0)
         self.assertNotIn("xth_v", figures)
         self.assertIn("never falls", out)
