@@ -10,7 +10,7 @@ CORNER    ?= tt
 CORNERS   := tt,ss_cold,ff_hot,ss_cold_lowrc
 CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot,x_sf_hot_highv,x_fs_hot_highv
 
-.PHONY: all deps pydeps plotdeps gds capm model model-check curves plots sim shares margins clamp crossings unittests test clean
+.PHONY: all deps pydeps plotdeps gds capm lef wires model model-check curves plots sim shares margins clamp crossings unittests test clean
 
 all: sim
 
@@ -26,8 +26,9 @@ deps:
 	@test -n "$(PDK_ROOT)" || { echo "deps: PDK_ROOT is not set"; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "deps: sky130A not found under $(PDK_ROOT)"; exit 1; }
 	@command -v openvaf  >/dev/null || { echo "deps: openvaf not found"; exit 1; }
+	@command -v magic    >/dev/null || { echo "deps: magic not found"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "deps: $(PYTHON) has no klayout module"; exit 1; }
-	@echo "deps: ngspice, openvaf, signoff, sky130A and klayout found"
+	@echo "deps: ngspice, openvaf, magic, signoff, sky130A and klayout found"
 
 # The model bench fits with numpy and scipy, which a fresh machine may lack.
 pydeps:
@@ -38,11 +39,54 @@ pydeps:
 # Layout
 # ------------------------------------------------------------------------------
 
-gds: build/gds/tusmi_core.gds
+LEAVES    := tusmi_core tusmi_bias tusmi_filter tusmi_clamp
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: $(foreach cell,$(LEAVES) tusmi,build/gds/$(cell).gds)
 
 build/gds/tusmi_core.gds: layout/tusmi_core.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/tusmi_core.py $@
+
+build/gds/tusmi_bias.gds: layout/tusmi_bias.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/tusmi_bias.py $@
+
+build/gds/tusmi_clamp.gds: layout/tusmi_clamp.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/tusmi_clamp.py $@
+
+build/gds/tusmi_filter.gds: layout/tusmi_filter.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/tusmi_filter.py $@
+
+# The macro reads its wiring from the top schematic and its pins from the
+# cells' labels.
+build/gds/tusmi.gds: layout/tusmi.py cells/tusmi.spice $(foreach cell,$(LEAVES),build/gds/$(cell).gds)
+	$(PYTHON) layout/tusmi.py build/gds $@
+
+# Magic writes the abstract. The check after it asks what signoff's lef check
+# does not: every port at the macro's boundary, the supplies on met4 or met5.
+lef: build/lef/tusmi.lef
+
+build/lef/tusmi.lef: build/gds/tusmi.gds layout/lef_pins.py
+	@mkdir -p $(@D)
+	rm -f $@
+	printf 'gds readonly true\ngds read %s\nload tusmi\nlef write %s -hide\nquit -noprompt\n' $< $@ \
+	    | magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/magic.log 2>&1
+	@test -s $@ || { echo "lef: magic wrote no $@ (build/lef/magic.log)"; exit 1; }
+	$(PYTHON) layout/lef_pins.py $@ tusmi cells/tusmi.spice
+
+# The wiring capacitance that the macro adds between its cells, from the
+# extractions of the macro and of each cell. benches/tusmi_wired.spice and the
+# benches that rebuild the top level carry these values.
+wires: deps gds
+	$(SIGNOFF) extract signoff/macro.toml tusmi
+	$(SIGNOFF) extract signoff/core.toml tusmi_core
+	$(SIGNOFF) extract signoff/bias.toml tusmi_bias
+	$(SIGNOFF) extract signoff/filter.toml tusmi_filter
+	$(SIGNOFF) extract signoff/clamp.toml tusmi_clamp
+	$(PYTHON) layout/wire_loads.py build/extracted
 
 # Neither deck that signoff runs has the kit's rule capm.10, so it is checked
 # here on every GDS that gds leaves in build/gds.
@@ -105,7 +149,8 @@ sim: deps gds model
 # ------------------------------------------------------------------------------
 # Design runs, outside CI
 # ------------------------------------------------------------------------------
-# shares and margins name devices of the core, so they run on its schematic.
+# shares and margins name devices of the drawn cells, so they run on the
+# schematic.
 # The crossings run every sink bench at corners between the locked ones and
 # goes on past a missed row, so that each figure is recorded.
 
@@ -140,7 +185,7 @@ crossings: deps gds model
 unittests: deps pydeps
 	$(PYTHON) -m unittest discover -s tests -v
 
-test: deps pydeps gds capm model unittests model-check
+test: deps pydeps gds capm lef model unittests model-check
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \

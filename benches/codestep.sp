@@ -2,7 +2,7 @@ TUSMI code step 0 to 7 and back, out at 1.0 V
 * ------------------------------------------------------------------------------
 * codestep.sp    Code-step glitch and settling testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

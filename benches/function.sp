@@ -2,7 +2,7 @@ TUSMI function, codes 0 to 7 and back, 1 ms a code
 * ------------------------------------------------------------------------------
 * function.sp    Code-step function testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

@@ -2,7 +2,7 @@ TUSMI output headroom, out swept from 0.35 V to 1.6 V at one code
 * ------------------------------------------------------------------------------
 * headroom.sp    Output headroom testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

@@ -2,7 +2,7 @@ TUSMI output current against output voltage, codes 0 to 7
 * ------------------------------------------------------------------------------
 * iv.sp    Output characteristic testbench, every code
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

@@ -2,7 +2,7 @@ TUSMI off-state leakage into out at 1.6 V, iref held at vss, and unpowered
 * ------------------------------------------------------------------------------
 * leakage.sp    Off-state and unpowered output current testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

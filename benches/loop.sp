@@ -2,7 +2,7 @@ TUSMI Wilson loop gain, opened between x and xg
 * ------------------------------------------------------------------------------
 * loop.sp    Wilson loop-gain testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -33,12 +33,12 @@ Vinj  xg x  dc 0 ac 1
 Iinj  0  x  dc 0 ac 0
 
 * wire loads of the top level
-* These repeat the loads in cells/tusmi.spice and must change with them, because
+* These repeat the loads in benches/tusmi_wired.spice and must change with them, because
 * the bench rebuilds the top level to open the loop.
-CWI   x   0 10f
-CWY   y   0 10f
-CWG   g   0 10f
-CWC   cg  0 10f
+CWI   x   0 37.3f
+CWY   y   0 24.0f
+CWG   g   0 98.9f
+CWC   cg  0 8.4f
 
 * ------------------------------------------------------------------------------
 * Phase margin

@@ -2,7 +2,7 @@ TUSMI saturation margins and replica drain, schematic only
 * ------------------------------------------------------------------------------
 * margins.sp    Saturation margins and replica drain voltage
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -24,8 +24,8 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * ------------------------------------------------------------------------------
 * Margins at the operating point
 * ------------------------------------------------------------------------------
-* The master is drawn in the core, whose devices the extraction renumbers, so
-* run this bench with signoff sim --schematic.
+* The master and the bias branch are drawn, and extraction renumbers their
+* devices, so run this bench with signoff sim --schematic.
 .control
 op
 
@@ -75,10 +75,27 @@ foreach unit 0 1 2 3 4 5 6 7
   end
 end
 
+* bias branch, least of the feeder, both pfets and the diode
+let mf = v(xdut.xbias.f) - v(xdut.xbias.sf) - @m.xdut.xbias.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+let mp1 = v(vdd) - v(xdut.xbias.f) - abs(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let mp2 = v(vdd) - v(xdut.cg) - abs(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let mb = v(xdut.cg) - v(xdut.xbias.sb) - @m.xdut.xbias.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let bias_mv = 1000*mf
+if 1000*mp1 lt bias_mv
+  let bias_mv = 1000*mp1
+end
+if 1000*mp2 lt bias_mv
+  let bias_mv = 1000*mp2
+end
+if 1000*mb lt bias_mv
+  let bias_mv = 1000*mb
+end
+
 echo "m3_mv = $&m3_mv"
 echo "m2_mv = $&m2_mv"
 echo "c1_mv = $&c1_mv"
 echo "m1_mv = $&m1_mv"
 echo "unit_mv = $&unit_mv"
+echo "bias_mv = $&bias_mv"
 .endc
 .end

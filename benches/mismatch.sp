@@ -2,7 +2,7 @@ TUSMI full-scale to reference ratio, code 7, out at 1.0 V
 * ------------------------------------------------------------------------------
 * mismatch.sp    Ratio mismatch testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

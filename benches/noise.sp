@@ -2,7 +2,18 @@ TUSMI output current noise, code 7, out at 1.0 V
 * ------------------------------------------------------------------------------
 * noise.sp    Output current noise testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
+
+* Every cell below the top level. A configuration that lists a cell uses its
+* own netlist of it and drops the copy here, so this deck serves the sink's
+* configuration, the drawn filter's and the macro's alike.
+.include cells/tusmi_core.spice
+.include cells/tusmi_refleg.spice
+.include cells/tusmi_master.spice
+.include cells/tusmi_array.spice
+.include cells/tusmi_bias.spice
+.include cells/tusmi_clamp.spice
+.include cells/tusmi_filter.spice
 
 * ------------------------------------------------------------------------------
 * Sources

@@ -2,7 +2,7 @@ TUSMI output with no reference source, code 7, out at 1.0 V
 * ------------------------------------------------------------------------------
 * noref.sp    No-reference output current testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

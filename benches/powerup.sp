@@ -2,7 +2,7 @@ TUSMI power-up, 10 us ramp of supply and reference, code 7
 * ------------------------------------------------------------------------------
 * powerup.sp    Power-up settling testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

@@ -2,7 +2,7 @@ TUSMI noise shares by block, schematic only
 * ------------------------------------------------------------------------------
 * shares.sp    Output noise shares by block
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

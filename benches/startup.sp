@@ -2,7 +2,7 @@ TUSMI start-up with the reference arriving 1 ms after the supply, code 7
 * ------------------------------------------------------------------------------
 * startup.sp    Late-reference start-up testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

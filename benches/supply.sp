@@ -2,7 +2,7 @@ TUSMI supply current, code 7, out at 1.0 V
 * ------------------------------------------------------------------------------
 * supply.sp    Supply current testbench
 * ------------------------------------------------------------------------------
-.include cells/tusmi.spice
+.include benches/tusmi_wired.spice
 
 * ------------------------------------------------------------------------------
 * Sources

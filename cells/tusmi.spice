@@ -9,10 +9,4 @@ XCORE iref iref y g cg out code0 code1 code2 vdd vss tusmi_core
 XBIAS y  cg  vdd vss                                   tusmi_bias
 XFILT y  g   vss                                       tusmi_filter
 XCLMP iref g vdd vss                                   tusmi_clamp
-
-* wire loads, 0.1 fF/um between blocks
-CWI   iref vss 10f  $ 100 um, pin to the core
-CWY   y    vss 10f  $ 100 um, core to bias and filter
-CWG   g    vss 10f  $ 100 um, filter to the core
-CWC   cg   vss 10f  $ 100 um, bias to the core
 .ends tusmi

@@ -49,7 +49,7 @@ Supply current, tt                 11.3 uA
 Model against transistors, 100 kHz -0.008 dB to -0.001 dB
 Output with ``iref`` at ``vss``    5.40 nA at most, code 7, ``out`` at 1.6 V
 Temperature                        -40 C to 125 C
-Core area (drawn core only)        23,381 um2
+Core area (drawn core only)        23,980 um2
 ================================== ======================================
 
 The signal path is shown below.
@@ -709,13 +709,38 @@ tiles lie in a row below the matched rows, and a ``vss`` plate on met3 covers
 every matched gate alike, so every group has the same metal above its gates
 (10.0 % met2 and 100 % met3, measured from the GDS).
 
+Every port reaches the cell's edge as a pin, so the macro can join each one
+with a straight wire from outside. The pins are given in the table below, in
+um from the centre of the matched rows.
+
+========= ===== ====== ===================================
+Port      Layer Edge   Pin box (x1, y1) to (x2, y2)
+========= ===== ====== ===================================
+``x``     met2  left   (-80.6, -10.0) to (-79.165, -9.0)
+``xg``    met2  left   (-80.6, 1.25) to (-79.165, 2.25)
+``cg``    met2  left   (-80.6, 7.45) to (-79.6, 8.45)
+``g``     met2  left   (-80.6, 11.8) to (-79.6, 12.8)
+``y``     met2  left   (-80.6, 13.3) to (-79.6, 14.3)
+``code0`` met2  right  (97.165, -5.525) to (99.0, -4.525)
+``code1`` met2  right  (97.165, -1.525) to (99.0, -0.525)
+``code2`` met2  right  (97.165, 2.475) to (99.0, 3.475)
+``out``   met2  right  (98.0, 9.85) to (99.0, 10.85)
+``vdd``   met3  top    (-1.5, 46.86) to (1.5, 48.76)
+``vss``   met3  bottom (-10.1, -84.76) to (-7.1, -83.76)
+========= ===== ====== ===================================
+
+The gate lines ``y``, ``g`` and ``cg`` leave their buses on met2 to the left
+of the matched rows, so no new wire runs over a matched gate. ``x`` runs down
+on met2 beside the native devices and meets met4 only in the last 3 um above
+Cc. The ``vss`` pin is a tab below Cc's bottom plate.
+
 The figures of the drawn core from the CI run are given below.
 
 =============================== ===================================
 Figure                          Value
 =============================== ===================================
-Size                            178.2 um x 131.2 um, 23,381 um2
-``x`` to ``vss`` (extracted)    33.9 fF
+Size                            179.6 um x 133.5 um, 23,980 um2
+``x`` to ``vss`` (extracted)    34.1 fF
 DRC, KLayout deck and Magic     no violation
 capm.10, ``make capm``          no violation
 LVS, Magic and netgen           98 devices and 11 ports match

@@ -380,7 +380,7 @@ from the met4 strips over Cc's tiles. Magic counts met4 over a tile as
 coupling to the bottom plate, although the tile's own top plate lies between
 them. A single tile read 80.9 fF with those strips and 103 fF with a full met4
 plate. Each tile is now reached by one narrow met4 bar over one row of via3,
-and ``x`` has 33.9 fF to ``vss`` in the extraction.
+and ``x`` has 34.1 fF to ``vss`` in the extraction.
 
 No nwell, diff, tap, poly, li1 or met1 lies under or across a MIM tile
 (the kit's rule capm.10). Neither deck that signoff runs has that rule, so
@@ -389,7 +389,7 @@ full KLayout deck, where any edge of those layers inside a tile fails, and
 also flags a shape that covers a whole tile. On the first core it found every
 layer class that the review had found. The redrawn core has none.
 
-The core is 23,381 um2, 3.4 times the first core's 6,966 um2, because of the
+The core is 23,980 um2, 3.4 times the first core's 6,966 um2, because of the
 two resistor rows and the row of Cc's tiles. Each finger's resistor chain
 meets the guard ring within about 5 um of a via stack to the met3 plate, near
 1 Ohm, which moves a finger's current by under 0.01 % against its 54 kOhm

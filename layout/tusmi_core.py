@@ -138,6 +138,18 @@ NFET_BUS = gate_bus(0, "vdd", NFET_BUS_X)
 PFET_BUS = gate_bus(1, "vss", PFET_BUS_X)
 
 # ------------------------------------------------------------------------------
+# Cell edges and pins
+# ------------------------------------------------------------------------------
+LEFT_EDGE      = CC_LEFT - 0.5                   # Cc's bottom plate
+RIGHT_EDGE     = DRIVER_N + 3.0
+TOP_EDGE       = VDD_Y + 1.5
+BOTTOM_EDGE    = CC_TOP - MIM - 1.5              # vss tab under Cc's bottom plate
+PIN            = 1.0                             # signal pin side
+RAIL_PIN       = 3.0                             # vdd and vss pin width
+OUT_Y          = SLICES[3] + 2.35                # between slices 3 and 2
+X_DROP_Y       = CC_TOP + 2.85                   # x up to met4, just above Cc
+
+# ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
 layout = db.Layout()
@@ -168,13 +180,18 @@ class frame:
         frames.pop()
 
 
-def label(metal, text, x, y, pin=True):
+def label(metal, text, x, y):
     number, _ = LAYER[metal]
     point = frames[-1] * db.DPoint(x, y)
     top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(db.DText(text, point.x, point.y))
-    if pin:
-        top.shapes(layout.layer(number, PIN_DATATYPE)).insert(
-            db.DBox(point.x - 0.1, point.y - 0.1, point.x + 0.1, point.y + 0.1))
+
+
+def pin(metal, net, x1, y1, x2, y2):
+    """A port's metal, its pin box and its label, at the cell's edge."""
+    number, _ = LAYER[metal]
+    rect(metal, x1, y1, x2, y2)
+    top.shapes(layout.layer(number, PIN_DATATYPE)).insert(frames[-1] * db.DBox(x1, y1, x2, y2))
+    label(metal, net, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
 def inner_label(metal, net, x, y):
@@ -183,7 +200,7 @@ def inner_label(metal, net, x, y):
     benches cannot probe them."""
     if "/" not in net:
         net = ("xref/" if net[0] in "zw" else "xarr/") + net
-    label(metal, net, x, y, pin=False)
+    label(metal, net, x, y)
 
 
 def cuts(layer, x1, y1, x2, y2, size, space):
@@ -376,7 +393,7 @@ def column_half(column, side, unit):
             vwire("met1", GATE_X, CASCODE_Y + 0.25, TAP_Y + 0.3, 0.34)
             return
 
-        label("met1", sources(unit)[side < 0], 0.0, (unit_s[1] + unit_s[3]) / 2, pin=False)
+        label("met1", sources(unit)[side < 0], 0.0, (unit_s[1] + unit_s[3]) / 2)
         via(GATE_X, MIRROR_TRACKS[mirror_gate])
         mcon(GATE_X, MIRROR_TRACKS[mirror_gate])
 
@@ -432,7 +449,6 @@ def guard_ring():
         tap(RING_LEFT - width, y, RING_RIGHT + width, y + width)
     tap(RING_LEFT - width, -RING_Y, RING_LEFT, RING_Y)
     tap(RING_RIGHT, -RING_Y, RING_RIGHT + width, RING_Y)
-    label("met1", "vss", 0.0, RING_Y + width / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -460,7 +476,8 @@ def feedback_device():
     """M3, body on the substrate. Returns its drain's x."""
     (source, drain), (gate_x, gate_y) = native(NATIVE_X, M3_Y, [0.9], M3_W)
     mcon(gate_x, gate_y)
-    label("met1", "xg", gate_x, gate_y)
+    via(gate_x, gate_y)
+    pin("met2", "xg", LEFT_EDGE, gate_y - PIN / 2, gate_x + 0.17, gate_y + PIN / 2)
 
     mcon(M3_LANE_X, (source[1] + source[3]) / 2)
     vwire("met1", M3_LANE_X, (source[1] + source[3]) / 2, track_y("y"))
@@ -508,12 +525,16 @@ def compensation(x_contact):
     bar_y = CC_TOP - 1.25
     for i in range(4):
         mim_tile(CC_LEFT + i * (MIM + MIM_GAP), bottom, bar_y)
-    rect("met3", CC_LEFT - 0.5, bottom - 0.5, right + 0.5, -RING_Y - 0.6)
+    rect("met3", LEFT_EDGE, bottom - 0.5, right + 0.5, -RING_Y - 0.6)
     rect("met3", RING_LEFT - 0.6, -RING_Y - 0.6, RING_RIGHT + 0.6, RING_Y + 0.6)
 
     # top plate bar and the drop from M4
     hwire("met4", min(x_contact, CC_LEFT + 1.2), right - 1.2, bar_y, 0.5)
-    vwire("met4", x_contact, X_EXIT_Y, bar_y, 0.5)
+    vwire("met4", x_contact, X_DROP_Y, bar_y, 0.5)
+
+    # vss pin on a tab below the bottom plate, clear of the tiles
+    middle = (CC_LEFT + right) / 2
+    pin("met3", "vss", middle - RAIL_PIN / 2, BOTTOM_EDGE, middle + RAIL_PIN / 2, bottom - 0.5)
 
     # bottom plate on the guard ring
     for x in range(-40, 41, 10):
@@ -560,7 +581,9 @@ def switches():
     rect("nsdm", TG_N - 0.125, SLICES[7] - 0.125, TG_N + 4.125, SLICES[0] + 1.625)
     rect("psdm", TG_P - 0.125, SLICES[7] - 0.125, TG_P + 4.125, SLICES[0] + 1.625)
     vwire("met1", OUT_X, SLICES[7] + 1.25, SLICES[0] + 1.25)
-    label("met1", "out", OUT_X, SLICES[3] + 1.25)
+    via(OUT_X, OUT_Y)
+    hwire("met2", OUT_X, RIGHT_EDGE - PIN, OUT_Y)
+    pin("met2", "out", RIGHT_EDGE - PIN, OUT_Y - PIN / 2, RIGHT_EDGE, OUT_Y + PIN / 2)
 
     # bit drivers: code to n, n to p
     inputs = ["code0", "n0", "code1", "n1", "code2", "n2"]
@@ -586,7 +609,8 @@ def switches():
         poly_contact(x, y0 + 0.575)
         mcon(x, y0 + 0.575)
         if first:
-            label("met1", source, x, y0 + 0.575)
+            via(x, y0 + 0.575)
+            pin("met2", source, x - 0.17, y0 + 0.075, RIGHT_EDGE, y0 + 1.075)
         else:
             hwire("met1", x, DRIVER_P + 0.5, y0 - 1.1)
             vwire("met1", x, y0 - 1.1, y0 + 0.575)
@@ -658,25 +682,32 @@ def gate_buses(x_contact):
             hwire("met2", x, x_contact, X_EXIT_Y)
         vwire("met1", x, min(ends), max(ends))
         if net in ("y", "g", "cg"):
-            label("met1", net, x, max(ends))
+            hwire("met2", LEFT_EDGE + PIN, x, max(ends))
+            pin("met2", net, LEFT_EDGE, max(ends) - PIN / 2, LEFT_EDGE + PIN, max(ends) + PIN / 2)
 
 
 def core(path):
     channel(matched_rows())
     guard_ring()
 
+    # x on met2 down to Cc, so that it meets met4 only there
     x_x, x_y = added_diode()
     vwire("met1", x_x, x_y, X_EXIT_Y)
     via(x_x, X_EXIT_Y)
-    via2(x_x, X_EXIT_Y)
-    via3(x_x, X_EXIT_Y)
-    label("met1", "x", x_x, x_y)
+    pin("met2", "x", LEFT_EDGE, X_EXIT_Y - PIN / 2, x_x + 0.17, X_EXIT_Y + PIN / 2)
+    vwire("met2", x_x, X_EXIT_Y, X_DROP_Y)
+    via2(x_x, X_DROP_Y)
+    via3(x_x, X_DROP_Y)
     gate_buses(x_x)
 
     vdd_x = feedback_device()
     switches()
     hwire("met2", vdd_x, DRIVER_P + 1.4, VDD_Y)
-    label("met2", "vdd", 0.0, VDD_Y)
+
+    # vdd pin above the vss plate
+    rect("met2", -RAIL_PIN / 2, VDD_Y - 0.25, RAIL_PIN / 2, VDD_Y + 0.25)
+    cuts("via2", -RAIL_PIN / 2 + 0.1, VDD_Y - 0.1, RAIL_PIN / 2 - 0.1, VDD_Y + 0.1, 0.2, 0.2)
+    pin("met3", "vdd", -RAIL_PIN / 2, VDD_Y - 0.4, RAIL_PIN / 2, TOP_EDGE)
 
     compensation(x_x)
     layout.write(path)

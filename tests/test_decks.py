@@ -15,7 +15,7 @@ CASES = ROOT/"tests/cases"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
-INCLUDES = {"startup": "cells/tusmi.spice", "leakage": "cells/tusmi.spice",
+INCLUDES = {"startup": "benches/tusmi_wired.spice", "leakage": "benches/tusmi_wired.spice",
             "clamp": "cells/tusmi_clamp.spice"}
 
 

@@ -95,7 +95,7 @@ def measure(folder, header, netlist, root):
     params = {}
 
     # whole sink
-    sink = run_deck("sink", folder, [header, netlist, root/"cells/tusmi.spice"],
+    sink = run_deck("sink", folder, [header, netlist, root/"benches/tusmi_wired.spice"],
                     ["sink_iv.txt", "sink_iref.txt", "sink_noise.txt", "sink_noise0.txt"])
     vout, (iout,) = read_wrdata(folder/"sink_iv.txt")
     params["iu"], params["go"], params["vk"], params["mk"] = output_fit(vout, iout, UNITS)
@@ -150,7 +150,7 @@ def measure(folder, header, netlist, root):
     params["sws"], params["kfs"], params["afs"] = shared
 
     # code step, whole sink
-    time, current = run_step(folder, [header, netlist, root/"cells/tusmi.spice"],
+    time, current = run_step(folder, [header, netlist, root/"benches/tusmi_wired.spice"],
                              "XDUT iref out code0 code1 code2 vdd 0 tusmi", "step_sink")
     full = need(sink, "op_iout", "sink")
     check_step(time, current, full, "step_sink")

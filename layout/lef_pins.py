@@ -1,0 +1,130 @@
+# ------------------------------------------------------------------------------
+# lef_pins.py    Pins of the macro's abstract at its boundary
+# ------------------------------------------------------------------------------
+# A chip's router reaches a pin only from outside the macro, so every port of
+# the top schematic must have a shape on the abstract's boundary, and the
+# supplies must be on met4 or met5 where a power grid can land.
+import sys
+from pathlib import Path
+
+SUPPLIES       = ("vdd", "vss")
+SUPPLY_METALS  = ("met4", "met5")
+TOLERANCE      = 0.0005                          # um, below the 5 nm grid
+
+
+class LefError(Exception):
+    pass
+
+
+def read_macro(path, name):
+    """The macro's boundary (x1, y1, x2, y2) and its pins as
+    {pin: [(layer, (x1, y1, x2, y2))]}, in the abstract's own coordinates."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such file")
+    words = path.read_text().replace(";", " ; ").split()
+
+    origin, size, pins = (0.0, 0.0), None, {}
+    inside, pin, layer, i = False, None, None, 0
+    try:
+        while i < len(words):
+            word = words[i]
+            if word == "MACRO":
+                inside = words[i + 1] == name
+                i += 2
+                continue
+            if not inside:
+                i += 1
+                continue
+            if word == "ORIGIN":
+                origin = (float(words[i + 1]), float(words[i + 2]))
+                i += 3
+            elif word == "SIZE":
+                if words[i + 2] != "BY":
+                    raise LefError(f"{path}: SIZE without BY")
+                size = (float(words[i + 1]), float(words[i + 3]))
+                i += 4
+            elif word == "PIN":
+                pin = words[i + 1]
+                pins.setdefault(pin, [])
+                i += 2
+            elif word == "OBS":
+                pin = None
+                i += 1
+            elif word == "LAYER":
+                layer = words[i + 1]
+                i += 2
+            elif word == "RECT" and pin is not None:
+                box = tuple(float(value) for value in words[i + 1:i + 5])
+                pins[pin].append((layer, box))
+                i += 5
+            elif word == "END" and words[i + 1] == name:
+                break
+            else:
+                i += 1
+    except (IndexError, ValueError):
+        raise LefError(f"{path}: cannot read the macro {name}")
+    if size is None:
+        raise LefError(f"{path}: no macro {name} with a SIZE")
+    left, bottom = -origin[0], -origin[1]
+    return (left, bottom, left + size[0], bottom + size[1]), pins
+
+
+def on_boundary(box, frame):
+    x1, y1, x2, y2 = box
+    left, bottom, right, top = frame
+    inside = (x1 >= left - TOLERANCE and x2 <= right + TOLERANCE
+              and y1 >= bottom - TOLERANCE and y2 <= top + TOLERANCE)
+    touches = (abs(x1 - left) < TOLERANCE or abs(x2 - right) < TOLERANCE
+               or abs(y1 - bottom) < TOLERANCE or abs(y2 - top) < TOLERANCE)
+    return inside and touches
+
+
+def check(path, name, ports):
+    """Lines of findings, one for each port, and whether all are met."""
+    frame, pins = read_macro(path, name)
+    lines, good = [], True
+    for port in ports:
+        shapes = pins.get(port, [])
+        edge = [(layer, box) for layer, box in shapes if on_boundary(box, frame)]
+        if port in SUPPLIES:
+            edge = [(layer, box) for layer, box in edge if layer in SUPPLY_METALS]
+        if edge:
+            layers = sorted({layer for layer, _ in edge})
+            lines.append(f"{port}: at the boundary on {', '.join(layers)}")
+        else:
+            good = False
+            where = "on met4 or met5 " if port in SUPPLIES else ""
+            lines.append(f"{port}: no shape {where}at the boundary" if shapes else f"{port}: no pin")
+    for extra in sorted(set(pins) - set(ports)):
+        good = False
+        lines.append(f"{extra}: pin that the schematic does not have")
+    return lines, good
+
+
+def subckt_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise LefError(f"{path}: no subcircuit {name}")
+
+
+def main(args):
+    if len(args) != 3:
+        print("usage: lef_pins.py LEF CELL SCHEMATIC", file=sys.stderr)
+        return 2
+    path, name, schematic = args
+    try:
+        lines, good = check(path, name, subckt_ports(schematic, name))
+    except (LefError, OSError) as error:
+        print(f"lef_pins: {error}", file=sys.stderr)
+        return 2
+    for line in lines:
+        print(f"{name}: {line}")
+    print(f"{name}: {'every pin at the boundary' if good else 'pins missing from the boundary'}")
+    return 0 if good else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

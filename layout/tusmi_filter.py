@@ -1,0 +1,232 @@
+# ------------------------------------------------------------------------------
+# tusmi_filter.py    Drawn TUSMI gate-line filter
+# ------------------------------------------------------------------------------
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Device sizes (um)
+# ------------------------------------------------------------------------------
+RF_L           = 5350.0                          # body of Rf, 5 x 1070
+BARS           = 30                              # straight bars in series, even
+BAR            = round(RF_L / BARS / 0.005) * 0.005   # on the grid, 0.05 um long over all
+MIM_W          = 58.7                            # Cf tile, the schematic's w along x
+MIM_L          = 58.7                            # and its l along y
+MIM_ROWS       = 3
+MIM_COLUMNS    = 3
+
+# ------------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ------------------------------------------------------------------------------
+LAYER = {
+    "tap":     (65, 44), "poly":  (66, 20), "polyres": (66, 13), "licon": (66, 44),
+    "li1":     (67, 20), "mcon":  (67, 44), "met1":    (68, 20), "via":   (68, 44),
+    "met2":    (69, 20), "via2":  (69, 44), "met3":    (70, 20), "via3":  (70, 44),
+    "met4":    (71, 20), "capm":  (89, 44), "psdm":    (94, 20), "npc":   (95, 20),
+    "rpm":     (86, 20),
+}
+LABEL_DATATYPE = 5
+PIN_DATATYPE   = 16
+
+# ------------------------------------------------------------------------------
+# Floorplan (um, origin at the cell's lower left corner)
+# ------------------------------------------------------------------------------
+BAR_PITCH      = 1.0
+HEAD           = 2.08                            # poly past each end of a bar's body
+BAR_X          = 0.635                           # first bar, y's end
+TAP_Y          = 0.8                             # substrate strip under the bars
+RES_Y          = 3.0                             # bottom of the bars' poly
+RES_TOP        = RES_Y + BAR + 2 * HEAD
+HEAD_VIA_Y     = RES_TOP + 0.6                   # y and g leave the bars here
+PIN_TOP        = RES_TOP + 2.0
+
+MIM_GAP        = 1.0
+SPINE_X        = BAR_X + (BARS - 1) * BAR_PITCH + 2.0   # met4 joining the top plates
+CAP_X          = SPINE_X + 2.0
+CAP_Y          = RES_Y + round((BAR + 2 * HEAD - MIM_ROWS * MIM_L - (MIM_ROWS - 1) * MIM_GAP) / 0.01) * 0.005
+CAP_RIGHT      = CAP_X + MIM_COLUMNS * MIM_W + (MIM_COLUMNS - 1) * MIM_GAP
+CAP_TOP        = CAP_Y + MIM_ROWS * MIM_L + (MIM_ROWS - 1) * MIM_GAP
+VSS_BAND       = 3.0                             # met3 along the bottom edge
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("tusmi_filter")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layout.layer(*LAYER[layer])).insert(box)
+
+
+def pin(metal, text, x1, y1, x2, y2):
+    """Metal, pin box and label of one port, all over the same box."""
+    number, _ = LAYER[metal]
+    rect(metal, x1, y1, x2, y2)
+    box = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+    top.shapes(layout.layer(number, PIN_DATATYPE)).insert(box)
+    top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(db.DText(text, box.center().x, box.center().y))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    count_x = max(1, int((x2 - x1 + space) // (size + space)))
+    count_y = max(1, int((y2 - y1 + space) // (size + space)))
+    left = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
+    bottom = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            x = left + i * (size + space)
+            y = bottom + j * (size + space)
+            rect(layer, x, y, x + size, y + size)
+
+
+def hwire(layer, x1, x2, y, width):
+    rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width):
+    rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def stack(x, y, *squares):
+    """Squares centred on (x, y), each a layer and its half width."""
+    for layer, half in squares:
+        rect(layer, x - half, y - half, x + half, y + half)
+
+
+def via(x, y):
+    stack(x, y, ("via", 0.075), ("met1", 0.17), ("met2", 0.17))
+
+
+def via2(x, y):
+    stack(x, y, ("via2", 0.1), ("met2", 0.25), ("met3", 0.25))
+
+
+def via3(x, y):
+    stack(x, y, ("via3", 0.1), ("met3", 0.25), ("met4", 0.25))
+
+
+def tap(x1, y1, x2, y2):
+    rect("tap", x1, y1, x2, y2)
+    rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
+    rect("li1", x1, y1, x2, y2)
+    cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.19)
+    rect("met1", x1, y1, x2, y2)
+
+
+# ------------------------------------------------------------------------------
+# Rf
+# ------------------------------------------------------------------------------
+def bar_x(i):
+    return BAR_X + i * BAR_PITCH
+
+
+def resistor_bar(x):
+    """One res_high_po_0p35 bar in the shapes that Magic's own generator draws
+    for w 0.35. Returns the met1 of its lower and upper head."""
+    body = (RES_Y + HEAD, RES_Y + HEAD + BAR)
+    rect("poly", x - 0.175, RES_Y, x + 0.175, RES_TOP)
+    rect("polyres", x - 0.175, body[0], x + 0.175, body[1])
+    rect("npc", x - 0.27, RES_Y - 0.095, x + 0.27, RES_TOP + 0.095)
+
+    # heads
+    rect("licon", x - 0.095, body[0] - 2.0, x + 0.095, body[0])
+    rect("licon", x - 0.095, body[1], x + 0.095, body[1] + 2.0)
+    rect("li1", x - 0.175, RES_Y, x + 0.175, body[0] + 0.08)
+    rect("li1", x - 0.175, body[1] - 0.08, x + 0.175, RES_TOP)
+    for i in range(6):
+        low = body[0] - 0.185 - 0.36 * i
+        high = body[1] + 0.01 + 0.36 * i
+        rect("mcon", x - 0.085, low, x + 0.085, low + 0.17)
+        rect("mcon", x - 0.085, high, x + 0.085, high + 0.17)
+    lower = (x - 0.125, RES_Y + 0.03, x + 0.125, body[0] + 0.055)
+    upper = (x - 0.125, body[1] - 0.055, x + 0.125, RES_TOP - 0.03)
+    rect("met1", *lower)
+    rect("met1", *upper)
+    return lower, upper
+
+
+def resistor():
+    """Bars in series from y at the first bar's upper head to g at the last
+    bar's, joined alternately at the lower and upper heads."""
+    heads = [resistor_bar(bar_x(i)) for i in range(BARS)]
+    for i in range(BARS - 1):
+        end = 0 if i % 2 == 0 else 1
+        first, second = heads[i][end], heads[i + 1][end]
+        rect("met1", first[0], first[1], second[2], first[3])
+
+    left, right = bar_x(0), bar_x(BARS - 1)
+    rect("psdm", left - 0.285, RES_Y - 0.11, right + 0.285, RES_TOP + 0.11)
+    rect("rpm", left - 0.635, RES_Y - 0.2, right + 0.635, RES_TOP + 0.2)
+
+    # both ends up to met2
+    for x in (left, right):
+        rect("met1", x - 0.125, RES_TOP - 0.5, x + 0.125, HEAD_VIA_Y)
+        via(x, HEAD_VIA_Y)
+
+    # substrate tap for the bars' body terminal, on vss
+    tap(left - 0.3, TAP_Y, right + 0.3, TAP_Y + 0.6)
+    for i in range(0, BARS, 4):
+        via(bar_x(i), TAP_Y + 0.3)
+        via2(bar_x(i), TAP_Y + 0.3)
+    return left, right
+
+
+# ------------------------------------------------------------------------------
+# Cf
+# ------------------------------------------------------------------------------
+def mim_tile(x, y, contact_y):
+    """One cap_mim_m3_1 of MIM_W x MIM_L, its top plate reached by one row of via3
+    under a narrow met4 bar. Magic counts met4 over a tile as coupling to the
+    bottom plate, which the capm between them screens, so no more met4 is
+    drawn over a tile than the bar."""
+    rect("capm", x, y, x + MIM_W, y + MIM_L)
+    cuts("via3", x + 1.4, contact_y - 0.1, x + MIM_W - 1.4, contact_y + 0.1, 0.2, 1.8)
+
+
+def capacitor():
+    """Tiles on one vss plate of met3, their top plates joined by a met4 bar
+    along each row and a spine left of the tiles. Returns the spine's top."""
+    bars = []
+    for row in range(MIM_ROWS):
+        y = CAP_Y + row * (MIM_L + MIM_GAP)
+        bar_y = y + MIM_L - 1.25
+        for column in range(MIM_COLUMNS):
+            mim_tile(CAP_X + column * (MIM_W + MIM_GAP), y, bar_y)
+        hwire("met4", SPINE_X, CAP_RIGHT - 1.2, bar_y, 0.5)
+        bars.append(bar_y)
+
+    rect("met3", CAP_X - 0.5, 0.0, CAP_RIGHT + 0.5, CAP_TOP + 0.5)
+    vwire("met4", SPINE_X, min(bars), HEAD_VIA_Y, 0.5)
+    via3(SPINE_X, HEAD_VIA_Y)
+    via2(SPINE_X, HEAD_VIA_Y)
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+def filter_cell(path):
+    left, right = resistor()
+    capacitor()
+
+    # g from the last bar to the spine, y from the first bar
+    hwire("met2", right, SPINE_X, HEAD_VIA_Y, 0.5)
+    pin("met2", "y", left - 0.5, HEAD_VIA_Y - 0.17, left + 0.5, PIN_TOP)
+    pin("met2", "g", SPINE_X - 0.5, HEAD_VIA_Y - 0.25, SPINE_X + 0.5, PIN_TOP)
+
+    # vss band along the bottom edge, under the tap's vias
+    rect("met3", left - 0.5, 0.0, CAP_X, VSS_BAND)
+    pin("met3", "vss", CAP_X, 0.0, CAP_X + 4.0, 1.0)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    filter_cell(sys.argv[1])

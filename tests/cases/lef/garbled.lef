@@ -1,0 +1,47 @@
+VERSION 5.7 ;
+MACRO other
+  SIZE 5.000 BY 5.000 ;
+  PIN a
+    PORT
+      LAYER met2 ;
+        RECT 10.000 10.000 11.000 11.000 ;
+    END
+  END a
+END other
+MACRO box
+  CLASS BLOCK ;
+  ORIGIN 10.000 20.000 ;
+  SIZE 40.000 30.000 ;
+  PIN a
+    PORT
+      LAYER met2 ;
+        RECT -10.000 -5.000 -9.000 -4.000 ;
+    END
+  END a
+  PIN b
+    PORT
+      LAYER met3 ;
+        RECT 20.000 0.000 22.000 1.000 ;
+        RECT 29.000 0.000 30.000 1.000 ;
+    END
+  END b
+  PIN vdd
+    PORT
+      LAYER met3 ;
+        RECT -10.000 8.000 30.000 10.000 ;
+      LAYER met5 ;
+        RECT -10.000 6.000 30.000 10.000 ;
+    END
+  END vdd
+  PIN vss
+    PORT
+      LAYER met4 ;
+        RECT -10.000 -20.000 30.000 -18.000 ;
+    END
+  END vss
+  OBS
+      LAYER met2 ;
+        RECT -10.000 -20.000 30.000 10.000 ;
+  END
+END box
+END LIBRARY

@@ -1,0 +1,2 @@
+.subckt alpha p q m vdd vss
+.ends alpha

@@ -1,0 +1,2 @@
+.subckt beta m o vss
+.ends beta

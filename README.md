@@ -184,13 +184,14 @@ resistor lies in its own column beside its row, as five straight bars with
 five dummy bars at each end of the resistor row. Cc's four MIM tiles lie in a
 row below the matched rows, and a `vss` plate on met3 covers every matched
 gate alike. The native M3 and M4 sit on the left, the transmission gates and
-bit drivers on the right. Figures of the drawn core from the same run are
+bit drivers on the right. Every port is a pin on met2 or met3 at the cell's
+edge (datasheet, section 10). Figures of the drawn core from the same run are
 given in the table below.
 
 | Figure                          | Value                          |
 |---------------------------------|--------------------------------|
-| Size                            | 178.2 um x 131.2 um, 23,381 um2 |
-| `x` to `vss` (extracted)        | 33.9 fF                        |
+| Size                            | 179.6 um x 133.5 um, 23,980 um2 |
+| `x` to `vss` (extracted)        | 34.1 fF                        |
 | DRC, KLayout deck and Magic     | no violation                   |
 | capm.10 (`make capm`)           | no violation                   |
 | LVS, Magic and netgen           | 98 devices and 11 ports match  |
