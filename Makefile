@@ -129,7 +129,7 @@ plotdeps:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib
 	@$(PYTHON) -c "import numpy, matplotlib" || { echo "plotdeps: numpy or matplotlib missing"; exit 1; }
 
-plots: plotdeps doc/tusmi_core_layout.png
+plots: plotdeps doc/tusmi_core_layout.png doc/tusmi_layout.png
 	$(PYTHON) plots/plot_iv.py       build/curves/iv       doc/tusmi_iv.png
 	$(PYTHON) plots/plot_codestep.py build/curves/codestep doc/tusmi_codestep.png
 	$(PYTHON) plots/plot_powerup.py  build/curves/powerup  doc/tusmi_powerup.png
@@ -138,6 +138,9 @@ plots: plotdeps doc/tusmi_core_layout.png
 
 doc/tusmi_core_layout.png: build/gds/tusmi_core.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
+
+doc/tusmi_layout.png: build/gds/tusmi.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@ 800
 
 # ------------------------------------------------------------------------------
 # Main function at the typical corner

@@ -227,7 +227,7 @@ def macro(gds_dir, cells_dir, path):
     filter_box = size["tusmi_filter"]
     row_y = filter_box.height() + 2 * CHANNEL_MARGIN + TRACK + ROW_GAP
     column = max(size["tusmi_bias"].width(), size["tusmi_clamp"].width())
-    core_x = column + channel_width
+    core_x = max(column + channel_width, filter_box.width() - size["tusmi_core"].width())
     placed = {}
     placed["tusmi_filter"] = Placed(layout, top, cells["tusmi_filter"],
                                     -filter_box.left, -filter_box.bottom)
@@ -242,7 +242,7 @@ def macro(gds_dir, cells_dir, path):
     top_y = max(p.frame.top for p in placed.values())
     right_x = placed["tusmi_core"].frame.right
 
-    # channel tracks, nearest the core first
+    # channel tracks, nearest the core first; the core's right edge is the macro's
     track_x = {net: core_x - CHANNEL_MARGIN - i * TRACK for i, net in enumerate(channel_nets)}
     filter_track_y = {}
     for net in channel_nets:
@@ -299,14 +299,14 @@ def macro(gds_dir, cells_dir, path):
     plate_top = top_y + STUB - PLATE_GAP / 2
     left_x = 0.0
     for cell in placed.values():
-        for metal, box, where in cell.pins.get("vss", []):
+        for _, box, where in cell.pins.get("vss", []):
             if where != "bottom":
                 continue
             reach = box.bottom - STUB
             draw.via3(box.left, box.bottom, box.right, box.bottom + min(box.height(), 1.0))
             draw.rect("met4", box.left, reach, box.right, box.bottom + min(box.height(), 1.0))
             draw.via4(box.left, reach, box.right, reach + RAIL)
-        for metal, box, where in cell.pins.get("vdd", []):
+        for _, box, where in cell.pins.get("vdd", []):
             if where != "top":
                 continue
             draw.via3(box.left, box.top - min(box.height(), 1.0), box.right, box.top)
