@@ -44,25 +44,14 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 gds: $(foreach cell,$(LEAVES) tusmi,build/gds/$(cell).gds)
 
-build/gds/tusmi_core.gds: layout/tusmi_core.py
+# One script a cell, each drawing with layout/draw.py.
+$(foreach cell,$(LEAVES),build/gds/$(cell).gds): build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
-	$(PYTHON) layout/tusmi_core.py $@
-
-build/gds/tusmi_bias.gds: layout/tusmi_bias.py
-	@mkdir -p $(@D)
-	$(PYTHON) layout/tusmi_bias.py $@
-
-build/gds/tusmi_clamp.gds: layout/tusmi_clamp.py
-	@mkdir -p $(@D)
-	$(PYTHON) layout/tusmi_clamp.py $@
-
-build/gds/tusmi_filter.gds: layout/tusmi_filter.py
-	@mkdir -p $(@D)
-	$(PYTHON) layout/tusmi_filter.py $@
+	$(PYTHON) $< $@
 
 # The macro reads its wiring from the top schematic and its pins from the
 # cells' labels.
-build/gds/tusmi.gds: layout/tusmi.py cells/tusmi.spice $(foreach cell,$(LEAVES),build/gds/$(cell).gds)
+build/gds/tusmi.gds: layout/tusmi.py layout/draw.py cells/tusmi.spice $(foreach cell,$(LEAVES),build/gds/$(cell).gds)
 	$(PYTHON) layout/tusmi.py build/gds $@
 
 # Magic writes the abstract. The check after it asks what signoff's lef check

@@ -119,7 +119,7 @@ foreach device xmb.msky130_fd_pr__nfet_01v8_lvt xmf.msky130_fd_pr__nfet_01v8 xmp
   let s_bias = s_bias + part^2
 end
 let s_bias_resistor = 0*onoise_spectrum
-foreach resistor xrf1 xrf2 xrf3 xrf4 xrb
+foreach resistor xrf1 xrf2 xrb1 xrb2
   let part = onoise_r.xdut.xbias.{$resistor}.x0.rbody
   let s_bias_resistor = s_bias_resistor + part^2
   let part = onoise_r.xdut.xbias.{$resistor}.x0.rhead

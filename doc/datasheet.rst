@@ -32,8 +32,10 @@ of the replica cascodes. While X is low, as when no reference flows, an
 inverter from X drives a clamp that holds G at ``vss``, so the sink is off
 without its reference even when hot, where the native M3 still conducts.
 
-The main figures are given below. The measured ones come from the CI run on
-the extracted core at the four locked corners (section 4).
+The sink is a hard macro with its ports at the edge and an abstract for
+placement (section 10). The main figures are given below. The measured ones
+come from the CI run on the four extracted cells at the four locked corners
+(section 4).
 
 ================================== ======================================
 Figure                             Value
@@ -41,15 +43,15 @@ Figure                             Value
 Output current                     5 uA x (code + 1), 5 uA to 40 uA
 Reference current                  20 uA
 Output noise at 100 kHz, code 7    1.92 pA/rtHz to 2.61 pA/rtHz
-Output noise at 1 kHz, code 7      17.0 pA/rtHz to 27.7 pA/rtHz
-Full-scale error, code 7           0.099 % to 0.272 %
+Output noise at 1 kHz, code 7      16.9 pA/rtHz to 27.6 pA/rtHz
+Full-scale error, code 7           0.098 % to 0.264 %
 Output range within 1 %            0.45 V to 1.6 V (0.35 V, locked corners)
 Supply                             1.62 V to 1.98 V
-Supply current, tt                 11.3 uA
-Model against transistors, 100 kHz -0.008 dB to -0.001 dB
+Supply current, tt                 11.2 uA
+Model against transistors, 100 kHz -0.008 dB to -0.0002 dB
 Output with ``iref`` at ``vss``    5.40 nA at most, code 7, ``out`` at 1.6 V
 Temperature                        -40 C to 125 C
-Core area (drawn core only)        23,980 um2
+Macro size                         232.8 um x 344.0 um, 80,095 um2
 ================================== ======================================
 
 The signal path is shown below.
@@ -102,6 +104,26 @@ Each code pin drives one inverter in the array, whose output and a second
 inverter drive the group's transmission gates. The sink holds no code of its
 own, so the code must be held on the pins by the chip's own register.
 
+Every port of the macro touches its boundary, so a chip's router reaches it
+from outside. The pins are given below in um from the macro's lower-left
+corner, as the abstract ``tusmi.lef`` gives them.
+
+========= ===== ============== ===================================
+Port      Layer Edge           Pin (x1, y1) to (x2, y2)
+========= ===== ============== ===================================
+``iref``  met2  top            (51.2, 343.0) to (52.2, 344.0)
+``out``   met2  right          (231.8, 297.1) to (232.8, 298.1)
+``code0`` met2  right          (231.0, 281.7) to (232.8, 282.7)
+``code1`` met2  right          (231.0, 285.7) to (232.8, 286.7)
+``code2`` met2  right          (231.0, 289.7) to (232.8, 290.7)
+``vdd``   met5  top            (0, 340.0) to (232.8, 344.0)
+``vss``   met5  all but top    (0, 0) to (232.8, 338.0)
+========= ===== ============== ===================================
+
+``iref`` is node X of the Wilson loop, so its wire should be kept short and
+away from switching nets. ``vss`` is a plate over the whole macro except the
+``vdd`` strip, so a power grid can land on either anywhere along it.
+
 3. Operating conditions
 =======================
 
@@ -124,10 +146,10 @@ The output must not stand above ``vdd`` for long. In the power-up bench,
 ``out`` is held at 1.0 V while ``vdd`` ramps from 0 V, and the sink then draws
 6.5 mA at tt and 15.6 mA at ff_hot from ``out`` at the start of the ramp,
 falling below 0.1 mA within 1.5 us at tt and 2.3 us at ff_hot (curves run,
-extracted core, samples at most 1 us apart). The likely path is the drain junctions
+extracted cells, samples at most 1 us apart). The likely path is the drain junctions
 of the transmission gates' pfets, whose wells sit on ``vdd``. The leakage
 bench holds ``vdd`` at 0 V and reads 49.1 mA to 65.1 mA into ``out`` at
-1.6 V, and at most 194 nA at 0.3 V (CI run, extracted core, four locked
+1.6 V, and at most 194 nA at 0.3 V (CI run, extracted cells, four locked
 corners). A front end that powers ``out`` before ``vdd`` must keep it within
 the ratings below or limit this current.
 
@@ -183,12 +205,14 @@ on gate capacitance.
 --------
 
 The figures in this datasheet come from the runs below. Every run used
-ngspice through signoff 1.6c on 2026-12-25, on the cells of this release. The
-core is extracted with capacitance only. The bias branch, the filter and the
-gate-line clamp are always schematic with estimated wire loads.
+ngspice through signoff 1.6c on 2026-12-25, on the cells of this release.
+Every cell is drawn. An extracted run simulates the core, the bias branch,
+the filter and the gate-line clamp extracted with capacitance only, joined
+through ``benches/tusmi_wired.spice``, which adds the wiring capacitance
+that the macro's own extraction gives between them (section 10).
 
 ================ ======================================================== ==========================
-Run              Command                                                  Core
+Run              Command                                                  Cells
 ================ ======================================================== ==========================
 CI run           ``make test`` in ``.ci/run`` on a clean clone            extracted
 Curves run       ``make curves``, then ``make plots``                     extracted
@@ -196,7 +220,7 @@ Margins run      ``make margins``, four locked corners                    schema
 Shares run       ``make shares``, four locked corners                     schematic
 Crossings run    ``make crossings``, sixteen corners between the locked   extracted, margins and
                  ones                                                     clamp benches schematic
-Clamp run        ``make clamp``, the clamp alone at the four locked       none
+Clamp run        ``make clamp``, the clamp alone at the four locked       schematic clamp
                  corners
 Mismatch run     ``signoff sim signoff/tusmi.toml mismatch --corner tt    schematic
                  --schematic``
@@ -206,28 +230,28 @@ Mismatch run     ``signoff sim signoff/tusmi.toml mismatch --corner tt    schema
 -----------
 
 The table below gives every locked row at the four corners from the CI run,
-on the extracted core with the bias branch, the filter and the clamp schematic. The
-Verdict column repeats the marks recorded with the CI run.
+on the four extracted cells. The Verdict column repeats the marks recorded
+with the CI run.
 
 ================== ====================== ======= ======= ======= ============= =============================
 Row                Limit                  tt      ss_cold ff_hot  ss_cold_lowrc Verdict
 ================== ====================== ======= ======= ======= ============= =============================
 ``noise_100k``     <= 6 pA/rtHz           2.21    1.92    2.61    2.21          met, extracted
-``headroom``       <= 1 %                 0.048   0.040   0.144   0.049         met, extracted
-``fullscale``      -1.5 % to 1.5 %        0.198   0.099   0.272   0.115         met, extracted
-``ratio_mismatch`` \|mean\| + 3 sigma     0.327                                 met, extracted, 50 samples
+``headroom``       <= 1 %                 0.048   0.043   0.143   0.052         met, extracted
+``fullscale``      -1.5 % to 1.5 %        0.198   0.098   0.264   0.114         met, extracted
+``ratio_mismatch`` \|mean\| + 3 sigma     0.328                                 met, extracted, 50 samples
                    <= 4 %
-``loop_pm``        >= 55 deg              84.8    86.0    83.5    83.7          met, extracted
-``supply``         <= 30 uA               11.3                                  met, extracted
-``function_tt``    <= 1.5 %               0.260                                 met, extracted
-``function``       <= 1.5 %               0.260   0.189   0.317   0.138         met, extracted
-``powerup``        <= 3 ms                2.02    2.42    1.66    1.49          met, extracted
-``model_noise``    -1.5 dB to 1.5 dB      -0.006  -0.008  -0.005  -0.0005       met, model against extracted
-``noise_1k``       <= 30 pA/rtHz          21.8    17.0    27.7    26.6          stretch, met
-``headroom_035``   <= 1 %                 0.369   0.187   0.807   0.089         stretch, met
-``noise_1k_own``   <= 30 pA/rtHz          21.8    17.0    27.7    26.6          met, extracted (own row)
-``model_in_100k``  <= 6 pA/rtHz           2.21    1.91    2.61    2.21          met, model (own row)
-``model_in_1k``    <= 30 pA/rtHz          21.8    17.0    27.6    26.6          met, model (own row)
+``loop_pm``        >= 55 deg              84.8    85.9    83.4    83.6          met, extracted
+``supply``         <= 30 uA               11.2                                  met, extracted
+``function_tt``    <= 1.5 %               0.262                                 met, extracted
+``function``       <= 1.5 %               0.262   0.190   0.311   0.139         met, extracted
+``powerup``        <= 3 ms                2.03    2.44    1.67    1.51          met, extracted
+``model_noise``    -1.5 dB to 1.5 dB      -0.006  -0.008  -0.005  -0.0002       met, model against extracted
+``noise_1k``       <= 30 pA/rtHz          21.7    16.9    27.6    26.5          stretch, met
+``headroom_035``   <= 1 %                 0.368   0.183   0.807   0.088         stretch, met
+``noise_1k_own``   <= 30 pA/rtHz          21.7    16.9    27.6    26.5          met, extracted (own row)
+``model_in_100k``  <= 6 pA/rtHz           2.21    1.92    2.61    2.21          met, model (own row)
+``model_in_1k``    <= 30 pA/rtHz          21.7    16.9    27.5    26.5          met, model (own row)
 ``noise_iout``     39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
 ``supply_iout``    39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
 ``powerup_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
@@ -235,19 +259,19 @@ Row                Limit                  tt      ss_cold ff_hot  ss_cold_lowrc 
 ``leakage_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
 ``leakage``        <= 10 nA               0.058   0.054   5.40    0.054         met, extracted (own row)
 ``startup_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
-``startup_late``   <= 1.5 %               0.055   0.135   0.009   0.001         met, extracted (own row)
+``startup_late``   <= 1.5 %               0.059   0.142   0.010   0.001         met, extracted (own row)
 ================== ====================== ======= ======= ======= ============= =============================
 
 The row ``ratio_mismatch`` is a schematic run at tt in the specification's
 terms. That run (``signoff sim signoff/tusmi.toml mismatch --corner tt
---schematic``, 50 samples, fixed seed) reads 0.343 % (sigma 0.106 %); the CI run's extracted
-core, above, reads 0.327 %.
+--schematic``, 50 samples, fixed seed) reads 0.344 % (sigma 0.106 %); the CI run's extracted
+cells, above, read 0.328 %.
 
 The model's rows compare the Verilog-A model, fitted at each corner by the
 model bench, with the transistors of the same run (section 9). The rows from
-``noise_1k_own`` on are the project's own. ``noise_1k_own`` holds the 1 kHz
+``noise_1k_own``   <= 30 pA/rtHz          21.7    16.9    27.6    26.5          met, extracted (own row)
 stretch limit as a binding row now that it is met. ``model_in_100k`` and
-``model_in_1k`` hold the model's own noise to the specification's limits, so
+``model_in_1k``    <= 30 pA/rtHz          21.7    16.9    27.5    26.5          met, model (own row)
 that a long sweep on the model stands for the transistors. The rows ending in
 ``_iout`` hold the code-7 current that the noise, supply, power-up, leakage
 and start-up benches check before any other figure; those benches print
@@ -294,7 +318,7 @@ Row                Measurement
 ================== ==========================================================================
 
 The crossings run held every binding row and every own row at all sixteen
-corners between the locked ones, on the extracted core, with at most
+corners between the locked ones, on the extracted cells, with at most
 6.06 nA on ``leakage`` and 0.273 % on ``noref``. The 0.35 V stretch row read
 up to 1.59 % at three hot crossings with high R/C or the ss or fs process.
 The worst figures are given in the TUSMI design notes, note 10.
@@ -304,7 +328,7 @@ The worst figures are given in the TUSMI design notes, note 10.
 
 The curves below come from the curves run, each PNG drawn by a script in
 ``plots/`` from that run's folders. The output characteristic, the code step,
-the power-up and the loop are transistor runs on the extracted core. The noise
+the power-up and the loop are transistor runs on the extracted cells. The noise
 plot shows the model bench's transistor sweep beside the model fitted at the
 same corner. Every sweep took seconds on the transistors, so no curve uses the
 model in their place.
@@ -352,7 +376,7 @@ for the master's leg at 1.62 V and -40 C, so M3 would leave saturation and
 the full scale would collapse. The bias branch therefore has its own feeder on
 Y (section 6.4). The array copies M1 rather than M2 because the loop forces
 M1's current to equal the reference. The margins run gives M3 at least 653 mV and M2 at least
-461 mV above V_dsat (schematic core).
+461 mV above V_dsat (schematic cells).
 
 6.2 Added diode M4
 ------------------
@@ -363,8 +387,8 @@ cascodes and the array's cascodes work at similar drain voltages. M4 is a
 native nfet_03v3_nvt, because an LVT diode in its place left too little
 voltage across the replica cascodes at ff_hot. At hot corners the native M4
 runs in its linear region, since its threshold is below zero. This is
-harmless, because the replica cascodes keep at least 122 mV of margin there
-(crossings run, margins bench on the schematic core).
+harmless, because the replica cascodes keep at least 103 mV of margin there
+(crossings run, margins bench on the schematic cells).
 
 6.3 Replica cascodes on M1
 --------------------------
@@ -373,7 +397,7 @@ Four copies of the array's LVT cascode, gated by CG, sit between M1 and M4.
 With M4 alone above M1, M1's drain would drift with temperature away from the
 array drains, far enough to put M1 in its linear region at ff_hot. With the
 replicas, M1's drain equals the array drains by construction. The margins run
-gives V_Z - V_DA within 3.95 mV at every corner (schematic core, table in
+gives V_Z - V_DA within 3.97 mV at every corner (schematic cells, table in
 section 6.10).
 
 6.4 Wide-swing bias branch and LVT cascodes
@@ -386,10 +410,12 @@ that output voltage. The branch is a feeder nfet of a quarter unit on Y, a
 1:4 pfet mirror that makes one unit current, and a weak LVT diode that sets
 CG. The feeder takes its gate from Y rather than G, so CG comes up with the
 master and not a filter time constant later, and its small size keeps the
-load on Y light. The feeder carries four unit resistors in series at a
-quarter of the unit current, and the diode one, so CG rises with the units'
-sources. The CI run gives the branch at least 136 mV of saturation margin,
-less the resistor drops (extracted core, ss_cold).
+load on Y light. The feeder carries two unit fingers' resistors in series at a
+quarter of the unit current, and the diode two in parallel, so CG rises with
+the units' sources. Every resistor of the branch is drawn as the units' own
+22.4 um bars, so the bars' heads track as well (section 10). The margins run
+gives the branch at least 143 mV of saturation margin, less the resistor
+drops (schematic cells, ss_cold).
 
 6.5 Gate-line RC filter outside the loop
 ----------------------------------------
@@ -402,7 +428,7 @@ array. It sits outside the Wilson loop, so the loop sees only Rf's end
 capacitance at Y and not the filter pole. The filter's time constant is held
 by the power-up row, which needs about 6.8 time constants within 3 ms at
 ss_cold. Rf's own noise still sets the 1 kHz figure (21.3 of 22.4 pA/rtHz at
-tt, shares run, schematic core). Cf grew by 1.7 in area with the degenerated
+tt, shares run, schematic cells). Cf grew by 1.7 in area with the degenerated
 units, rather than Rf, because the worst 1 kHz case is at low R/C and hot,
 where the pole sits near 1 kHz and a larger Rf adds noise about as fast as it
 filters it.
@@ -449,7 +475,7 @@ X is the loop's high-impedance node, so Cc there sets the dominant pole. The
 first cut's Cc, half the present value, missed the 55 deg limit at
 ss_cold_lowrc, because a low MIM corner shrinks Cc while the second pole at Y
 stays on gate capacitance. Cc is now four 35 um x 35 um pieces of
-cap_mim_m3_1 (9.8 pF), and ``loop_pm`` reads at least 83.5 deg (CI run, extracted core). The
+cap_mim_m3_1 (9.8 pF), and ``loop_pm`` reads at least 83.4 deg (CI run, extracted cells). The
 degenerated M1 has a lower transconductance, which moved the crossover from
 2.2 MHz to 3.2 MHz down to 0.82 MHz to 1.22 MHz (CI run against the first
 sink's). The loop
@@ -479,8 +505,8 @@ through the array's full transconductance. The resistor lowers a unit's
 transconductance to 20.8 uS at tt (model bench, CI run), so every voltage
 noise on G, Y and the units' own gates reaches the output reduced, and the
 resistors' own 4kT/R takes the place of most of the channel noise. The
-1 kHz figure fell to 17.0 to 27.7 pA/rtHz and the 100 kHz figure from 4.8 to
-5.1 pA/rtHz to 1.9 to 2.6 pA/rtHz (CI run, extracted core).
+1 kHz figure fell to 16.9 to 27.6 pA/rtHz and the 100 kHz figure from 4.8 to
+5.1 pA/rtHz to 1.9 to 2.6 pA/rtHz (CI run, extracted cells).
 
 Each finger has its own resistor, in its own column, so the resistors share
 the units' common centroid, and every resistor tracks the others in
@@ -496,20 +522,18 @@ own instance, so each draws its own mismatch.
 --------------------
 
 The operating point at code 7 with ``out`` at 1.0 V is given below. Every
-margin is V_DS - V_dsat less the drop across the device's source resistor. The
-bias-branch margin comes from the CI run's full-scale bench on the extracted
-core. The
-other figures name devices and nets inside the core, so they come from the
-margins run on the schematic core.
+margin is V_DS - V_dsat less the drop across the device's source resistor.
+These figures name devices and nets inside drawn cells, which extraction
+renumbers, so they come from the margins run on the schematic cells.
 
 ================================ ========== ======= ======= ======= =============
-Figure                           Core       tt      ss_cold ff_hot  ss_cold_lowrc
+Figure                           Cells      tt      ss_cold ff_hot  ss_cold_lowrc
 ================================ ========== ======= ======= ======= =============
-Bias-branch margin (mV)          extracted  410     136     416     174
-V_Z - V_DA (mV)                  schematic  -1.98   1.15    -3.97   0.60
-Array drain V_DA (V)             schematic  0.372   0.333   0.423   0.297
-Array unit margin (mV)           schematic  115     90      141     91
-M1 finger margin (mV)            schematic  114     92      137     91
+Bias-branch margin (mV)          schematic  416     143     414     180
+V_Z - V_DA (mV)                  schematic  -1.99   1.15    -3.97   0.60
+Array drain V_DA (V)             schematic  0.372   0.334   0.424   0.297
+Array unit margin (mV)           schematic  116     91      142     91
+M1 finger margin (mV)            schematic  114     92      138     92
 M3 margin V_DS - V_dsat (mV)     schematic  882     653     1111    699
 M2 margin V_DS - V_dsat (mV)     schematic  558     637     461     629
 ================================ ========== ======= ======= ======= =============
@@ -528,7 +552,7 @@ only sinks current, in one range of 5 uA to 40 uA.
 The reference source sits between ``vdd`` and ``iref`` and must keep its
 current with only the room left above X. The table below gives that room at
 code 7 with ``out`` at 1.0 V, printed by the full-scale bench in the CI run
-(extracted core).
+(extracted cells).
 
 ================ ==============================
 Corner           Room at ``iref`` below ``vdd``
@@ -541,7 +565,7 @@ ss_cold_lowrc    0.481 V
 
 The room is smallest at the cold corners, where the supply is lowest and
 M3's threshold is highest. The crossings run read 0.432 V at fs, 1.62 V,
--40 C (extracted core). A simple pfet mirror fits in this room as the
+-40 C (extracted cells). A simple pfet mirror fits in this room as the
 reference source. A stacked pfet cascode, which needs near 0.5 V, does not fit
 at the cold corners.
 
@@ -554,11 +578,11 @@ drains, which sat near ``vss`` while the group was off, are charged from
 of a group that was off also sit in their linear region, so switching them
 moves charge onto G. After a step from code 0 to 7 the current stands 5.4 %
 to 6.6 % high 10 us after the edge (model bench, CI run) and then settles with
-the filter's time constant, Rf times C_G, about 0.34 ms at tt.
+the filter's time constant, Rf times C_G, about 0.35 ms at tt.
 
 The table below gives both parts for the largest steps, code 0 to 7 and back,
 with ``out`` held at 1.0 V by an ideal source (codestep bench, curves run,
-extracted core). The spike charge is the charge of the first microsecond
+extracted cells). The spike charge is the charge of the first microsecond
 after the edge, and the whole charge runs over the 3 ms that each code is
 held. Both are taken against the final current, so a positive charge is sunk
 from ``out`` beyond it. Peak and dip are the highest and lowest current after
@@ -568,20 +592,20 @@ the edge.
 Corner         Step   Spike (pC)   Whole (pC)   Peak (uA) Dip (uA)  Settling to 1 %
                                                                     (us)
 ============== ====== ============ ============ ========= ========= ===============
-tt             0 to 7 4.01         846          1781      -59.9     624
-tt             7 to 0 -0.227       -105         124       3.95      635
-ss_cold        0 to 7 3.78         911          1530      -44.6     703
-ss_cold        7 to 0 -0.200       -113         89.2      3.73      713
-ff_hot         0 to 7 4.28         788          1823      -81.6     551
-ff_hot         7 to 0 -0.255       -97.4        229       -36.7     563
-ss_cold_lowrc  0 to 7 4.04         684          1411      -44.7     477
-ss_cold_lowrc  7 to 0 -0.259       -84.7        89.2      3.79      486
+tt             0 to 7 4.00         849          1772      -56.7     627
+tt             7 to 0 -0.226       -105         123       3.97      638
+ss_cold        0 to 7 3.77         913          1521      -43.4     707
+ss_cold        7 to 0 -0.199       -113         88.6      3.74      717
+ff_hot         0 to 7 4.26         791          1819      -78.1     555
+ff_hot         7 to 0 -0.254       -97.7        228       -38.5     566
+ss_cold_lowrc  0 to 7 4.02         686          1400      -43.4     479
+ss_cold_lowrc  7 to 0 -0.258       -84.9        88.6      3.80      489
 ============== ====== ============ ============ ========= ========= ===============
 
-A front end fed from ``out`` must therefore allow 0.48 ms to 0.71 ms after a
+A front end fed from ``out`` must therefore allow 0.48 ms to 0.72 ms after a
 code change before it relies on the current, and must tolerate a spike of up
 to 1.8 mA lasting nanoseconds, during which the sink briefly sources up to
-82 uA. The function bench, which holds each code for 1 ms, reads every code
+78 uA. The function bench, which holds each code for 1 ms, reads every code
 within 0.35 % (section 4). The larger Cf of the degenerated sink lengthened
 the settling from 0.37 ms to 0.55 ms in the first sink.
 
@@ -620,8 +644,10 @@ at Y and Rf's 4kTR, both through the Rf and C_G low-pass.
 
 The model bench (``benches/model/bench.py``) runs as a command bench of
 ``signoff/tusmi.toml`` at each corner. It runs the block benches below on the
-same netlists as the rows, fits the parameters with numpy and scipy, runs the
-model through the same sources, and prints both.
+same netlists as the rows, the four cells extracted from their layouts, with
+the wiring capacitance of ``benches/tusmi_wired.spice`` on the top-level nets.
+It fits the parameters with numpy and scipy, runs the model through the same
+sources, and prints both.
 
 =================== =========================================================
 Block bench         Gives
@@ -647,28 +673,28 @@ run.
 ======================== ======= ======= ======= =============
 Parameter                tt      ss_cold ff_hot  ss_cold_lowrc
 ======================== ======= ======= ======= =============
-Iu (uA)                  5.010   5.005   5.015   5.006
-go (%/V)                 0.038   0.067   0.029   0.081
-vk (mV)                  182.6   183.3   189.4   149.3
-mk                       1.609   1.821   1.436   1.582
+Iu (uA)                  5.010   5.005   5.013   5.006
+go (%/V)                 0.038   0.071   0.029   0.086
+vk (mV)                  182.7   183.3   189.4   149.3
+mk                       1.608   1.820   1.436   1.582
 gmu (uS)                 20.8    20.3    20.8    25.0
-Rf (MOhm)                5.33    5.70    4.99    4.27
-C_G (pF)                 64.7    72.2    57.7    57.9
-Filter pole (Hz)         461     387     553     644
-cu (pF)                  0.434   0.443   0.407   0.412
-qu (fC)                  137     142     136     115
+Rf (MOhm)                5.35    5.73    5.01    4.29
+C_G (pF)                 65.0    72.5    57.9    58.2
+Filter pole (Hz)         458     384     548     638
+cu (pF)                  0.433   0.440   0.407   0.409
+qu (fC)                  137     141     136     114
 Array white noise (pA)   2.01    1.70    2.41    1.92
 Array flicker exponent   0.842   0.843   0.842   0.844
-Shared white noise (pA)  0.294   0.344   0.318   0.389
+Shared white noise (pA)  0.309   0.374   0.328   0.425
 Y white noise (nV)       17.3    15.2    20.6    13.7
 vx (V)                   1.028   1.194   0.829   1.139
 rx (kOhm)                17.7    17.4    18.4    14.7
-idd (uA)                 11.3    11.2    12.5    11.2
+idd (uA)                 11.2    11.1    12.5    11.1
 ======================== ======= ======= ======= =============
 
 Noise densities are per rtHz. The model reads the transistors' 100 kHz noise
-within 0.008 dB, their 1 kHz noise within 0.013 dB and their code-0 noise
-within 0.005 dB at every corner. After a step from code 0 to 7 the
+within 0.009 dB, their 1 kHz noise within 0.013 dB and their code-0 noise
+within 0.006 dB at every corner. After a step from code 0 to 7 the
 transistors stand 5.4 % to 6.6 % high 10 us after the edge, and the model
 follows them within 0.12 %. Its
 full-scale current is the transistors' own, because Iu is fitted there. The
@@ -689,104 +715,157 @@ Above 2 MHz it leaves out the array's parasitic poles (section 5).
 10. Layout
 ==========
 
-The core (``tusmi_core``) is drawn by a klayout.db script and is shown below.
-The bias branch, the filter and the gate-line clamp are not drawn yet, so
-every layout figure is of the core alone.
+The macro ``tusmi`` is drawn by a klayout.db script that places the four
+drawn cells as instances and draws only the wires that the top schematic
+holds, reading each cell's pin positions from its labels. It is shown below
+with met5 left out.
+
+.. figure:: tusmi_layout.png
+
+   The drawn macro: the core at the top right, the bias branch and the clamp
+   left of the wiring channel, and the filter below.
+
+The core's signal ports face a vertical channel on its left, and its ``out``
+and code pins lie on the macro's right edge. Signal wires run on met2 in the
+channels and on met3 across them. Each cell's supply pins reach met5 through
+met4. A ``vss`` plate on met5 covers the whole macro, Cf and Cc included, so
+a chip's met5 wire cannot couple onto ``x`` or the gate lines, and a ``vdd``
+strip runs along the top edge. The size of each cell is given below.
+
+================ =================== ==========
+Cell             Size (um)           Area (um2)
+================ =================== ==========
+``tusmi``        232.8 x 344.0       80,095
+``tusmi_core``   179.6 x 133.5       23,980
+``tusmi_filter`` 212.2 x 187.5       39,793
+``tusmi_bias``   40.2 x 46.3         1,862
+``tusmi_clamp``  24.1 x 9.9          239
+================ =================== ==========
+
+The abstract is written from the macro's GDS by Magic's ``lef write -hide``,
+which declares met1 to met4 as obstructions over the whole macro and leaves
+met5 to the ``vdd`` and ``vss`` pins.
+
+The wiring between the cells adds the capacitance below to the top-level
+nets. It is the macro's extraction less each cell's own (``make wires``), and
+``benches/tusmi_wired.spice``, the top level that every testbench includes,
+carries the same values, so every row sees the wiring.
+
+======== ================================= ==================
+Net      Joins                             Wiring capacitance
+======== ================================= ==================
+``iref`` core (``x`` and ``xg``), clamp    37.3 fF
+``y``    core, bias branch, filter         24.0 fF
+``g``    filter, core, clamp               98.9 fF
+``cg``   bias branch, core                 8.4 fF
+======== ================================= ==================
+
+The core holds the 13 matched units (M1's four, M2 and the eight array units)
+and their cascodes in two mirrored rows of 15 columns, with shorted dummies at
+both ends. Each unit has one finger in the upper row and one at the mirrored
+column of the lower row, so M1, M2, the always-on unit and every binary group
+share the centroid in the middle. Each finger's source resistor is five
+straight bars in the finger's own column beside its row. Cc's four MIM tiles
+lie in a row below the matched rows, and a ``vss`` plate on met3 covers every
+matched gate alike, so every group has the same metal above its gates
+(10.0 % met2 and 100 % met3, measured from the GDS). The gate lines ``y``,
+``g`` and ``cg`` leave their buses on met2 to the left of the matched rows, so
+no new wire runs over a matched gate.
 
 .. figure:: tusmi_core_layout.png
 
    The drawn core, which holds the reference leg, the master and the array.
 
-The 13 matched units (M1's four, M2 and the eight array units) and their
-cascodes stand in two mirrored rows of 15 columns, with shorted dummies at
-both ends. Each unit has one finger in the upper row and one at the mirrored
-column of the lower row, so M1, M2, the always-on unit and every binary group
-share the centroid in the middle. Each finger's source resistor is five
-straight bars in the finger's own column beside its row, with five shorted
-dummy bars at each end of each resistor row. The native M3 and M4 sit on the
-left, and the transmission gates and bit drivers on the right. Cc's four MIM
-tiles lie in a row below the matched rows, and a ``vss`` plate on met3 covers
-every matched gate alike, so every group has the same metal above its gates
-(10.0 % met2 and 100 % met3, measured from the GDS).
+The bias branch's 1:4 pfet mirror is one row of five equal fingers in the
+order B B A B B, with the diode finger A in the middle and a dummy at each
+end, in one n-well. The feeder and the LVT diode stand in a second row with
+their own dummies inside a guard ring. Their source resistors are the same
+straight 22.4 um bars as the units', ten in series under the feeder and two
+strings of five in parallel under the diode, so CG follows the drawn unit
+sources with every bar's head included (114.0 kOhm and 28.5 kOhm by the kit's
+model card, against 57.0 kOhm for a unit finger). The filter's Rf is 30
+straight res_high_po_0p35 bars of 178.3 um joined by met1, beside Cf's nine
+58.7 um tiles. The bars' heads make the drawn Rf 0.45 % higher than the
+schematic's five merged resistors, 5.352 MOhm against 5.328 MOhm at tt (the
+model bench of the CI run, and the same bench run with ``--schematic``). The clamp's two long
+pfets share one n-well above its two nfets.
 
-Every port reaches the cell's edge as a pin, so the macro can join each one
-with a straight wire from outside. The pins are given in the table below, in
-um from the centre of the matched rows.
+The figures of the drawn cells from the CI run are given below.
 
-========= ===== ====== ===================================
-Port      Layer Edge   Pin box (x1, y1) to (x2, y2)
-========= ===== ====== ===================================
-``x``     met2  left   (-80.6, -10.0) to (-79.165, -9.0)
-``xg``    met2  left   (-80.6, 1.25) to (-79.165, 2.25)
-``cg``    met2  left   (-80.6, 7.45) to (-79.6, 8.45)
-``g``     met2  left   (-80.6, 11.8) to (-79.6, 12.8)
-``y``     met2  left   (-80.6, 13.3) to (-79.6, 14.3)
-``code0`` met2  right  (97.165, -5.525) to (99.0, -4.525)
-``code1`` met2  right  (97.165, -1.525) to (99.0, -0.525)
-``code2`` met2  right  (97.165, 2.475) to (99.0, 3.475)
-``out``   met2  right  (98.0, 9.85) to (99.0, 10.85)
-``vdd``   met3  top    (-1.5, 46.86) to (1.5, 48.76)
-``vss``   met3  bottom (-10.1, -84.76) to (-7.1, -83.76)
-========= ===== ====== ===================================
+================ ============================ ====================== ===============
+Cell             LVS, Magic and netgen        Wiring (extracted)     DRC
+================ ============================ ====================== ===============
+``tusmi``        124 devices and 7 ports      1,517 fF               no violation
+``tusmi_core``   98 devices and 11 ports      983 fF                 no violation
+``tusmi_filter`` 14 devices and 3 ports       144 fF                 no violation
+``tusmi_bias``   8 devices and 4 ports        61.6 fF                no violation
+``tusmi_clamp``  4 devices and 4 ports        26.9 fF                no violation
+================ ============================ ====================== ===============
 
-The gate lines ``y``, ``g`` and ``cg`` leave their buses on met2 to the left
-of the matched rows, so no new wire runs over a matched gate. ``x`` runs down
-on met2 beside the native devices and meets met4 only in the last 3 um above
-Cc. The ``vss`` pin is a tab below Cc's bottom plate.
-
-The figures of the drawn core from the CI run are given below.
-
-=============================== ===================================
-Figure                          Value
-=============================== ===================================
-Size                            179.6 um x 133.5 um, 23,980 um2
-``x`` to ``vss`` (extracted)    34.1 fF
-DRC, KLayout deck and Magic     no violation
-capm.10, ``make capm``          no violation
-LVS, Magic and netgen           98 devices and 11 ports match
-=============================== ===================================
-
-No nwell, diffusion, tap, poly, li1 or met1 lies under or across a MIM tile
+DRC is the kit's KLayout deck and Magic's rules. No nwell, diffusion, tap,
+poly, li1 or met1 lies under or across a MIM tile in any cell or in the macro
 (the kit's rule capm.10). Neither deck that signoff runs has that rule, so
-``make capm`` checks it in the form of the kit's full KLayout deck. Extraction
-is of capacitance only, so the wiring resistance to each source resistor is
-never simulated. Near 1 Ohm against 54 kOhm, it moves a finger's current by
-under 0.01 % (hand estimate, TUSMI design notes, note 14).
+``make capm`` checks it in the form of the kit's full KLayout deck.
+Extraction is of capacitance only, so the wiring resistance to each source
+resistor is never simulated. Near 1 Ohm against 54 kOhm, it moves a finger's
+current by under 0.01 % (hand estimate, TUSMI design notes, note 14).
 
 11. Sign-off and open items
 ===========================
 
-Two configurations sign the sink off. ``signoff/tusmi.toml`` is of kind
+Six configurations sign the sink off. ``signoff/tusmi.toml`` is of kind
 models and holds every locked row of section 4 and the project's own rows,
-run on the extracted core with the bias branch, the filter and the clamp schematic.
-``signoff/core.toml`` is of kind analog and holds the core's DRC, LVS and
-extraction with one full-scale row around the drawn core. In the CI run every
-row was met, both stretch rows included. Both configurations ended SIGNOFF PASS, with every planted fault caught.
+run on the four cells extracted from their layouts and joined through the
+wired top level. ``signoff/core.toml``, ``signoff/bias.toml``,
+``signoff/filter.toml`` and ``signoff/clamp.toml`` are of kind analog and
+hold each cell's DRC, LVS and extraction with one row on that cell, the rest
+of the sink simulated from its schematic. ``signoff/macro.toml`` is of kind
+analog and lists the macro alone with its abstract. It holds the macro's DRC,
+LVS, extraction and abstract, and ``macro_noise_100k`` on the whole macro's
+extraction, wiring between the cells included. Their rows are given below,
+from the CI run.
 
-Each configuration carries planted faults. Swapping the bias branch's pfet
-mirror widths fails ``headroom``. Cf entered ten times too small (each MIM
-plate 5.87 um long in place of 58.7 um) fails ``noise_1k_own`` on the
-transistors and ``model_in_1k`` on the model. With the units degenerated its
-100 kHz noise stays under 6 pA/rtHz, so the 100 kHz rows no longer see it.
-Strapping the replica cascodes' gates to ``x`` in the layout script fails
-LVS. The code bits inverted in the array's schematic and its layout script
-alike leave one unit on at code 7. The noise, supply and power-up benches
-then print 5.0 uA as the current that they check and no further figure, so
-``noise_iout``, ``supply_iout`` and ``powerup_iout`` fail. The gate-line
-clamp's instance left out of the top level lets the hot native M3 hold the
-array on with ``iref`` at ``vss``, which fails ``leakage``.
+====================== ============================== ======= ======= ======= =============
+Row                    Limit                          tt      ss_cold ff_hot  ss_cold_lowrc
+====================== ============================== ======= ======= ======= =============
+``core_fullscale``     -1.5 % to 1.5 %                0.198   0.099   0.272   0.115
+``bias_fullscale``     -1.5 % to 1.5 %                0.201   0.100   0.273   0.116
+``filter_noise_1k``    <= 30 pA/rtHz                  22.3    17.5    28.2    27.3
+``clamp_threshold``    0.30 V to 0.70 V               0.514   0.519   0.474   0.519
+``macro_noise_100k``   <= 6 pA/rtHz                   2.21    1.92    2.61    2.21
+====================== ============================== ======= ======= ======= =============
+
+In the CI run every row was met, both stretch rows included, and all six
+configurations ended SIGNOFF PASS with every planted fault caught.
+
+The planted faults follow the cells into layout. Each circuit fault patches
+the cell's schematic and its layout script alike and rebuilds the GDS, so LVS
+still matches and a row fails on its figure. Swapping the bias branch's pfet
+mirror widths fails ``headroom`` (2.9 % to 7.1 %). Cf entered ten times too
+small (each MIM plate 5.87 um long in place of 58.7 um) fails ``noise_1k_own``
+on the transistors and ``model_in_1k`` on the model, up to 54.4 pA/rtHz, and
+``filter_noise_1k`` in the filter's own configuration. With the units
+degenerated its 100 kHz noise stays under 6 pA/rtHz, so the 100 kHz rows no
+longer see it. Strapping the replica cascodes' gates to ``x`` in the core's
+layout script fails LVS. The code bits inverted in the array's schematic and
+its layout script alike leave one unit on at code 7. The noise, supply and
+power-up benches then print 5.0 uA as the current that they check and no
+further figure, so ``noise_iout``, ``supply_iout`` and ``powerup_iout``
+fail. The gate-line clamp's instance left out of the top level and its wired
+copy lets the hot native M3 hold the array on with ``iref`` at ``vss``,
+which fails ``leakage`` (222 nA).
 
 The open items are listed below.
 
 - Neither DRC deck that signoff runs has the kit's rule capm.10, and
   ``make capm`` stands in for it (section 10).
 - signoff 1.6c renames a probe of a net inside an extracted cell only when
-  that cell is the deck's top instance, so a probe inside the core stops
-  ngspice. V_Z - V_DA and the saturation margins are therefore read on the
-  schematic core by the margins run. The two operating points differ little,
-  with a full-scale error of 0.2008 % on the schematic core and 0.1983 % on
-  the extracted core at tt (CI run and ``signoff sim`` of the full-scale bench
-  with ``--schematic``; TUSMI design notes, note 7).
+  that cell is the deck's top instance, so a probe inside the core or the
+  bias branch stops ngspice. V_Z - V_DA and the saturation margins are
+  therefore read on the schematic cells by the margins run. The two operating
+  points differ little, with a full-scale error of 0.2008 % on the schematic
+  cells and 0.1984 % on the extracted cells at tt (CI run and ``signoff sim``
+  of the full-scale bench with ``--schematic``; TUSMI design notes, note 7).
 - The transmission-gate drop at a 0.45 V output has no testbench of its own
   and was not measured; the ``headroom`` row judges its effect. The
   off-state leakage into ``out`` is measured by the ``leakage`` bench and

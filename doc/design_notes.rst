@@ -7,15 +7,17 @@ TUSMI design notes
 =========================
 
 Each failure met while the sink was brought up at transistor level and while
-its core was drawn is kept here with its cause and its fix, or with the reason
-that it stands. Every figure names the run that made it and says whether the
-core was simulated from its schematic or from its extracted layout. The bias
-branch and the filter are always schematic. Runs named "per corner" are
+its cells were drawn is kept here with its cause and its fix, or with the
+reason that it stands. Every figure names the run that made it and says
+whether the cells were simulated from their schematics or from their
+extracted layouts. Runs named "per corner" are
 ``signoff sim signoff/tusmi.toml BENCH --corner C``, one bench and one corner
 at a time (2026-12-25, signoff 1.6c). Notes 1 to 9 and the first part of note
 11 were written for the first drawn core, before its units were degenerated,
-and their figures are of that sink. Note 10, the last paragraph of note 11
-and notes 12 to 16 are of the degenerated sink and its redrawn core.
+and their figures are of that sink. The last paragraph of note 11 and notes
+12 to 17 are of the degenerated sink and its redrawn core, with the bias
+branch, the filter and the clamp still schematic. Note 10 and note 18 are of
+the drawn macro.
 
 1. False code-1 error in the transient benches
 ==============================================
@@ -191,47 +193,52 @@ unit's current at gm/Id = 12. M1's mean drop (12.1 uV) and the array's
 ===========================
 
 ``make crossings`` ran the full-scale, loop, headroom, noise, power-up,
-no-reference, leakage and start-up benches on the extracted core, and the
-margins and clamp benches on the schematic, at sixteen corners between the
-locked ones, on the degenerated sink with its gate-line clamp. The last two
+no-reference, leakage and start-up benches on the four extracted cells
+joined through the wired top level, and the margins and clamp benches on the
+schematic, at sixteen corners between the locked ones. The last two
 crossings, sf and fs at 1.98 V, 125 C with low R/C, were added for the hot
-native M3 (note 17). Every binding row and every own row held at every
-crossing, and no block was changed. The 0.35 V stretch row was missed at
-three hot crossings. The table below gives the worst figure of each row
+native M3 (note 17). This run was made after the bias branch, the filter and
+the clamp were drawn (note 18). Every binding row and every own row held at
+every crossing, and no block was changed. The 0.35 V stretch row was missed
+at three hot crossings. The table below gives the worst figure of each row
 across the crossings and where it fell.
 
 ================ ================= ===================================
 Figure           Worst             Crossing
 ================ ================= ===================================
-fullscale        0.280 %           sf, 1.98 V, 125 C, RC low
-loop_pm          83.3 deg          ss, 1.62 V, 125 C, RC low
-headroom         0.246 %           ff, 1.98 V, 125 C, RC high
+fullscale        0.272 %           sf, 1.98 V, 125 C, RC low
+loop_pm          83.2 deg          ss, 1.62 V, 125 C, RC low
+headroom         0.245 %           ff, 1.98 V, 125 C, RC high
 noise_100k       2.64 pA/rtHz      ss, 1.62 V, 125 C, RC low
-noise_1k         28.6 pA/rtHz      ss, 1.62 V, 125 C, RC low
-powerup          2.70 ms           ff, 1.98 V, 125 C, RC high
-noref            0.273 %           fs, 1.62 V, -40 C
-leakage          6.06 nA           sf, 1.62 V, 125 C
-startup_late     0.516 %           ff, 1.98 V, 125 C, RC high
-headroom_035     1.592 % (missed)  ff, 1.98 V, 125 C, RC high
+noise_1k         28.5 pA/rtHz      ss, 1.62 V, 125 C, RC low
+powerup          2.72 ms           ff, 1.98 V, 125 C, RC high
+noref            0.273 %           fs, 1.62 V, -40 C, RC low
+leakage          6.06 nA           sf, 1.62 V, 125 C, RC low
+startup_late     0.540 %           ff, 1.98 V, 125 C, RC high
+headroom_035     1.593 % (missed)  ff, 1.98 V, 125 C, RC high
 ================ ================= ===================================
 
-The 0.35 V row also read 1.576 % at ss, 1.62 V, 125 C, RC high and 1.574 % at
+The 0.35 V row also read 1.582 % at ss, 1.62 V, 125 C, RC high and 1.567 % at
 fs, 1.98 V, 125 C, RC high, and held at the thirteen other crossings (0.83 %
 at worst). No row judges a crossing, and note 15 gives the attempts on that
 row. The least room at ``iref`` is 0.432 V (fs, 1.62 V, -40 C), above the
-plan's 0.35 V. The margins bench gives at least 82.7 mV to M1's fingers and
-81.7 mV to the array units less their resistor drops (fs, 1.62 V, -40 C), at
-least 104 mV to the replica cascodes (sf, 1.98 V, 125 C), and V_Z - V_DA
-within 4.43 mV. Power-up reached 2.70 ms against the 3 ms row at the
-crossings with high R and C and hot, above the plan's 2.5 ms, which the plan
-sets at ss_cold alone. At hot crossings the native diode M4 runs in its
-linear region, because its threshold is below zero, which is harmless while
-the replica cascodes keep that margin. Every current row read 40.04 uA to
-40.11 uA. The no-reference and start-up benches stayed steady at every
-crossing (drift over the last 1 ms at most 1.1e-6 % and 0.0071 %), so the
-clamp did not chatter. With ``vdd`` at 0 V the leakage bench read at most
-207 nA into ``out`` at 0.3 V (fs, 1.98 V, 125 C).
+plan's 0.35 V. The margins bench gives at least 83.2 mV to M1's fingers and
+82.3 mV to the array units less their resistor drops (fs, 1.62 V, -40 C), at
+least 103 mV to the replica cascodes (sf, 1.98 V, 125 C), at least 111 mV to
+the bias branch (sf, 1.62 V, -40 C), and V_Z - V_DA within 4.44 mV. Power-up
+reached 2.72 ms against the 3 ms row at the crossings with high R and C and
+hot, above the plan's 2.5 ms, which the plan sets at ss_cold alone. At hot
+crossings the native diode M4 runs in its linear region, because its
+threshold is below zero, which is harmless while the replica cascodes keep
+that margin. Every current row read 40.04 uA to 40.11 uA. The no-reference
+and start-up benches stayed steady at every crossing (drift over the last
+1 ms at most 1.3e-6 % and 0.0077 %), so the clamp did not chatter. With
+``vdd`` at 0 V the leakage bench read at most 207 nA into ``out`` at 0.3 V
+(fs, 1.98 V, 125 C). The clamp alone switched at 0.39 V to 0.60 V of ``x``.
 
+The crossings run made before the bias branch, the filter and the clamp were
+drawn, on their schematics, read within 0.01 % of full scale, 0.1 deg and
+0.1 pA/rtHz of these figures.
 The first sink's crossings, before the degeneration, read 90.8 pA/rtHz at
 1 kHz at worst and 0.347 V of room at ``iref``.
 
@@ -538,7 +545,7 @@ on ``startup_late``, where the reference arrives 1 ms after the supply. Note
 10 gives the crossings: 6.06 nA and 0.273 % at worst, the latter at fs,
 1.62 V, -40 C, where X with no reference sits near the inverter's threshold
 and the clamp holds G in part. The no-reference and start-up benches'
-drift over their last 1 ms stayed under 1.1e-6 % and 0.0071 % at every
+drift over their last 1 ms stayed under 1.3e-6 % and 0.0077 % at every
 corner, so the clamp did not chatter with the loop. The leakage bench also
 reads the current into ``out`` with ``vdd`` at 0 V: 49.1 mA to 65.1 mA at
 1.6 V, through the junctions of the transmission gates' pfets by the
@@ -550,3 +557,68 @@ known-answer tests (``tests/test_decks.py``, in ``make unittests``): each runs
 the bench's own deck with its cell replaced by a small subcircuit of known
 currents from ``tests/cases``, including a dead sink, a moving current and a
 clamp that never switches, which must give no figure or fail.
+
+18. The macro drawn
+===================
+
+The bias branch, the filter and the clamp were drawn as cells of their own
+(``layout/tusmi_bias.py``, ``layout/tusmi_filter.py``,
+``layout/tusmi_clamp.py``), every port of the core was brought to its edge as
+a met2 or met3 pin, and ``layout/tusmi.py`` assembles the four into the macro
+``tusmi`` from the top schematic and the cells' pin labels. The failures met
+on the way are listed below, each with its fix.
+
+- The first macro failed LVS with the clamp's whole ``vdd`` net, its n-well,
+  its pfets' bodies and XKP2's source, as a net of its own
+  (``well@(16.625,201.295)``). The clamp's ``vdd`` pin is reached by a met4
+  route around the bias branch, which ended under the met5 ``vdd`` strip
+  without a via4. The clamp's own configuration had matched, because there
+  that net is the cell's ``vdd`` port. A via4 now joins the route to the
+  strip.
+- The abstract's pin check found ``iref`` short of the macro's top edge. Its
+  channel track ended at the edge, and the wire's half width past that end
+  moved the macro's boundary 0.4 um up. The track now stops half a wire short
+  of the edge, so its pin lies on the boundary.
+- The bias branch's margins, moved into the margins bench, first stopped
+  ngspice in a comparison loop that named the margin vectors in braces. Plain
+  ``if`` statements now take the least of the four.
+- netgen adds the widths of parallel resistors with their length held, so the
+  two strings of five bars under the bias branch's diode are written in the
+  schematic as two l = 112 um resistors in parallel, and the feeder's ten bars
+  as two l = 112 um resistors in series. Both matched at the first LVS.
+
+The bias branch's resistors are drawn as the same 22.4 um bars as the units',
+so CG follows the drawn unit sources, every bar's head included: 114.0 kOhm
+under the feeder and 28.5 kOhm under the diode by the kit's model card,
+against 57.0 kOhm for a unit finger. The filter's Rf is 30 bars of
+178.335 um, whose heads make it 5.352 MOhm at tt against 5.328 MOhm for the
+schematic's five merged resistors (model bench of the CI run, and the same
+bench with ``--schematic``).
+
+The sink's configuration lists the four cells with their layouts, so every
+row simulates their extractions, and the benches include
+``benches/tusmi_wired.spice``, a copy of the top level that adds the wiring
+between the cells as capacitors. ``make wires`` gives those values as the
+macro's extraction less each cell's own (``layout/wire_loads.py``): 37.3 fF
+on ``iref``, 24.0 fF on ``y``, 98.9 fF on ``g`` and 8.4 fF on ``cg``. The top
+schematic ``cells/tusmi.spice`` holds no loads, so that LVS of the macro
+reads it as drawn. The loop bench and the model's array and gate-line block
+benches rebuild the top level and carry the same four values, which a unit
+test compares with the wired copy. The macro's own configuration simulates
+the whole macro's extraction and read 2.21, 1.92, 2.61 and 2.21 pA/rtHz at
+100 kHz at tt, ss_cold, ff_hot and ss_cold_lowrc in the CI run, the same as
+the sink's configuration to within 0.001 pA/rtHz.
+
+The model bench's block benches simulate the netlists that signoff passes
+them in ``$SIGNOFF_NETLIST``, which in the sink's configuration are the four
+extracted cells. The whole-sink and code-step benches include the wired top
+level, and the array and gate-line benches place the cells themselves with
+the same four loads. Its bare filter, ``XRF`` in the gate-line bench, is the
+extracted filter, so the fitted Rf is the drawn one.
+
+The bias branch's saturation margins named devices and inner nets of the
+bias branch from the full-scale bench, which ngspice cannot find once the
+branch is extracted, so they moved to the margins bench, which runs on the
+schematic (``make margins``). The full-scale bench keeps the room at
+``iref``, a net of the top level.
+

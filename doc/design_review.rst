@@ -19,8 +19,9 @@ come from the review of the signed-off sink, and rows D1 to D5 from the
 review of the degeneration plan, which ran the schematic trial at the locked
 corners and crossings before any cell was changed. Rows P1 to P4 are cases
 that this project's own reading of that plan added before the cells were
-changed. R16 to R18 belong to the macro and the characterisation, which are
-not built yet. Rows R19 to R24 come from the review of the degenerated sink,
+changed. R16, and M1 to M5 from the review of the macro plan, were closed
+when the macro was drawn; R17 and R18 belong to the characterisation, which
+is not built yet. Rows R19 to R24 come from the review of the degenerated sink,
 which ran it at the four corners, at eight further corners and with a second
 mismatch seed. The table below
 gives each failing case, its severity, the fix taken, and the run that covers
@@ -362,11 +363,16 @@ entry says that the schematic core was run.
        ff_hot in the CI run.
    * - R22
      - Each drawn finger resistor has five bar heads, 57.0 kOhm against the
-       55.4 kOhm simulated, so CG sits 3 mV off the drawn unit sources.
+       55.4 kOhm simulated, so CG sat 3 mV off the drawn unit sources while
+       the bias branch was schematic.
      - minor
-     - The bias branch's resistors are to be drawn as the same bars with
-       the bias branch's layout, which is not drawn yet.
-     - Open until the bias branch is drawn; no run covers it yet.
+     - The bias branch's resistors are drawn as the same 22.4 um bars: ten
+       in series under the feeder (114.0 kOhm by the kit's model card) and
+       two strings of five in parallel under the diode (28.5 kOhm), so every
+       resistor of the branch and of the units has the same heads.
+     - ``signoff/bias.toml`` in the CI run: LVS matches 8 devices, and
+       ``bias_fullscale`` reads 0.100 % to 0.273 %; every row of the sink's
+       configuration simulates the extracted bias branch (design note 18).
    * - R23
      - The datasheet gave the extracted core's mismatch, where the
        specification's row is a schematic run at tt.
@@ -385,3 +391,69 @@ entry says that the schematic core was run.
        ``vdd`` at 0 V.
      - ``leakage`` reads 49.1 mA to 65.1 mA at 1.6 V and at most 194 nA at
        0.3 V with ``vdd`` at 0 V (CI run).
+   * - R16
+     - The core could not be connected from above: every signal pin was a
+       0.2 um met1 square inside the cell, ``y``, ``g`` and ``cg`` lay under
+       the ``vss`` plate and Cc, and ``x`` was the top metal over much of
+       the core, with no abstract.
+     - moderate
+     - Every port of the core reaches its edge as a met2 or met3 pin at least
+       1 um wide. The macro places the four cells, labels its seven ports at
+       its edge, lays a met5 ``vss`` plate over the whole macro and a
+       ``vdd`` strip along its top, and Magic writes its abstract with met1
+       to met4 obstructed.
+     - ``signoff/macro.toml`` in the CI run: the ``lef`` check passes (no
+       metal outside a pin or obstruction, 7 pins, size), and ``make lef``
+       finds every port on the boundary with ``vdd`` and ``vss`` on met5.
+   * - M1
+     - The full-scale bench printed the bias branch's margins from its
+       devices and inner nets, which ngspice cannot find once the branch is
+       extracted, so ``fullscale`` would give no value.
+     - serious
+     - The bias branch's margins moved to the margins bench, which runs on
+       the schematic; the full-scale bench keeps the error and the room at
+       ``iref``.
+     - ``fullscale`` reads 0.098 % to 0.264 % on the extracted cells in the
+       CI run; ``make margins`` gives the bias branch 143 mV to 416 mV.
+   * - M2
+     - The first leakage row read the always-on unit's own error at code 0,
+       not leakage.
+     - serious
+     - The ``leakage`` row reads ``out`` at 1.6 V with ``iref`` held at
+       ``vss``, code 7.
+     - ``leakage`` reads 0.054 nA to 5.40 nA in the CI run, and 222 nA under
+       the planted fault ``clamp_missing``.
+   * - M3
+     - MIM tiles straddled poly, diffusion and metal, and neither DRC deck
+       that signoff runs has the kit's rule capm.10.
+     - serious
+     - No nwell, diff, tap, poly, li1 or met1 under or across a tile in any
+       cell: Cc beside the matched rows, Rf's bars beside Cf.
+       ``layout/capm_check.py`` checks the rule in ``make test``, and a
+       'tool:' row in the pending list says why it stands in.
+     - ``make capm`` finds no violation in the four cells and the macro in
+       the CI run.
+   * - M4
+     - The abstract left met5 open over the MIM top plates of ``x`` and
+       ``g``, so a chip's met5 wire across Cf would kick G, and supply pins
+       under a met4 obstruction could not be reached.
+     - moderate
+     - A met5 plate on ``vss`` covers the whole macro, Cf and Cc included,
+       and ``vdd`` and ``vss`` are met5 pins outside any obstruction.
+     - The macro's abstract in the CI run has no met5 obstruction, its
+       ``lef`` check passes, and ``make lef`` finds ``vdd`` and ``vss`` on
+       met5 at the boundary.
+   * - M5
+     - With the top's wire loads gone, rows that list only the cells would
+       join them with ideal wires.
+     - moderate
+     - The sink's configuration lists the four cells with their layouts, and
+       its benches include ``benches/tusmi_wired.spice``, which adds the
+       wiring capacitance that the macro's extraction gives between them
+       (``make wires``). The macro's configuration runs ``macro_noise_100k``
+       on the whole extraction.
+     - CI run: every row of the sink's configuration simulates the four
+       extracted cells, and ``macro_noise_100k`` reads 1.92 to 2.61 pA/rtHz,
+       within 0.001 pA/rtHz of ``noise_100k``; ``tests/test_wires.py``
+       holds the wired copy and the benches' own copies of the loads equal.
+

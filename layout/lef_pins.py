@@ -7,6 +7,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tusmi import LayoutError, subckt_ports  # noqa: E402
+
 SUPPLIES       = ("vdd", "vss")
 SUPPLY_METALS  = ("met4", "met5")
 TOLERANCE      = 0.0005                          # um, below the 5 nm grid
@@ -102,14 +105,6 @@ def check(path, name, ports):
     return lines, good
 
 
-def subckt_ports(path, name):
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise LefError(f"{path}: no subcircuit {name}")
-
-
 def main(args):
     if len(args) != 3:
         print("usage: lef_pins.py LEF CELL SCHEMATIC", file=sys.stderr)
@@ -117,7 +112,7 @@ def main(args):
     path, name, schematic = args
     try:
         lines, good = check(path, name, subckt_ports(schematic, name))
-    except (LefError, OSError) as error:
+    except (LefError, LayoutError, OSError) as error:
         print(f"lef_pins: {error}", file=sys.stderr)
         return 2
     for line in lines:

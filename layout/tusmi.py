@@ -7,16 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-# ------------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ------------------------------------------------------------------------------
-LAYER = {
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-}
+from draw import LABEL_DATATYPE, PIN_DATATYPE, cuts, hwire, pin, rect, start, vwire
+
 METALS         = {69: "met2", 70: "met3", 71: "met4", 72: "met5"}
-LABEL_DATATYPE = 5
-PIN_DATATYPE   = 16
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -144,59 +137,27 @@ class Placed:
 
 
 # ------------------------------------------------------------------------------
-# Drawing
+# Vias
 # ------------------------------------------------------------------------------
-def snap(value):
-    return round(value / 0.005) * 0.005
+def via2(x, y, half=WIRE / 2):
+    rect("met2", x - half, y - half, x + half, y + half)
+    rect("met3", x - half, y - half, x + half, y + half)
+    cuts("via2", x - half + 0.085, y - half + 0.085, x + half - 0.085, y + half - 0.085, 0.2, 0.2)
 
 
-class Drawing:
-    def __init__(self, layout, top):
-        self.layout = layout
-        self.top = top
+def via3(x1, y1, x2, y2):
+    rect("met3", x1, y1, x2, y2)
+    rect("met4", x1, y1, x2, y2)
+    cuts("via3", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09, 0.2, 0.2)
 
-    def rect(self, layer, x1, y1, x2, y2, datatype=None):
-        number, kind = LAYER[layer]
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.top.shapes(self.layout.layer(number, kind if datatype is None else datatype)).insert(box)
 
-    def hwire(self, layer, x1, x2, y, width=WIRE):
-        self.rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+def via4(x1, y1, x2, y2):
+    rect("met4", x1, y1, x2, y2)
+    cuts("via4", x1 + 0.31, y1 + 0.31, x2 - 0.31, y2 - 0.31, 0.8, 0.8)
 
-    def vwire(self, layer, x, y1, y2, width=WIRE):
-        self.rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
 
-    def cuts(self, layer, x1, y1, x2, y2, size, space):
-        count_x = max(1, int((x2 - x1 + space) // (size + space)))
-        count_y = max(1, int((y2 - y1 + space) // (size + space)))
-        left = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
-        bottom = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
-        for i in range(count_x):
-            for j in range(count_y):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                self.rect(layer, x, y, x + size, y + size)
-
-    def via2(self, x, y, half=WIRE / 2):
-        self.rect("met2", x - half, y - half, x + half, y + half)
-        self.rect("met3", x - half, y - half, x + half, y + half)
-        self.cuts("via2", x - half + 0.085, y - half + 0.085, x + half - 0.085, y + half - 0.085, 0.2, 0.2)
-
-    def via3(self, x1, y1, x2, y2):
-        self.rect("met3", x1, y1, x2, y2)
-        self.rect("met4", x1, y1, x2, y2)
-        self.cuts("via3", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09, 0.2, 0.2)
-
-    def via4(self, x1, y1, x2, y2):
-        self.rect("met4", x1, y1, x2, y2)
-        self.cuts("via4", x1 + 0.31, y1 + 0.31, x2 - 0.31, y2 - 0.31, 0.8, 0.8)
-
-    def label(self, metal, text, box):
-        number, _ = LAYER[metal]
-        self.rect(metal, box.left, box.bottom, box.right, box.top)
-        self.rect(metal, box.left, box.bottom, box.right, box.top, PIN_DATATYPE)
-        centre = box.center()
-        self.top.shapes(self.layout.layer(number, LABEL_DATATYPE)).insert(db.DText(text, centre.x, centre.y))
+def label(metal, name, box):
+    pin(metal, name, box.left, box.bottom, box.right, box.top)
 
 
 # ------------------------------------------------------------------------------
@@ -209,11 +170,8 @@ def macro(gds_dir, cells_dir, path):
     if missing:
         raise LayoutError(f"the top schematic places no {', '.join(missing)}")
 
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout, top = start("tusmi", wire=WIRE)
     cells = {name: read_cell(layout, Path(gds_dir)/f"{name}.gds", name) for name in CELLS}
-    top = layout.create_cell("tusmi")
-    draw = Drawing(layout, top)
     size = {name: cell.dbbox() for name, cell in cells.items()}
 
     # nets through the vertical channel, one track each
@@ -259,30 +217,30 @@ def macro(gds_dir, cells_dir, path):
             if where in ("left", "right"):
                 # met3 stub straight across to the track
                 if metal == "met2":
-                    draw.via2(box.right - WIRE / 2 if where == "right" else box.left + WIRE / 2, centre.y)
+                    via2(box.right - WIRE / 2 if where == "right" else box.left + WIRE / 2, centre.y)
                 edge = box.right if where == "right" else box.left
-                draw.hwire("met3", edge, x, centre.y)
-                draw.via2(x, centre.y)
+                hwire("met3", edge, x, centre.y)
+                via2(x, centre.y)
                 ends.append(centre.y)
             elif where == "top" and cell is placed["tusmi_filter"]:
                 # met2 drop from the filter's top edge to its horizontal track
                 y = filter_track_y[net]
                 if metal == "met3":
-                    draw.via2(centre.x, box.top - WIRE / 2)
-                draw.vwire("met2", centre.x, box.top - WIRE / 2, y)
-                draw.via2(centre.x, y)
-                draw.hwire("met3", centre.x, x, y)
-                draw.via2(x, y)
+                    via2(centre.x, box.top - WIRE / 2)
+                vwire("met2", centre.x, box.top - WIRE / 2, y)
+                via2(centre.x, y)
+                hwire("met3", centre.x, x, y)
+                via2(x, y)
                 ends.append(y)
             else:
                 raise LayoutError(f"{cell.cell.name}: pin {port} on its {where} side cannot reach the channel")
         if net in ports:
             # up the channel to the macro's top edge
             ends.append(top_y + STUB + STRIP - WIRE / 2)
-        draw.vwire("met2", x, min(ends), max(ends))
+        vwire("met2", x, min(ends), max(ends))
         if net in ports:
             y = top_y + STUB + STRIP
-            draw.label("met2", net, db.DBox(x - 0.5, y - 1.0, x + 0.5, y))
+            label("met2", net, db.DBox(x - 0.5, y - 1.0, x + 0.5, y))
 
     # ports of the core at the macro's right edge
     for net in ports:
@@ -292,7 +250,7 @@ def macro(gds_dir, cells_dir, path):
         metal, box, where = by_instance[inst].pin(port)
         if where != "right" or box.right != right_x:
             raise LayoutError(f"port {net} is not at the macro's right edge")
-        draw.label(metal, net, box)
+        label(metal, net, box)
 
     # supplies: met4 stubs out of each cell's supply pins, met5 above
     bottom_y = -STUB - RAIL
@@ -303,28 +261,28 @@ def macro(gds_dir, cells_dir, path):
             if where != "bottom":
                 continue
             reach = box.bottom - STUB
-            draw.via3(box.left, box.bottom, box.right, box.bottom + min(box.height(), 1.0))
-            draw.rect("met4", box.left, reach, box.right, box.bottom + min(box.height(), 1.0))
-            draw.via4(box.left, reach, box.right, reach + RAIL)
+            via3(box.left, box.bottom, box.right, box.bottom + min(box.height(), 1.0))
+            rect("met4", box.left, reach, box.right, box.bottom + min(box.height(), 1.0))
+            via4(box.left, reach, box.right, reach + RAIL)
         for _, box, where in cell.pins.get("vdd", []):
             if where != "top":
                 continue
-            draw.via3(box.left, box.top - min(box.height(), 1.0), box.right, box.top)
+            via3(box.left, box.top - min(box.height(), 1.0), box.right, box.top)
             if cell is placed["tusmi_clamp"]:
                 # around the bias branch on met4, under the vss plate
                 y = box.top + STUB / 2
-                draw.rect("met4", box.left, box.top - 1.0, box.right, y + RAIL / 2)
-                draw.hwire("met4", left_x - RAIL, box.right, y, RAIL)
-                draw.vwire("met4", left_x - RAIL, y, top_y + STUB + STRIP / 2, RAIL)
-                draw.via4(left_x - 1.75 * RAIL, top_y + STUB + 0.5, left_x - RAIL / 4, top_y + STUB + STRIP - 0.5)
+                rect("met4", box.left, box.top - 1.0, box.right, y + RAIL / 2)
+                hwire("met4", left_x - RAIL, box.right, y, RAIL)
+                vwire("met4", left_x - RAIL, y, top_y + STUB + STRIP / 2, RAIL)
+                via4(left_x - 1.75 * RAIL, top_y + STUB + 0.5, left_x - RAIL / 4, top_y + STUB + STRIP - 0.5)
                 continue
-            draw.rect("met4", box.left, box.top - 1.0, box.right, top_y + STUB + STRIP)
-            draw.via4(box.left, top_y + STUB, box.right, top_y + STUB + STRIP)
+            rect("met4", box.left, box.top - 1.0, box.right, top_y + STUB + STRIP)
+            via4(box.left, top_y + STUB, box.right, top_y + STUB + STRIP)
 
     # met5: vdd strip along the top, vss plate over the rest
     left_x -= 2 * RAIL
-    draw.label("met5", "vdd", db.DBox(left_x, top_y + STUB, right_x, top_y + STUB + STRIP))
-    draw.label("met5", "vss", db.DBox(left_x, bottom_y, right_x, plate_top - PLATE_GAP / 2))
+    label("met5", "vdd", db.DBox(left_x, top_y + STUB, right_x, top_y + STUB + STRIP))
+    label("met5", "vss", db.DBox(left_x, bottom_y, right_x, plate_top - PLATE_GAP / 2))
 
     layout.write(str(path))
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-import klayout.db as db
+from draw import HEAD, bar_0p69, fingers, hwire, mcon, middle, pin, poly_contact, rect, start, tap, text, tie, via, via2, vwire
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -21,24 +21,9 @@ MIRROR_ROW     = ["B", "B", "A", "B", "B"]
 MIRROR_DRAIN   = {"A": "f", "B": "cg"}
 
 # ------------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ------------------------------------------------------------------------------
-LAYER = {
-    "nwell":   (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
-    "polyres": (66, 13), "licon": (66, 44), "li1":   (67, 20), "mcon":  (67, 44),
-    "met1":    (68, 20), "via":   (68, 44), "met2":  (69, 20), "via2":  (69, 44),
-    "met3":    (70, 20), "nsdm":  (93, 44), "psdm":  (94, 20), "npc":   (95, 20),
-    "rpm":     (86, 20), "lvtn":  (125, 44),
-}
-LABEL_DATATYPE = 5
-PIN_DATATYPE   = 16
-
-# ------------------------------------------------------------------------------
 # Floorplan (um, origin at the guard ring's inner lower corner)
 # ------------------------------------------------------------------------------
 SD             = 0.5                             # contact column
-WIRE           = 0.3
-HEAD           = 2.08                            # poly past each end of a bar's body
 ISLAND_GAP     = 0.6                             # between diffusion islands of the mirror
 NFET_GAP       = 1.0                             # between diffusion islands of the nfet row
 
@@ -66,156 +51,10 @@ EDGE_X         = RING_RIGHT + RING + 1.3         # right edge, where the signal 
 CG_DROP_X      = 23.5                            # cg from its bus down to the diode
 
 # ------------------------------------------------------------------------------
-# Drawing
-# ------------------------------------------------------------------------------
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("tusmi_bias")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2, datatype=None):
-    number, drawing = LAYER[layer]
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(number, drawing if datatype is None else datatype)).insert(box)
-
-
-def inner_label(metal, text, x, y):
-    number, _ = LAYER[metal]
-    top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(db.DText(text, x, y))
-
-
-def pin(metal, text, x1, y1, x2, y2):
-    """A port's end: metal, pin box and label, all on the same rectangle."""
-    rect(metal, x1, y1, x2, y2)
-    rect(metal, x1, y1, x2, y2, PIN_DATATYPE)
-    inner_label(metal, text, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-def cuts(layer, x1, y1, x2, y2, size, space):
-    count_x = max(1, int((x2 - x1 + space) // (size + space)))
-    count_y = max(1, int((y2 - y1 + space) // (size + space)))
-    left = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
-    bottom = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
-    for i in range(count_x):
-        for j in range(count_y):
-            x = left + i * (size + space)
-            y = bottom + j * (size + space)
-            rect(layer, x, y, x + size, y + size)
-
-
-def hwire(layer, x1, x2, y, width=WIRE):
-    rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(layer, x, y1, y2, width=WIRE):
-    rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-
-# ------------------------------------------------------------------------------
-# Contacts and taps
-# ------------------------------------------------------------------------------
-def contact_column(x1, x2, y1, y2):
-    cuts("licon", x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12, 0.17, 0.17)
-    middle = (x1 + x2) / 2
-    band = (middle - 0.165, y1 + 0.04, middle + 0.165, y2 - 0.04)
-    rect("li1", *band)
-    return band
-
-
-def stack(x, y, *squares):
-    """Squares centred on (x, y), each a layer and its half width."""
-    for layer, half in squares:
-        rect(layer, x - half, y - half, x + half, y + half)
-
-
-def poly_contact(x, y):
-    stack(x, y, ("poly", 0.165), ("licon", 0.085), ("npc", 0.185), ("li1", 0.165))
-
-
-def mcon(x, y):
-    stack(x, y, ("mcon", 0.085), ("met1", 0.17))
-
-
-def via(x, y):
-    stack(x, y, ("via", 0.075), ("met1", 0.17), ("met2", 0.17))
-
-
-def via2(x, y):
-    stack(x, y, ("via2", 0.1), ("met2", 0.25), ("met3", 0.25))
-
-
-def tap(x1, y1, x2, y2, kind="p", metal=True):
-    """Taps that abut merge in li1 and met1; overlapping ones would crowd their licons."""
-    rect("tap", x1, y1, x2, y2)
-    rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
-    rect("li1", x1, y1, x2, y2)
-    if metal:
-        cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.19)
-        rect("met1", x1, y1, x2, y2)
-
-
-# ------------------------------------------------------------------------------
-# Finger row
-# ------------------------------------------------------------------------------
-def fingers(x0, y0, width, lengths, below=0.5, above=0.5):
-    """Diffusion from y0 up by width, vertical gates of the given lengths from
-    x0 rightwards between contacted columns, poly past the diffusion by below
-    and above. Returns the columns' li1 bands, each gate's (left, right) and
-    the diffusion's right edge."""
-    x = x0
-    bands = [contact_column(x, x + SD, y0, y0 + width)]
-    gates = []
-    for length in lengths:
-        x += SD
-        rect("poly", x, y0 - below, x + length, y0 + width + above)
-        gates.append((x, x + length))
-        x += length
-        bands.append(contact_column(x, x + SD, y0, y0 + width))
-    rect("diff", x0, y0, x + SD, y0 + width)
-    return bands, gates, x + SD
-
-
-def middle(span):
-    return (span[0] + span[1]) / 2
-
-
-def tie(band, y):
-    """Stretches a column's li1 band to the height y."""
-    rect("li1", band[0], min(band[1], y - 0.165), band[2], max(band[3], y + 0.165))
-
-
-# ------------------------------------------------------------------------------
 # Source resistors
 # ------------------------------------------------------------------------------
 def resistor_bar(x):
-    """One res_high_po_0p69 bar, in the shapes that Magic's own generator
-    draws. Returns the met1 of its lower and upper head."""
-    body = (RES_Y + HEAD, RES_Y + HEAD + BAR)
-    rect("poly", x - 0.345, RES_Y, x + 0.345, RES_TOP)
-    rect("polyres", x - 0.345, body[0], x + 0.345, body[1])
-    rect("npc", x - 0.44, RES_Y - 0.095, x + 0.44, RES_TOP + 0.095)
-
-    # heads
-    rect("licon", x - 0.095, body[0] - 2.0, x + 0.095, body[0])
-    rect("licon", x - 0.095, body[1], x + 0.095, body[1] + 2.0)
-    rect("li1", x - 0.345, RES_Y, x + 0.345, body[0] + 0.08)
-    rect("li1", x - 0.345, body[1] - 0.08, x + 0.345, RES_TOP)
-    for offset in (-0.265, 0.095):
-        for i in range(6):
-            low = body[0] - 0.185 - 0.36 * i
-            high = body[1] + 0.015 + 0.36 * i
-            rect("mcon", x + offset, low, x + offset + 0.17, low + 0.17)
-            rect("mcon", x + offset, high, x + offset + 0.17, high + 0.17)
-    lower = (x - 0.295, RES_Y + 0.03, x + 0.295, body[0] + 0.055)
-    upper = (x - 0.295, body[1] - 0.055, x + 0.295, RES_TOP - 0.03)
-    rect("met1", *lower)
-    rect("met1", *upper)
-    return lower, upper
+    return bar_0p69(x, RES_Y, BAR)
 
 
 def string(heads, first_end):
@@ -275,7 +114,7 @@ def nfet_row(xs, heads):
     vwire("met1", sf_x, NFET_Y + 0.5, SF_Y)
     hwire("met1", sf_x, xs[9], SF_Y)
     vwire("met1", xs[9], SF_Y, heads[9][1][3] - 0.15)
-    inner_label("met1", "sf", sf_x, SF_Y)
+    text("met1", "sf", sf_x, SF_Y)
     x = edge + NFET_GAP
 
     # wide-swing diode, source sb at the left, LVT
@@ -291,7 +130,7 @@ def nfet_row(xs, heads):
     hwire("met1", sb_x, xs[15], SB_Y)
     for first in (10, 15):
         vwire("met1", xs[first], SB_Y, heads[first][1][3] - 0.15)
-    inner_label("met1", "sb", sb_x, SB_Y)
+    text("met1", "sb", sb_x, SB_Y)
     cg_pin_x = (drain[0] + drain[2]) / 2 - 0.75
     x = edge + NFET_GAP
 
@@ -370,7 +209,7 @@ def mirror(feeder_drain):
     vwire("met2", f_x, gate_y, feeder_drain[1])
     via(*feeder_drain)
     mcon(*feeder_drain)
-    inner_label("li1", "f", f_x, gate_y)
+    text("li1", "f", f_x, gate_y)
 
     # cg bus down to the diode
     hwire("met1", min(cg_xs), max(cg_xs + [CG_DROP_X]), CG_BUS_Y)
@@ -395,6 +234,7 @@ def guard_ring():
 
 
 def bias(path):
+    layout, _ = start("tusmi_bias")
     xs, heads = resistors()
     feeder_drain, y_contact, cg_end = nfet_row(xs, heads)
     vwire("met1", CG_DROP_X, cg_end[1], CG_BUS_Y)

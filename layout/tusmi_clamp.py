@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-import klayout.db as db
+from draw import fingers, hwire, mcon, middle, pin, poly_contact, rect, start, tap, text, tie, via, via2, vwire
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -16,22 +16,9 @@ CLAMP_W        = 0.42                            # XKC
 CLAMP_L        = 4.0
 
 # ------------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ------------------------------------------------------------------------------
-LAYER = {
-    "nwell":   (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
-    "licon":   (66, 44), "li1":   (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
-    "via":     (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
-    "nsdm":    (93, 44), "psdm":  (94, 20), "npc":   (95, 20),
-}
-LABEL_DATATYPE = 5
-PIN_DATATYPE   = 16
-
-# ------------------------------------------------------------------------------
 # Floorplan (um, origin at the p-tap's lower left corner)
 # ------------------------------------------------------------------------------
 SD             = 0.5                             # contact column
-WIRE           = 0.3
 LEFT           = 1.0                             # left end of every diffusion
 NFET_Y         = 1.5                             # bottom of the nfets' diffusion
 CLAMP_X        = 4.0                             # XKC's left end
@@ -44,130 +31,6 @@ NTAP_Y         = PULLUP_Y + 2 * PULLUP_W + PULLUP_GAP + 1.0
 VSS_RAIL       = (-1.0, 1.0)
 VDD_RAIL       = (NTAP_Y - 0.3, NTAP_Y + 1.7)
 EDGE_X         = RIGHT + 2.0                     # right edge, where the signal pins end
-
-# ------------------------------------------------------------------------------
-# Drawing
-# ------------------------------------------------------------------------------
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("tusmi_clamp")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2, datatype=None):
-    number, drawing = LAYER[layer]
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(number, drawing if datatype is None else datatype)).insert(box)
-
-
-def inner_label(metal, text, x, y):
-    number, _ = LAYER[metal]
-    top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(db.DText(text, x, y))
-
-
-def pin(metal, text, x1, y1, x2, y2):
-    """A port's end: metal, pin box and label, all on the same rectangle."""
-    rect(metal, x1, y1, x2, y2)
-    rect(metal, x1, y1, x2, y2, PIN_DATATYPE)
-    inner_label(metal, text, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-def cuts(layer, x1, y1, x2, y2, size, space):
-    count_x = max(1, int((x2 - x1 + space) // (size + space)))
-    count_y = max(1, int((y2 - y1 + space) // (size + space)))
-    left = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
-    bottom = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
-    for i in range(count_x):
-        for j in range(count_y):
-            x = left + i * (size + space)
-            y = bottom + j * (size + space)
-            rect(layer, x, y, x + size, y + size)
-
-
-def hwire(layer, x1, x2, y, width=WIRE):
-    rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(layer, x, y1, y2, width=WIRE):
-    rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-
-# ------------------------------------------------------------------------------
-# Contacts and taps
-# ------------------------------------------------------------------------------
-def contact_column(x1, x2, y1, y2):
-    cuts("licon", x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12, 0.17, 0.17)
-    middle = (x1 + x2) / 2
-    band = (middle - 0.165, y1 + 0.04, middle + 0.165, y2 - 0.04)
-    rect("li1", *band)
-    return band
-
-
-def stack(x, y, *squares):
-    """Squares centred on (x, y), each a layer and its half width."""
-    for layer, half in squares:
-        rect(layer, x - half, y - half, x + half, y + half)
-
-
-def poly_contact(x, y):
-    stack(x, y, ("poly", 0.165), ("licon", 0.085), ("npc", 0.185), ("li1", 0.165))
-
-
-def mcon(x, y):
-    stack(x, y, ("mcon", 0.085), ("met1", 0.17))
-
-
-def via(x, y):
-    stack(x, y, ("via", 0.075), ("met1", 0.17), ("met2", 0.17))
-
-
-def via2(x, y):
-    stack(x, y, ("via2", 0.1), ("met2", 0.25), ("met3", 0.25))
-
-
-def tap(x1, y1, x2, y2, kind="p", metal=True):
-    """Taps that abut merge in li1 and met1; overlapping ones would crowd their licons."""
-    rect("tap", x1, y1, x2, y2)
-    rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
-    rect("li1", x1, y1, x2, y2)
-    if metal:
-        cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.19)
-        rect("met1", x1, y1, x2, y2)
-
-
-# ------------------------------------------------------------------------------
-# Finger row
-# ------------------------------------------------------------------------------
-def fingers(x0, y0, width, lengths, below=0.5, above=0.5):
-    """Diffusion from y0 up by width, vertical gates of the given lengths from
-    x0 rightwards between contacted columns, poly past the diffusion by below
-    and above. Returns the columns' li1 bands, each gate's (left, right) and
-    the diffusion's right edge."""
-    x = x0
-    bands = [contact_column(x, x + SD, y0, y0 + width)]
-    gates = []
-    for length in lengths:
-        x += SD
-        rect("poly", x, y0 - below, x + length, y0 + width + above)
-        gates.append((x, x + length))
-        x += length
-        bands.append(contact_column(x, x + SD, y0, y0 + width))
-    rect("diff", x0, y0, x + SD, y0 + width)
-    return bands, gates, x + SD
-
-
-def middle(span):
-    return (span[0] + span[1]) / 2
-
-
-def tie(band, y):
-    """Stretches a column's li1 band to the height y."""
-    rect("li1", band[0], min(band[1], y - 0.165), band[2], max(band[3], y + 0.165))
-
 
 # ------------------------------------------------------------------------------
 # Clamp
@@ -200,7 +63,7 @@ def pullup():
     upper, _, edge = fingers(LEFT, upper_y, PULLUP_W, [PULLUP_L], below=0.0, above=0.5)
     rect("poly", gate[0], PULLUP_Y + PULLUP_W, gate[1], upper_y)
     rect("li1", lower[1][0], lower[1][1], lower[1][2], upper[1][3])
-    inner_label("li1", "kp", (lower[1][0] + lower[1][2]) / 2, upper_y - PULLUP_GAP / 2)
+    text("li1", "kp", (lower[1][0] + lower[1][2]) / 2, upper_y - PULLUP_GAP / 2)
 
     # source on the n-tap
     tie(upper[0], NTAP_Y + 0.25)
@@ -216,6 +79,7 @@ def pullup():
 
 
 def clamp(path):
+    layout, _ = start("tusmi_clamp")
     inverter_drain, k_end, g_end = nfets()
     k_band, x_end = pullup()
 
@@ -226,7 +90,7 @@ def clamp(path):
     vwire("met1", k_x, NFET_Y + INVERTER_W / 2, PULLUP_Y + PULLUP_W / 2)
     hwire("met1", k_x, k_end[0], K_Y)
     vwire("met1", k_end[0], k_end[1], K_Y)
-    inner_label("met1", "k", k_x, K_Y)
+    text("met1", "k", k_x, K_Y)
 
     # signal pins at the right edge
     for name, (x, y) in (("x", x_end), ("g", g_end)):

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-import klayout.db as db
+from draw import HEAD, bar_0p69, cuts, frame, hwire, mcon, pin, poly_contact, rect, start, tap, text, via, via2, via3, vwire
 
 # ------------------------------------------------------------------------------
 # Unit size (um)
@@ -13,20 +13,6 @@ UNIT_L         = 6.0                             # unit finger length
 RES_L          = 112.0                           # source resistor of one finger
 M3_W           = 2.5                             # native M3, narrow for the no-reference case
 RES_BARS       = 5                               # straight bars in series, odd
-
-# ------------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ------------------------------------------------------------------------------
-LAYER = {
-    "nwell":   (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
-    "polyres": (66, 13), "licon": (66, 44), "li1":   (67, 20), "mcon":  (67, 44),
-    "met1":    (68, 20), "via":   (68, 44), "met2":  (69, 20), "via2":  (69, 44),
-    "met3":    (70, 20), "via3":  (70, 44), "met4":  (71, 20), "capm":  (89, 44),
-    "nsdm":    (93, 44), "psdm":  (94, 20), "npc":   (95, 20), "rpm":   (86, 20),
-    "hvi":     (75, 20), "lvtn":  (125, 44), "lvid": (81, 60),
-}
-LABEL_DATATYPE = 5
-PIN_DATATYPE   = 16
 
 # ------------------------------------------------------------------------------
 # Units and their places
@@ -91,7 +77,6 @@ LANES          = {1: (-1.5, -0.5), -1: (0.5, 1.5)}   # unit drain, cascode drain
 
 BAR            = round(RES_L / RES_BARS / 0.005) * 0.005
 BAR_PITCH      = PITCH / RES_BARS
-HEAD           = 2.08                            # poly past each end of a bar's body
 RES_Y          = TAP_Y + 1.4                     # bottom of the bars' poly
 RES_TOP        = RES_Y + BAR + 2 * HEAD
 RING_Y         = RES_TOP + 0.8
@@ -149,78 +134,17 @@ RAIL_PIN       = 3.0                             # vdd and vss pin width
 OUT_Y          = SLICES[3] + 2.35                # between slices 3 and 2
 X_DROP_Y       = CC_TOP + 2.85                   # x up to met4, just above Cc
 
+
 # ------------------------------------------------------------------------------
-# Drawing
+# Labels
 # ------------------------------------------------------------------------------
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("tusmi_core")
-frames = [db.DTrans()]
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = frames[-1] * db.DBox(x1, y1, x2, y2)
-    box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
-    top.shapes(layout.layer(*LAYER[layer])).insert(box)
-
-
-class frame:
-    def __init__(self, dx=0.0, dy=0.0, mirror=False):
-        move = db.DTrans(db.DVector(dx, dy))
-        self.trans = move * db.DTrans(db.DTrans.M0) if mirror else move
-
-    def __enter__(self):
-        frames.append(frames[-1] * self.trans)
-
-    def __exit__(self, *args):
-        frames.pop()
-
-
-def label(metal, text, x, y):
-    number, _ = LAYER[metal]
-    point = frames[-1] * db.DPoint(x, y)
-    top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(db.DText(text, point.x, point.y))
-
-
-def pin(metal, net, x1, y1, x2, y2):
-    """A port's metal, its pin box and its label, at the cell's edge."""
-    number, _ = LAYER[metal]
-    rect(metal, x1, y1, x2, y2)
-    top.shapes(layout.layer(number, PIN_DATATYPE)).insert(frames[-1] * db.DBox(x1, y1, x2, y2))
-    label(metal, net, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
 def inner_label(metal, net, x, y):
     """Name an inner net as the schematic does. Netgen cannot tell the units
     apart, so without it their nets come out of extraction unnamed and the
     benches cannot probe them."""
     if "/" not in net:
         net = ("xref/" if net[0] in "zw" else "xarr/") + net
-    label(metal, net, x, y)
-
-
-def cuts(layer, x1, y1, x2, y2, size, space):
-    count_x = max(1, int((x2 - x1 + space) // (size + space)))
-    count_y = max(1, int((y2 - y1 + space) // (size + space)))
-    left = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
-    bottom = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
-    for i in range(count_x):
-        for j in range(count_y):
-            x = left + i * (size + space)
-            y = bottom + j * (size + space)
-            rect(layer, x, y, x + size, y + size)
-
-
-def hwire(layer, x1, x2, y, width=WIRE):
-    rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(layer, x, y1, y2, width=WIRE):
-    rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+    text(metal, net, x, y)
 
 
 # ------------------------------------------------------------------------------
@@ -232,43 +156,6 @@ def contact_row(x1, x2, y1, y2):
     band = (x1 + 0.04, middle - 0.165, x2 - 0.04, middle + 0.165)
     rect("li1", *band)
     return band
-
-
-def stack(x, y, *squares):
-    """Squares centred on (x, y), each a layer and its half width."""
-    for layer, half in squares:
-        rect(layer, x - half, y - half, x + half, y + half)
-
-
-def poly_contact(x, y):
-    stack(x, y, ("poly", 0.165), ("licon", 0.085), ("npc", 0.185), ("li1", 0.165))
-
-
-def mcon(x, y):
-    stack(x, y, ("mcon", 0.085), ("met1", 0.17))
-
-
-def via(x, y):
-    stack(x, y, ("via", 0.075), ("met1", 0.17), ("met2", 0.17))
-
-
-def via2(x, y):
-    stack(x, y, ("via2", 0.1), ("met2", 0.25), ("met3", 0.25))
-
-
-def via3(x, y):
-    stack(x, y, ("via3", 0.1), ("met3", 0.25), ("met4", 0.25))
-
-
-def tap(x1, y1, x2, y2, kind="p", metal=True):
-    """Taps that abut merge in li1 and met1; overlapping ones would crowd their licons."""
-    rect("tap", x1, y1, x2, y2)
-    rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
-    rect("li1", x1, y1, x2, y2)
-    if metal:
-        cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.19)
-        rect("met1", x1, y1, x2, y2)
 
 
 # ------------------------------------------------------------------------------
@@ -295,29 +182,7 @@ def fingers(x1, x2, y0, lengths, left=0.15, right=0.15):
 # Source resistors
 # ------------------------------------------------------------------------------
 def resistor_bar(x):
-    """One res_high_po_0p69 bar on the resistor row, in the shapes that Magic's
-    own generator draws. Returns the met1 of its lower and upper head."""
-    body = (RES_Y + HEAD, RES_Y + HEAD + BAR)
-    rect("poly", x - 0.345, RES_Y, x + 0.345, RES_TOP)
-    rect("polyres", x - 0.345, body[0], x + 0.345, body[1])
-    rect("npc", x - 0.44, RES_Y - 0.095, x + 0.44, RES_TOP + 0.095)
-
-    # heads
-    rect("licon", x - 0.095, body[0] - 2.0, x + 0.095, body[0])
-    rect("licon", x - 0.095, body[1], x + 0.095, body[1] + 2.0)
-    rect("li1", x - 0.345, RES_Y, x + 0.345, body[0] + 0.08)
-    rect("li1", x - 0.345, body[1] - 0.08, x + 0.345, RES_TOP)
-    for offset in (-0.265, 0.095):
-        for i in range(6):
-            low = body[0] - 0.185 - 0.36 * i
-            high = body[1] + 0.015 + 0.36 * i
-            rect("mcon", x + offset, low, x + offset + 0.17, low + 0.17)
-            rect("mcon", x + offset, high, x + offset + 0.17, high + 0.17)
-    lower = (x - 0.295, RES_Y + 0.03, x + 0.295, body[0] + 0.055)
-    upper = (x - 0.295, body[1] - 0.055, x + 0.295, RES_TOP - 0.03)
-    rect("met1", *lower)
-    rect("met1", *upper)
-    return lower, upper
+    return bar_0p69(x, RES_Y, BAR)
 
 
 def source_resistor(source_y, dummy):
@@ -393,7 +258,7 @@ def column_half(column, side, unit):
             vwire("met1", GATE_X, CASCODE_Y + 0.25, TAP_Y + 0.3, 0.34)
             return
 
-        label("met1", sources(unit)[side < 0], 0.0, (unit_s[1] + unit_s[3]) / 2)
+        text("met1", sources(unit)[side < 0], 0.0, (unit_s[1] + unit_s[3]) / 2)
         via(GATE_X, MIRROR_TRACKS[mirror_gate])
         mcon(GATE_X, MIRROR_TRACKS[mirror_gate])
 
@@ -687,6 +552,7 @@ def gate_buses(x_contact):
 
 
 def core(path):
+    layout, _ = start("tusmi_core")
     channel(matched_rows())
     guard_ring()
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-import klayout.db as db
+from draw import cuts, hwire, pin, rect, start, tap, via, via2, via3, vwire
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -15,19 +15,6 @@ MIM_W          = 58.7                            # Cf tile, the schematic's w al
 MIM_L          = 58.7                            # and its l along y
 MIM_ROWS       = 3
 MIM_COLUMNS    = 3
-
-# ------------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ------------------------------------------------------------------------------
-LAYER = {
-    "tap":     (65, 44), "poly":  (66, 20), "polyres": (66, 13), "licon": (66, 44),
-    "li1":     (67, 20), "mcon":  (67, 44), "met1":    (68, 20), "via":   (68, 44),
-    "met2":    (69, 20), "via2":  (69, 44), "met3":    (70, 20), "via3":  (70, 44),
-    "met4":    (71, 20), "capm":  (89, 44), "psdm":    (94, 20), "npc":   (95, 20),
-    "rpm":     (86, 20),
-}
-LABEL_DATATYPE = 5
-PIN_DATATYPE   = 16
 
 # ------------------------------------------------------------------------------
 # Floorplan (um, origin at the cell's lower left corner)
@@ -48,79 +35,6 @@ CAP_Y          = RES_Y + round((BAR + 2 * HEAD - MIM_ROWS * MIM_L - (MIM_ROWS - 
 CAP_RIGHT      = CAP_X + MIM_COLUMNS * MIM_W + (MIM_COLUMNS - 1) * MIM_GAP
 CAP_TOP        = CAP_Y + MIM_ROWS * MIM_L + (MIM_ROWS - 1) * MIM_GAP
 VSS_BAND       = 3.0                             # met3 along the bottom edge
-
-# ------------------------------------------------------------------------------
-# Drawing
-# ------------------------------------------------------------------------------
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("tusmi_filter")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*LAYER[layer])).insert(box)
-
-
-def pin(metal, text, x1, y1, x2, y2):
-    """Metal, pin box and label of one port, all over the same box."""
-    number, _ = LAYER[metal]
-    rect(metal, x1, y1, x2, y2)
-    box = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
-    top.shapes(layout.layer(number, PIN_DATATYPE)).insert(box)
-    top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(db.DText(text, box.center().x, box.center().y))
-
-
-def cuts(layer, x1, y1, x2, y2, size, space):
-    count_x = max(1, int((x2 - x1 + space) // (size + space)))
-    count_y = max(1, int((y2 - y1 + space) // (size + space)))
-    left = (x1 + x2 - count_x * size - (count_x - 1) * space) / 2
-    bottom = (y1 + y2 - count_y * size - (count_y - 1) * space) / 2
-    for i in range(count_x):
-        for j in range(count_y):
-            x = left + i * (size + space)
-            y = bottom + j * (size + space)
-            rect(layer, x, y, x + size, y + size)
-
-
-def hwire(layer, x1, x2, y, width):
-    rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(layer, x, y1, y2, width):
-    rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-
-def stack(x, y, *squares):
-    """Squares centred on (x, y), each a layer and its half width."""
-    for layer, half in squares:
-        rect(layer, x - half, y - half, x + half, y + half)
-
-
-def via(x, y):
-    stack(x, y, ("via", 0.075), ("met1", 0.17), ("met2", 0.17))
-
-
-def via2(x, y):
-    stack(x, y, ("via2", 0.1), ("met2", 0.25), ("met3", 0.25))
-
-
-def via3(x, y):
-    stack(x, y, ("via3", 0.1), ("met3", 0.25), ("met4", 0.25))
-
-
-def tap(x1, y1, x2, y2):
-    rect("tap", x1, y1, x2, y2)
-    rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
-    rect("li1", x1, y1, x2, y2)
-    cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.19)
-    rect("met1", x1, y1, x2, y2)
-
 
 # ------------------------------------------------------------------------------
 # Rf
@@ -194,7 +108,7 @@ def mim_tile(x, y, contact_y):
 
 def capacitor():
     """Tiles on one vss plate of met3, their top plates joined by a met4 bar
-    along each row and a spine left of the tiles. Returns the spine's top."""
+    along each row and a spine left of the tiles."""
     bars = []
     for row in range(MIM_ROWS):
         y = CAP_Y + row * (MIM_L + MIM_GAP)
@@ -214,6 +128,7 @@ def capacitor():
 # Filter
 # ------------------------------------------------------------------------------
 def filter_cell(path):
+    layout, _ = start("tusmi_filter")
     left, right = resistor()
     capacitor()
 

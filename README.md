@@ -27,6 +27,10 @@ While X is low, as with no reference, an inverter from X drives a clamp that
 holds G at `vss`, so the sink is off without its reference even when hot,
 where the native M3 still conducts.
 
+TUSMI is delivered as a hard macro, 232.8 um x 344.0 um, with its seven
+ports at the edge, `vdd` and `vss` on met5, and an abstract written by Magic
+(section 5).
+
 The datasheet, `doc/datasheet.rst`, gives the characteristics at each corner,
 the typical curves, each change from the classic Wilson mirror with its
 reason, and the behavioural model. The model, `model/tusmi.va`, is Verilog-A
@@ -79,14 +83,14 @@ The top cell `tusmi` has the ports below, in this order.
 
 ## 4. Results
 
-The figures below come from `signoff run signoff/tusmi.toml` and
-`signoff run signoff/core.toml`, the runs that `make test` makes in `.ci/run`,
-on 2026-12-25 (signoff 1.6c, reports in `build/signoff/tusmi/report.json` and
-`build/signoff/core/report.json`). Every row simulates the core extracted from
-its layout, with capacitance only, inside the sink, while the bias branch, the
-filter and the gate-line clamp stay schematic with estimated wire loads.
-signoff prints such a row as "met on the schematic" because three of the four
-cells are not drawn.
+The figures below come from `signoff run signoff/tusmi.toml`, the run that
+`make test` makes in `.ci/run`, on a clean clone on 2026-12-25 (signoff 1.6c,
+report in `build/signoff/tusmi/report.json`). Every row simulates the four
+drawn cells extracted from their layouts, with capacitance only: the core,
+the bias branch, the filter and the gate-line clamp. The decks join them
+through `benches/tusmi_wired.spice`, which adds the wiring capacitance that
+the macro's own extraction gives between the cells (section 5), so no block
+of the sink is simulated from its schematic.
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high), ff_hot (1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V,
 -40 C, low). Headroom figures are the worst of codes 0 to 7.
@@ -94,31 +98,31 @@ capacitors high), ff_hot (1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V,
 | Row              | Limit             | tt    | ss_cold | ff_hot | ss_cold_lowrc | Verdict         |
 |------------------|-------------------|-------|---------|--------|---------------|-----------------|
 | `noise_100k`     | <= 6 pA/rtHz      | 2.21  | 1.92    | 2.61   | 2.21          | met, extracted  |
-| `headroom`       | <= 1 %            | 0.048 | 0.040   | 0.144  | 0.049         | met, extracted  |
-| `fullscale`      | -1.5 % to 1.5 %   | 0.198 | 0.099   | 0.272  | 0.115         | met, extracted  |
-| `ratio_mismatch` | mean + 3 sigma <= 4 % | 0.327 |     |        |               | met, extracted, 50 samples |
-| `loop_pm`        | >= 55 deg         | 84.8  | 86.0    | 83.5   | 83.7          | met, extracted  |
-| `supply`         | <= 30 uA          | 11.3  |         |        |               | met, extracted  |
-| `function_tt`    | <= 1.5 %          | 0.260 |         |        |               | met, extracted  |
-| `function`       | <= 1.5 %          | 0.260 | 0.189   | 0.317  | 0.138         | met, extracted  |
-| `powerup`        | <= 3 ms           | 2.02  | 2.42    | 1.66   | 1.49          | met, extracted  |
-| `model_noise`    | -1.5 dB to 1.5 dB | -0.006 | -0.008 | -0.005 | -0.0005       | met, model against extracted |
-| `noise_1k`       | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.7   | 26.6          | stretch, met    |
-| `headroom_035`   | <= 1 %            | 0.369 | 0.187   | 0.807  | 0.089         | stretch, met    |
-| `noise_1k_own`   | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.7   | 26.6          | met, extracted (own row) |
-| `model_in_100k`  | <= 6 pA/rtHz      | 2.21  | 1.91    | 2.61   | 2.21          | met, model (own row) |
-| `model_in_1k`    | <= 30 pA/rtHz     | 21.8  | 17.0    | 27.6   | 26.6          | met, model (own row) |
-| `noise_iout`     | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
-| `supply_iout`    | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
-| `powerup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
-| `noref`          | <= 1 %            | 0.0001 | 0.016  | 0.013  | 0.032         | met, extracted (own row) |
-| `leakage_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
+| `headroom`       | <= 1 %            | 0.048 | 0.043   | 0.143  | 0.052         | met, extracted  |
+| `fullscale`      | -1.5 % to 1.5 %   | 0.198 | 0.098   | 0.264  | 0.114         | met, extracted  |
+| `ratio_mismatch` | mean + 3 sigma <= 4 % | 0.328 |     |        |               | met, extracted, 50 samples |
+| `loop_pm`        | >= 55 deg         | 84.8  | 85.9    | 83.4   | 83.6          | met, extracted  |
+| `supply`         | <= 30 uA          | 11.2  |         |        |               | met, extracted  |
+| `function_tt`    | <= 1.5 %          | 0.262 |         |        |               | met, extracted  |
+| `function`       | <= 1.5 %          | 0.262 | 0.190   | 0.311  | 0.139         | met, extracted  |
+| `powerup`        | <= 3 ms           | 2.03  | 2.44    | 1.67   | 1.51          | met, extracted  |
+| `model_noise`    | -1.5 dB to 1.5 dB | -0.006 | -0.008  | -0.005 | -0.0002       | met, model against extracted |
+| `noise_1k`       | <= 30 pA/rtHz     | 21.7  | 16.9    | 27.6   | 26.5          | stretch, met    |
+| `headroom_035`   | <= 1 %            | 0.368 | 0.183   | 0.807  | 0.088         | stretch, met    |
+| `noise_1k_own`   | <= 30 pA/rtHz     | 21.7  | 16.9    | 27.6   | 26.5          | met, extracted (own row) |
+| `model_in_100k`  | <= 6 pA/rtHz      | 2.21  | 1.92    | 2.61   | 2.21          | met, model (own row) |
+| `model_in_1k`    | <= 30 pA/rtHz     | 21.7  | 16.9    | 27.5   | 26.5          | met, model (own row) |
+| `noise_iout`     | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
+| `supply_iout`    | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
+| `powerup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
+| `noref`          | <= 1 %            | 0.0001 | 0.016   | 0.013  | 0.032         | met, extracted (own row) |
+| `leakage_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
 | `leakage`        | <= 10 nA          | 0.058 | 0.054   | 5.40   | 0.054         | met, extracted (own row) |
-| `startup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
-| `startup_late`   | <= 1.5 %          | 0.055 | 0.135   | 0.009  | 0.001         | met, extracted (own row) |
+| `startup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
+| `startup_late`   | <= 1.5 %          | 0.059 | 0.142   | 0.010  | 0.001         | met, extracted (own row) |
 
 The specification's `ratio_mismatch` row is a schematic run at tt: `signoff
-sim signoff/tusmi.toml mismatch --corner tt --schematic` read 0.343 %
+sim signoff/tusmi.toml mismatch --corner tt --schematic` read 0.344 %
 (sigma 0.106 %, 50 samples) on the same cells.
 
 The project's own rows hold the 1 kHz stretch limit as a binding row now that
@@ -129,21 +133,21 @@ scale, the current into `out` at 1.6 V with `iref` held at `vss` against
 10 nA, and the output 3 ms after a reference that arrives 1 ms after the
 supply. The gate-line clamp (`tusmi_clamp`) holds those off-state rows; the
 design notes, note 17, give its choice and the attempts that failed. The
-full-scale bench prints the room at `iref` and the bias branch's margin from
-the same run, on the extracted core. The replica drain check and the
-saturation margins name parts of the core that extraction renames, so they
-come from `make margins` on the schematic core, run on the same cells the same
-day. Every saturation margin is taken less the drop across its device's source
-resistor. Both are given in the table below.
+full-scale bench prints the room at `iref` from the same run. The replica
+drain check and every saturation margin, the bias branch's included, name
+devices and inner nets of drawn cells, which extraction renumbers, so they
+come from `make margins` on the schematic cells, run on the same cells the
+same day. Every saturation margin is taken less the drop across its device's
+source resistor. Both are given in the table below.
 
 | Figure                                   | Netlist   | tt     | ss_cold | ff_hot | ss_cold_lowrc |
 |------------------------------------------|-----------|--------|---------|--------|---------------|
 | Room at `iref` below `vdd` (V)           | extracted | 0.772  | 0.426   | 1.151  | 0.481         |
-| Smallest bias-branch margin (mV)         | extracted | 410    | 136     | 416    | 174           |
-| V_Z - V_DA (mV)                          | schematic | -1.98  | 1.15    | -3.97  | 0.60          |
-| Array drain V_DA (V)                     | schematic | 0.372  | 0.333   | 0.423  | 0.297         |
-| Smallest array unit margin (mV)          | schematic | 115    | 90      | 141    | 91            |
-| Smallest M1 finger margin (mV)           | schematic | 114    | 92      | 137    | 91            |
+| Smallest bias-branch margin (mV)         | schematic | 416    | 143     | 414    | 180           |
+| V_Z - V_DA (mV)                          | schematic | -1.99  | 1.15    | -3.97  | 0.60          |
+| Array drain V_DA (V)                     | schematic | 0.372  | 0.334   | 0.424  | 0.297         |
+| Smallest array unit margin (mV)          | schematic | 116    | 91      | 142    | 91            |
+| Smallest M1 finger margin (mV)           | schematic | 114    | 92      | 138    | 92            |
 | M3 margin V_DS - V_dsat (mV)             | schematic | 882    | 653     | 1111   | 699           |
 | M2 margin V_DS - V_dsat (mV)             | schematic | 558    | 637     | 461    | 629           |
 
@@ -151,56 +155,122 @@ The model rows compare the Verilog-A model, fitted at each corner by the
 model bench from transistor block benches of the same run, with the
 transistors.
 
-The drawn core has its own configuration, `signoff/core.toml`, which ended
-SIGNOFF PASS in the same run. Its planted fault, the replica cascodes' gates
-strapped to `x` in the layout script, is caught by LVS. In the sink's
-configuration, the bias mirror's widths swapped fail `headroom`, and Cf
-entered ten times too small fails `noise_1k_own` on the transistors and
-`model_in_1k` on the model. The code bits inverted in the array's schematic
-and layout script alike leave one unit on at code 7. The noise, supply and
-power-up benches print the code-7 current that they check before any other
-figure and stop there on such a sink, so `noise_iout`, `supply_iout` and
-`powerup_iout` read 5.0 uA and catch it. The clamp's instance left out of
-the top level lets the hot native M3 hold the array on, which `leakage`
-catches. Both configurations end SIGNOFF PASS with every fault caught.
-`make test` prints the open items after the verdicts.
+Each drawn cell and the macro have their own configuration of kind analog,
+and each ended SIGNOFF PASS in the same CI run with zero DRC errors and an
+LVS match. Their rows and figures are given in the table below.
+
+| Configuration        | Cell           | LVS                        | Row                                    | tt    | ss_cold | ff_hot | ss_cold_lowrc |
+|----------------------|----------------|----------------------------|----------------------------------------|-------|---------|--------|---------------|
+| `signoff/core.toml`  | `tusmi_core`   | 98 devices, 11 ports match | `core_fullscale`, -1.5 % to 1.5 %      | 0.198 | 0.099   | 0.272  | 0.115         |
+| `signoff/bias.toml`  | `tusmi_bias`   | 8 devices, 4 ports match   | `bias_fullscale`, -1.5 % to 1.5 %      | 0.201 | 0.100   | 0.273  | 0.116         |
+| `signoff/filter.toml`| `tusmi_filter` | 14 devices, 3 ports match  | `filter_noise_1k`, <= 30 pA/rtHz       | 22.3  | 17.5    | 28.2   | 27.3          |
+| `signoff/clamp.toml` | `tusmi_clamp`  | 4 devices, 4 ports match   | `clamp_threshold`, 0.30 V to 0.70 V    | 0.514 | 0.519   | 0.474  | 0.519         |
+| `signoff/macro.toml` | `tusmi`        | 124 devices, 7 ports match | `macro_noise_100k`, <= 6 pA/rtHz       | 2.21  | 1.92    | 2.61   | 2.21          |
+
+A cell's own row simulates that cell extracted and the rest of the sink from
+its schematic, except the macro's, which simulates the whole macro's
+extraction, wiring between the cells included. The macro's configuration
+also passes signoff's abstract check (cover, 7 pins, size).
+
+Planted faults follow the cells into layout. Each circuit fault patches the
+cell's schematic and its layout script alike and rebuilds the GDS, so LVS
+still matches and a row fails on its figure. The bias mirror's widths
+swapped fail `headroom` (2.9 % to 7.1 %). Cf entered ten times too small
+fails `noise_1k_own` on the transistors and `model_in_1k` on the model (up to
+54.4 pA/rtHz), and `filter_noise_1k` in the filter's own configuration. The
+code bits inverted in the array's schematic and layout script alike leave one
+unit on at code 7. The noise, supply and power-up benches print the code-7
+current that they check before any other figure and stop there on such a
+sink, so `noise_iout`, `supply_iout` and `powerup_iout` read 5.0 uA and catch
+it. The clamp's instance left out of the top level and its wired copy lets
+the hot native M3 hold the array on, which `leakage` catches (222 nA). The
+replica cascodes' gates strapped to `x` in the core's layout script fail LVS.
+Every fault was caught in the CI run, and `make test` prints the open items
+after the verdicts.
 
 `make crossings` ran the sink's benches at sixteen further corners of the
 ranges. Its figures are in `doc/design_notes.rst`, notes 10 and 17.
 
 ## 5. Layout
 
-The core (`tusmi_core`) is drawn by `layout/tusmi_core.py`, a klayout.db
-script, and is shown below (`doc/tusmi_core_layout.png`, made by
-`layout/plot_layout.py`).
+The macro `tusmi` is drawn by `layout/tusmi.py`, which places the four drawn
+cells as instances and draws only the wires that `cells/tusmi.spice` holds,
+reading each cell's pin positions from its labels. It is shown below
+(`doc/tusmi_layout.png`, made by `layout/plot_layout.py`, met5 left out).
+
+![Drawn macro](doc/tusmi_layout.png)
+
+The core stands at the top right with its signal ports facing a vertical
+channel on its left, and its `out` and code pins on the macro's right edge.
+The bias branch and the clamp stand left of the channel, and the filter
+below all three with a horizontal channel above it. Signal wires run on met2
+in the channels and on met3 across them. Each cell's supply pins reach met5
+through met4, where a `vss` plate covers the whole macro, Cf and Cc included,
+and a `vdd` strip runs along the top edge. Each cell is a klayout.db script
+under `layout/`, drawing with the rectangle, contact and finger primitives of
+`layout/draw.py`, and the table below gives its size.
+
+| Cell           | Script                   | Size (um)       | Area (um2) |
+|----------------|--------------------------|-----------------|------------|
+| `tusmi`        | `layout/tusmi.py`        | 232.8 x 344.0   | 80,095     |
+| `tusmi_core`   | `layout/tusmi_core.py`   | 179.6 x 133.5   | 23,980     |
+| `tusmi_filter` | `layout/tusmi_filter.py` | 212.2 x 187.5   | 39,793     |
+| `tusmi_bias`   | `layout/tusmi_bias.py`   | 40.2 x 46.3     | 1,862      |
+| `tusmi_clamp`  | `layout/tusmi_clamp.py`  | 24.1 x 9.9      | 239        |
+
+The ports of the macro are given below, in um from its lower-left corner as
+the abstract `build/lef/tusmi.lef` gives them. Every port touches the
+macro's boundary (`layout/lef_pins.py`, run by `make lef`).
+
+| Port    | Layer | Edge   | Pin (x1, y1) to (x2, y2)          |
+|---------|-------|--------|-----------------------------------|
+| `iref`  | met2  | top    | (51.2, 343.0) to (52.2, 344.0)    |
+| `out`   | met2  | right  | (231.8, 297.1) to (232.8, 298.1)  |
+| `code0` | met2  | right  | (231.0, 281.7) to (232.8, 282.7)  |
+| `code1` | met2  | right  | (231.0, 285.7) to (232.8, 286.7)  |
+| `code2` | met2  | right  | (231.0, 289.7) to (232.8, 290.7)  |
+| `vdd`   | met5  | top    | (0, 340.0) to (232.8, 344.0)      |
+| `vss`   | met5  | all but the top | (0, 0) to (232.8, 338.0) |
+
+Magic's `lef write -hide` declares met1 to met4 as obstructions over the
+whole macro and leaves met5 to the two supply pins, so a chip routes no wire
+over the loop node `x` or the gate lines. The wiring between the cells adds
+the capacitance below to the top-level nets, the macro's extraction less each
+cell's own (`make wires`). `benches/tusmi_wired.spice`, the copy of the top
+level that every bench includes, carries these values, because the sink's
+configuration lists the four cells and not the macro.
+
+| Net    | Joins                          | Wiring capacitance |
+|--------|--------------------------------|--------------------|
+| `iref` | core (`x`, `xg`), clamp        | 37.3 fF            |
+| `y`    | core, bias branch, filter      | 24.0 fF            |
+| `g`    | filter, core, clamp            | 98.9 fF            |
+| `cg`   | bias branch, core              | 8.4 fF             |
+
+The 98.9 fF on `g` adds 0.15 % to Cf, and the met5 plate over Cf's met4
+top-plate bars is part of it.
+
+The core holds the 13 matched units in two mirrored rows of 15 columns, with
+shorted dummies at both ends, so M1, M2, the always-on unit and every binary
+group share the centroid in the middle. Each finger's source resistor is five
+straight bars in its own column. Cc's four MIM tiles lie below the matched
+rows, and a `vss` plate on met3 covers every matched gate alike. The bias
+branch's 1:4 pfet mirror is one row of five equal fingers (B B A B B) with a
+dummy at each end, and its source resistors are drawn as the same 22.4 um
+bars as the units', so CG follows the drawn unit sources, bar heads included.
+The filter's Rf is 30 straight res_high_po_0p35 bars beside Cf's nine
+58.7 um tiles. The drawn core alone is shown below
+(`doc/tusmi_core_layout.png`).
 
 ![Drawn core](doc/tusmi_core_layout.png)
 
-The 13 matched units stand in two mirrored rows of 15 columns, with shorted
-dummies at both ends, and each unit has one finger in the upper row and one
-in the lower row at the mirrored column, so M1, M2, the always-on unit and
-every binary group share the centroid in the middle. Each finger's source
-resistor lies in its own column beside its row, as five straight bars with
-five dummy bars at each end of the resistor row. Cc's four MIM tiles lie in a
-row below the matched rows, and a `vss` plate on met3 covers every matched
-gate alike. The native M3 and M4 sit on the left, the transmission gates and
-bit drivers on the right. Every port is a pin on met2 or met3 at the cell's
-edge (datasheet, section 10). Figures of the drawn core from the same run are
-given in the table below.
-
-| Figure                          | Value                          |
-|---------------------------------|--------------------------------|
-| Size                            | 179.6 um x 133.5 um, 23,980 um2 |
-| `x` to `vss` (extracted)        | 34.1 fF                        |
-| DRC, KLayout deck and Magic     | no violation                   |
-| capm.10 (`make capm`)           | no violation                   |
-| LVS, Magic and netgen           | 98 devices and 11 ports match  |
-
-Neither DRC deck that signoff runs has the kit's rule capm.10, so
-`make capm` checks it on every drawn cell in the form of the kit's full
-KLayout deck, and the pending list says why it stands in. Extraction is of
-capacitance only, so the resistance of the wiring to each source resistor is
-given by hand in the design notes (note 14).
+Each cell and the macro have their own configuration of kind analog, which
+judges DRC (the kit's KLayout deck and Magic), LVS and extraction, with one
+row on that block. Neither DRC deck has the kit's rule capm.10 (no nwell,
+diff, tap, poly, li1 or met1 under or across a MIM tile), so `make capm`
+checks it on every GDS in `build/gds`, and the pending list says why it
+stands in. Extraction is of capacitance only, so the resistance of the wiring
+to each source resistor is given by hand in the design notes (note 14).
 
 ## 6. Use
 
@@ -208,16 +278,18 @@ The make targets below cover the project.
 
 | Target             | Does                                                                      |
 |--------------------|---------------------------------------------------------------------------|
-| `make sim`         | Function bench at tt on the extracted core, each code's current           |
-| `make gds`         | Draws the core into `build/gds/tusmi_core.gds`                            |
+| `make sim`         | Function bench at tt on the extracted cells, each code's current          |
+| `make gds`         | Draws the four cells and the macro into `build/gds/`                      |
+| `make lef`         | Writes the macro's abstract `build/lef/tusmi.lef` with Magic and checks its pins |
+| `make wires`       | Extracts the macro and its cells and prints the wiring capacitance between the cells |
 | `make model`       | Compiles the model into `build/model/tusmi.osdi`                          |
 | `make model-check` | Checks the model's current and noise against its own equations            |
-| `make unittests`   | Tests of the measurement code: the model bench, the capm.10 check, and the leakage, start-up and clamp decks with known-answer cells |
-| `make test`        | What CI runs: GDS, model, tests, signoff run on each configuration        |
+| `make unittests`   | Tests of the measurement code: the model bench, the capm.10 check, the abstract's pin check, the wiring capacitance, and the leakage, start-up and clamp decks with known-answer cells |
+| `make test`        | What CI runs: GDS, abstract, model, tests, signoff run on each configuration |
 | `make curves`      | Datasheet benches and the model bench at the four corners, outside CI     |
 | `make plots`       | Draws the datasheet's curves and the layout view in `doc/` from those runs |
-| `make shares`      | Noise shares by block at the four corners, schematic core                 |
-| `make margins`     | Replica drain check and saturation margins, schematic core                |
+| `make shares`      | Noise shares by block at the four corners, schematic cells                |
+| `make margins`     | Replica drain check and saturation margins, schematic cells               |
 | `make capm`        | The kit's rule capm.10 on every GDS in `build/gds`                        |
 | `make clamp`       | The gate-line clamp alone: threshold and currents at the four corners     |
 | `make crossings`   | Sink benches at sixteen crossings of the ranges, outside CI               |
@@ -236,8 +308,8 @@ under `PDK_ROOT`.
 | `signoff`                     | Sign-off of every configuration in `signoff/`    |
 | ngspice 45                    | Every bench through `signoff`, and directly for the model check and the runner's tests |
 | OpenVAF                       | Compiles the Verilog-A model to OSDI             |
-| Magic, netgen, KLayout        | DRC, LVS and extraction, run through `signoff`   |
-| Python 3 with `klayout`       | The layout script and its view                   |
+| Magic, netgen, KLayout        | DRC, LVS and extraction through `signoff`; Magic also writes the abstract |
+| Python 3 with `klayout`       | The layout scripts and their views               |
 | Python 3 with numpy and scipy | The model bench's fits and their tests           |
 | Python 3 with matplotlib      | The datasheet's curves                           |
 | GNU make                      | The targets above                                |
