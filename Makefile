@@ -67,8 +67,8 @@ build/lef/tusmi.lef: build/gds/tusmi.gds layout/lef_pins.py
 	$(PYTHON) layout/lef_pins.py $@ tusmi cells/tusmi.spice
 
 # The wiring capacitance that the macro adds between its cells, from the
-# extractions of the macro and of each cell. benches/tusmi_wired.spice and the
-# benches that rebuild the top level carry these values.
+# extractions of the macro and of each cell. tusmi_wiring in
+# benches/tusmi_wired.spice carries these values.
 wires: deps gds
 	$(SIGNOFF) extract signoff/macro.toml tusmi
 	$(SIGNOFF) extract signoff/core.toml tusmi_core

@@ -32,13 +32,8 @@ XCLMP x  g  vdd 0                              tusmi_clamp
 Vinj  xg x  dc 0 ac 1
 Iinj  0  x  dc 0 ac 0
 
-* wire loads of the top level
-* These repeat the loads in benches/tusmi_wired.spice and must change with them, because
-* the bench rebuilds the top level to open the loop.
-CWI   x   0 37.3f
-CWY   y   0 24.0f
-CWG   g   0 98.9f
-CWC   cg  0 8.4f
+* wiring of the top level, which the bench rebuilds to open the loop
+XWIRE x  y  g  cg 0                            tusmi_wiring
 
 * ------------------------------------------------------------------------------
 * Phase margin

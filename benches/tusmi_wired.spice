@@ -4,15 +4,20 @@
 * The benches include this copy of cells/tusmi.spice, because signoff/tusmi.toml
 * lists the drawn cells and so simulates none of the wiring that the macro draws
 * between them. LVS of the macro reads cells/tusmi.spice, which holds no loads.
+* Benches that place the cells themselves use tusmi_wiring alone.
+
+* wiring between the cells, the macro's extraction less its cells' own (make wires)
+.subckt tusmi_wiring iref y g cg vss
+CWI   iref vss 37.3f
+CWY   y    vss 24.0f
+CWG   g    vss 98.9f
+CWC   cg   vss 8.4f
+.ends tusmi_wiring
+
 .subckt tusmi iref out code0 code1 code2 vdd vss
 XCORE iref iref y g cg out code0 code1 code2 vdd vss tusmi_core
 XBIAS y  cg  vdd vss                                   tusmi_bias
 XFILT y  g   vss                                       tusmi_filter
 XCLMP iref g vdd vss                                   tusmi_clamp
-
-* wiring between the cells, the macro's extraction less its cells' own (make wires)
-CWI   iref vss 37.3f
-CWY   y    vss 24.0f
-CWG   g    vss 98.9f
-CWC   cg   vss 8.4f
+XWIRE iref y g cg vss                                  tusmi_wiring
 .ends tusmi

@@ -602,9 +602,10 @@ between the cells as capacitors. ``make wires`` gives those values as the
 macro's extraction less each cell's own (``layout/wire_loads.py``): 37.3 fF
 on ``iref``, 24.0 fF on ``y``, 98.9 fF on ``g`` and 8.4 fF on ``cg``. The top
 schematic ``cells/tusmi.spice`` holds no loads, so that LVS of the macro
-reads it as drawn. The loop bench and the model's array and gate-line block
-benches rebuild the top level and carry the same four values, which a unit
-test compares with the wired copy. The macro's own configuration simulates
+reads it as drawn. The four capacitors stand once, in the subcircuit
+``tusmi_wiring`` of the wired copy, which the loop bench and the model's
+array and gate-line block benches also place where they rebuild the top
+level, and a unit test checks that no bench carries loads of its own. The macro's own configuration simulates
 the whole macro's extraction and read 2.21, 1.92, 2.61 and 2.21 pA/rtHz at
 100 kHz at tt, ss_cold, ff_hot and ss_cold_lowrc in the CI run, the same as
 the sink's configuration to within 0.001 pA/rtHz.
@@ -613,7 +614,7 @@ The model bench's block benches simulate the netlists that signoff passes
 them in ``$SIGNOFF_NETLIST``, which in the sink's configuration are the four
 extracted cells. The whole-sink and code-step benches include the wired top
 level, and the array and gate-line benches place the cells themselves with
-the same four loads. Its bare filter, ``XRF`` in the gate-line bench, is the
+``tusmi_wiring``. Its bare filter, ``XRF`` in the gate-line bench, is the
 extracted filter, so the fitted Rf is the drawn one.
 
 The bias branch's saturation margins named devices and inner nets of the

@@ -455,5 +455,6 @@ entry says that the schematic core was run.
      - CI run: every row of the sink's configuration simulates the four
        extracted cells, and ``macro_noise_100k`` reads 1.92 to 2.61 pA/rtHz,
        within 0.001 pA/rtHz of ``noise_100k``; ``tests/test_wires.py``
-       holds the wired copy and the benches' own copies of the loads equal.
+       checks that the loads stand only in ``tusmi_wiring``, which every
+       bench that rebuilds the top level places.
 

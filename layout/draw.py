@@ -212,3 +212,15 @@ def bar_0p69(x, y0, length):
     rect("met1", *lower)
     rect("met1", *upper)
     return lower, upper
+
+
+# ------------------------------------------------------------------------------
+# MIM tile
+# ------------------------------------------------------------------------------
+def mim_tile(x, y, width, length, contact_y):
+    """One cap_mim_m3_1, its top plate reached by one row of via3 under a
+    narrow met4 bar. Magic counts met4 over a tile as coupling to the bottom
+    plate, which the capm between them screens, so no more met4 is drawn over
+    a tile than the bar."""
+    rect("capm", x, y, x + width, y + length)
+    cuts("via3", x + 1.4, contact_y - 0.1, x + width - 1.4, contact_y + 0.1, 0.2, 1.8)

@@ -253,9 +253,9 @@ def macro(gds_dir, cells_dir, path):
         label(metal, net, box)
 
     # supplies: met4 stubs out of each cell's supply pins, met5 above
+    left_x = -2 * RAIL                           # the clamp's vdd route runs in this margin
     bottom_y = -STUB - RAIL
-    plate_top = top_y + STUB - PLATE_GAP / 2
-    left_x = 0.0
+    strip_y = top_y + STUB
     for cell in placed.values():
         for _, box, where in cell.pins.get("vss", []):
             if where != "bottom":
@@ -272,17 +272,16 @@ def macro(gds_dir, cells_dir, path):
                 # around the bias branch on met4, under the vss plate
                 y = box.top + STUB / 2
                 rect("met4", box.left, box.top - 1.0, box.right, y + RAIL / 2)
-                hwire("met4", left_x - RAIL, box.right, y, RAIL)
-                vwire("met4", left_x - RAIL, y, top_y + STUB + STRIP / 2, RAIL)
-                via4(left_x - 1.75 * RAIL, top_y + STUB + 0.5, left_x - RAIL / 4, top_y + STUB + STRIP - 0.5)
+                hwire("met4", -RAIL, box.right, y, RAIL)
+                vwire("met4", -RAIL, y, strip_y + STRIP / 2, RAIL)
+                via4(-1.75 * RAIL, strip_y + 0.5, -RAIL / 4, strip_y + STRIP - 0.5)
                 continue
-            rect("met4", box.left, box.top - 1.0, box.right, top_y + STUB + STRIP)
-            via4(box.left, top_y + STUB, box.right, top_y + STUB + STRIP)
+            rect("met4", box.left, box.top - 1.0, box.right, strip_y + STRIP)
+            via4(box.left, strip_y, box.right, strip_y + STRIP)
 
     # met5: vdd strip along the top, vss plate over the rest
-    left_x -= 2 * RAIL
-    label("met5", "vdd", db.DBox(left_x, top_y + STUB, right_x, top_y + STUB + STRIP))
-    label("met5", "vss", db.DBox(left_x, bottom_y, right_x, plate_top - PLATE_GAP / 2))
+    label("met5", "vdd", db.DBox(left_x, strip_y, right_x, strip_y + STRIP))
+    label("met5", "vss", db.DBox(left_x, bottom_y, right_x, strip_y - PLATE_GAP))
 
     layout.write(str(path))
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-from draw import HEAD, bar_0p69, cuts, frame, hwire, mcon, pin, poly_contact, rect, start, tap, text, via, via2, via3, vwire
+from draw import HEAD, bar_0p69, cuts, frame, hwire, mcon, mim_tile, pin, poly_contact, rect, start, tap, text, via, via2, via3, vwire
 
 # ------------------------------------------------------------------------------
 # Unit size (um)
@@ -373,15 +373,6 @@ def added_diode():
 # ------------------------------------------------------------------------------
 # Compensation capacitor Cc
 # ------------------------------------------------------------------------------
-def mim_tile(x, y, contact_y):
-    """One cap_mim_m3_1 of MIM x MIM, its top plate reached by one row of via3
-    under a narrow met4 bar. Magic counts met4 over a tile as coupling to the
-    bottom plate, which the capm between them screens, so no more met4 is
-    drawn over a tile than the bar."""
-    rect("capm", x, y, x + MIM, y + MIM)
-    cuts("via3", x + 1.4, contact_y - 0.1, x + MIM - 1.4, contact_y + 0.1, 0.2, 1.8)
-
-
 def compensation(x_contact):
     """Four tiles in a row under the guard ring, their bottom plate on the
     vss plate that covers the matched rows."""
@@ -389,7 +380,7 @@ def compensation(x_contact):
     right = CC_LEFT + 4 * MIM + 3 * MIM_GAP
     bar_y = CC_TOP - 1.25
     for i in range(4):
-        mim_tile(CC_LEFT + i * (MIM + MIM_GAP), bottom, bar_y)
+        mim_tile(CC_LEFT + i * (MIM + MIM_GAP), bottom, MIM, MIM, bar_y)
     rect("met3", LEFT_EDGE, bottom - 0.5, right + 0.5, -RING_Y - 0.6)
     rect("met3", RING_LEFT - 0.6, -RING_Y - 0.6, RING_RIGHT + 0.6, RING_Y + 0.6)
 

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-from draw import cuts, hwire, pin, rect, start, tap, via, via2, via3, vwire
+from draw import cuts, hwire, mim_tile, pin, rect, start, tap, via, via2, via3, vwire
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -97,15 +97,6 @@ def resistor():
 # ------------------------------------------------------------------------------
 # Cf
 # ------------------------------------------------------------------------------
-def mim_tile(x, y, contact_y):
-    """One cap_mim_m3_1 of MIM_W x MIM_L, its top plate reached by one row of via3
-    under a narrow met4 bar. Magic counts met4 over a tile as coupling to the
-    bottom plate, which the capm between them screens, so no more met4 is
-    drawn over a tile than the bar."""
-    rect("capm", x, y, x + MIM_W, y + MIM_L)
-    cuts("via3", x + 1.4, contact_y - 0.1, x + MIM_W - 1.4, contact_y + 0.1, 0.2, 1.8)
-
-
 def capacitor():
     """Tiles on one vss plate of met3, their top plates joined by a met4 bar
     along each row and a spine left of the tiles."""
@@ -114,7 +105,7 @@ def capacitor():
         y = CAP_Y + row * (MIM_L + MIM_GAP)
         bar_y = y + MIM_L - 1.25
         for column in range(MIM_COLUMNS):
-            mim_tile(CAP_X + column * (MIM_W + MIM_GAP), y, bar_y)
+            mim_tile(CAP_X + column * (MIM_W + MIM_GAP), y, MIM_W, MIM_L, bar_y)
         hwire("met4", SPINE_X, CAP_RIGHT - 1.2, bar_y, 0.5)
         bars.append(bar_y)
 

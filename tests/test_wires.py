@@ -11,8 +11,7 @@ sys.path.insert(0, str(ROOT/"layout"))
 from wire_loads import LoadError, wire_loads  # noqa: E402
 
 CASES = ROOT/"tests/cases/wires"
-COPIES = ["benches/tusmi_wired.spice", "benches/loop.sp", "benches/model/array.sp",
-          "benches/model/gateline.sp"]
+REBUILT = ["benches/loop.sp", "benches/model/array.sp", "benches/model/gateline.sp"]
 
 
 def elements(path, prefix):
@@ -47,19 +46,20 @@ class WireLoads(unittest.TestCase):
             wire_loads(CASES/"garbled", CASES/"cells")
 
 
-class WiredCopies(unittest.TestCase):
+class WiredTopLevel(unittest.TestCase):
     def test_cells_as_in_the_top_level(self):
         top = elements("cells/tusmi.spice", "X")
         self.assertEqual(sorted(top), ["XBIAS", "XCLMP", "XCORE", "XFILT"])
-        self.assertEqual(elements("benches/tusmi_wired.spice", "X"), top)
+        wired = elements("benches/tusmi_wired.spice", "X")
+        self.assertEqual(wired.pop("XWIRE")[-1], "tusmi_wiring")
+        self.assertEqual(wired, top)
 
-    def test_same_loads_in_every_copy(self):
-        loads = {path: {name: words[-1] for name, words in elements(path, "CW").items()}
-                 for path in COPIES}
-        first = loads[COPIES[0]]
-        self.assertEqual(sorted(first), ["CWC", "CWG", "CWI", "CWY"])
-        for path in COPIES[1:]:
-            self.assertEqual(loads[path], first, path)
+    def test_loads_in_one_place(self):
+        self.assertEqual(sorted(elements("benches/tusmi_wired.spice", "CW")),
+                         ["CWC", "CWG", "CWI", "CWY"])
+        for path in REBUILT:
+            self.assertEqual(elements(path, "CW"), {}, path)
+            self.assertEqual(elements(path, "XWIRE")["XWIRE"][-1], "tusmi_wiring", path)
 
     def test_top_level_holds_no_loads(self):
         self.assertEqual(elements("cells/tusmi.spice", "C"), {})

@@ -32,16 +32,12 @@ Rline gx    g     {rline} noisy=0
 Cline g     0     {cline}
 
 * ------------------------------------------------------------------------------
-* Core, bias branch, clamp, top-level wire loads
+* Core, bias branch, clamp, top-level wiring
 * ------------------------------------------------------------------------------
-* The wire loads repeat those of benches/tusmi_wired.spice and must change with them.
 XCORE iref iref y g cg out code0 code1 code2 vdd 0 tusmi_core
 XBIAS y    cg   vdd 0                              tusmi_bias
 XCLMP iref g    vdd 0                              tusmi_clamp
-CWI   iref 0    37.3f
-CWY   y    0    24.0f
-CWG   g    0    98.9f
-CWC   cg   0    8.4f
+XWIRE iref y    g   cg 0                           tusmi_wiring
 
 * ------------------------------------------------------------------------------
 * Transconductance, gate capacitance, array noise, master noise

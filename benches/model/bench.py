@@ -93,9 +93,10 @@ def need(figures, name, deck):
 def measure(folder, header, netlist, root):
     """Transistor block benches, then the model's parameters."""
     params = {}
+    wired = root/"benches/tusmi_wired.spice"
 
     # whole sink
-    sink = run_deck("sink", folder, [header, netlist, root/"benches/tusmi_wired.spice"],
+    sink = run_deck("sink", folder, [header, netlist, wired],
                     ["sink_iv.txt", "sink_iref.txt", "sink_noise.txt", "sink_noise0.txt"])
     vout, (iout,) = read_wrdata(folder/"sink_iv.txt")
     params["iu"], params["go"], params["vk"], params["mk"] = output_fit(vout, iout, UNITS)
@@ -111,7 +112,7 @@ def measure(folder, header, netlist, root):
     capacitance = {}
     for label, vcode in (("gateline", "{vdd}"), ("gateline_code0", "0")):
         line.write_text(f".param vg={vg:.10g} vcode={vcode}\n")
-        gate = run_deck("gateline", folder, [header, netlist, line], ["gateline_ac.txt"], label)
+        gate = run_deck("gateline", folder, [header, netlist, wired, line], ["gateline_ac.txt"], label)
         params["rf"] = need(gate, "op_rf", label)
         response_file = folder/f"{label}_ac.txt"
         (folder/"gateline_ac.txt").replace(response_file)
@@ -123,7 +124,7 @@ def measure(folder, header, netlist, root):
     # array with its gate line held
     array_outputs = ["array_gm.txt", "array_noise.txt", "array_vy.txt"]
     line.write_text(f".param vg={vg:.10g} rline=1m cline=0 vcode={{vdd}}\n")
-    held = run_deck("array", folder, [header, netlist, line], array_outputs, "array_held")
+    held = run_deck("array", folder, [header, netlist, wired, line], array_outputs, "array_held")
     step, (icode,) = read_wrdata(folder/"array_gm.txt")
     params["gmu"] = slope(step, icode)/UNITS
     cgate = need(held, "op_cgate", "array_held")
@@ -138,7 +139,7 @@ def measure(folder, header, netlist, root):
     for label, vcode in (("array_loaded", "{vdd}"), ("array_loaded_code0", "0")):
         line.write_text(f".param vg={vg:.10g} rline={params['rf']:.10g} cline={cline:.10g} "
                         f"vcode={vcode}\n")
-        run_deck("array", folder, [header, netlist, line], array_outputs, label)
+        run_deck("array", folder, [header, netlist, wired, line], array_outputs, label)
         noise_file = folder/f"{label}_noise.txt"
         (folder/"array_noise.txt").replace(noise_file)
         spectra.append(read_wrdata(noise_file))
@@ -150,7 +151,7 @@ def measure(folder, header, netlist, root):
     params["sws"], params["kfs"], params["afs"] = shared
 
     # code step, whole sink
-    time, current = run_step(folder, [header, netlist, root/"benches/tusmi_wired.spice"],
+    time, current = run_step(folder, [header, netlist, wired],
                              "XDUT iref out code0 code1 code2 vdd 0 tusmi", "step_sink")
     full = need(sink, "op_iout", "sink")
     check_step(time, current, full, "step_sink")

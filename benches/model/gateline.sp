@@ -27,15 +27,11 @@ Vrb   rb    0     0
 * ------------------------------------------------------------------------------
 * Loaded filter, bare filter
 * ------------------------------------------------------------------------------
-* The wire loads repeat those of benches/tusmi_wired.spice and must change with them.
 XFILT yf   g    0                                  tusmi_filter
 XCORE iref iref y g cg out code0 code1 code2 vdd 0 tusmi_core
 XBIAS y    cg   vdd 0                              tusmi_bias
 XCLMP iref g    vdd 0                              tusmi_clamp
-CWI   iref 0    37.3f
-CWY   y    0    24.0f
-CWG   g    0    98.9f
-CWC   cg   0    8.4f
+XWIRE iref y    g   cg 0                           tusmi_wiring
 XRF   ra   rb   0                                  tusmi_filter
 
 * ------------------------------------------------------------------------------

@@ -236,9 +236,10 @@ Magic's `lef write -hide` declares met1 to met4 as obstructions over the
 whole macro and leaves met5 to the two supply pins, so a chip routes no wire
 over the loop node `x` or the gate lines. The wiring between the cells adds
 the capacitance below to the top-level nets, the macro's extraction less each
-cell's own (`make wires`). `benches/tusmi_wired.spice`, the copy of the top
-level that every bench includes, carries these values, because the sink's
-configuration lists the four cells and not the macro.
+cell's own (`make wires`). They stand once, in the subcircuit
+`tusmi_wiring` of `benches/tusmi_wired.spice`, the copy of the top level that
+every bench includes, because the sink's configuration lists the four cells
+and not the macro.
 
 | Net    | Joins                          | Wiring capacitance |
 |--------|--------------------------------|--------------------|
