@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-from draw import cuts, hwire, mim_tile, pin, rect, start, tap, via, via2, via3, vwire
+from draw import hwire, mim_tile, pin, rect, start, tap, via, via2, via3, vwire
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
