@@ -27,8 +27,9 @@ deps:
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "deps: sky130A not found under $(PDK_ROOT)"; exit 1; }
 	@command -v openvaf  >/dev/null || { echo "deps: openvaf not found"; exit 1; }
 	@command -v magic    >/dev/null || { echo "deps: magic not found"; exit 1; }
+	@command -v xschem   >/dev/null || { echo "deps: xschem not found"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "deps: $(PYTHON) has no klayout module"; exit 1; }
-	@echo "deps: ngspice, openvaf, magic, signoff, sky130A and klayout found"
+	@echo "deps: ngspice, openvaf, magic, xschem, signoff, sky130A and klayout found"
 
 # The model bench fits with numpy and scipy, which a fresh machine may lack.
 pydeps:

@@ -55,7 +55,7 @@ XRS71 s71 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 XRS72 s72 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 
 * cascodes
-XK0   d0  cg  a0  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ LVT; 27 mV of V_DS left at 0.45 V out at ff_hot
+XK0   d0  cg  a0  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ LVT, so it stays saturated down to a 0.45 V output
 XK1   d1  cg  a1  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
 XK2   d2  cg  a2  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
 XK3   d3  cg  a3  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
@@ -67,7 +67,7 @@ XK7   d7  cg  a7  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2
 * transmission gates; L=0.5 keeps off leakage low when hot
 XT0N  out vdd d0  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ held on, same drop as the switched units
 XT0P  out vss d0  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
-XT1N  out p0  d1  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 5 mV at 5 uA and 0.45 V out
+XT1N  out p0  d1  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ wide, so its drop at 0.45 V out stays small beside the cascode's V_DS
 XT1P  out n0  d1  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
 XT2N  out p1  d2  vss sky130_fd_pr__nfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 
 XT2P  out n1  d2  vdd sky130_fd_pr__pfet_01v8     w=4   l=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 

@@ -34,7 +34,7 @@ XR41  s41 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 XR42  s42 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 
 * loop compensation
-XCC1  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ Cc, 4 x 2.45 pF, 62 deg at ss_cold_lowrc needs near 10 pF
+XCC1  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ Cc, 4 x 2.47 pF at tt; half of it missed the 55 deg row at ss_cold_lowrc (52.8 deg, first core)
 XCC2  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCC3  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCC4  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35

@@ -269,9 +269,9 @@ cells, above, read 0.328 %.
 
 The model's rows compare the Verilog-A model, fitted at each corner by the
 model bench, with the transistors of the same run (section 9). The rows from
-``noise_1k_own``   <= 30 pA/rtHz          21.7    16.9    27.6    26.5          met, extracted (own row)
+``noise_1k_own`` on are the project's own. ``noise_1k_own`` holds the 1 kHz
 stretch limit as a binding row now that it is met. ``model_in_100k`` and
-``model_in_1k``    <= 30 pA/rtHz          21.7    16.9    27.5    26.5          met, model (own row)
+``model_in_1k`` hold the model's own noise to the specification's limits, so
 that a long sweep on the model stands for the transistors. The rows ending in
 ``_iout`` hold the code-7 current that the noise, supply, power-up, leakage
 and start-up benches check before any other figure; those benches print
