@@ -101,16 +101,9 @@ while edge < 2
 
   * last sample outside 1 % of the final value
   let outside = (abs(dev/ifinal) gt 0.01)*after
-  let settle = vecmax(time*outside) - t_edge
-
-  * The edge fails where no sample left the band, because the line above then
-  * reads zero or less, which would pass as a settling time.
-  let moved = settle gt 0
-  if moved = 0
-    echo "codestep: no sample of the $name edge left the 1 % band"
-    quit 1
-  end
-  if settle > (t_end - t_edge)/2
+  let moved = vecmax(outside)
+  let tout = vecmax(time*outside)
+  if tout > t_edge + (t_end - t_edge)/2
     echo "codestep: the $name edge settles too late for its final value"
     quit 1
   end
@@ -119,14 +112,23 @@ while edge < 2
   let q_1us_pc = q_fast*1e12
   let peak_ua = ipeak*1e6
   let dip_ua = idip*1e6
-  let settle_us = settle*1e6
   let final_ua = ifinal*1e6
   echo "q_{$name}_pc = $&q_pc"
   echo "q_{$name}_1us_pc = $&q_1us_pc"
   echo "peak_{$name}_ua = $&peak_ua"
   echo "dip_{$name}_ua = $&dip_ua"
-  echo "settle_{$name}_us = $&settle_us"
   echo "ifinal_{$name}_ua = $&final_ua"
+
+  * settling time, to the last sample outside the band
+  * An edge with no sample outside the band gets no settling time, because
+  * tout then reads zero, and a sink that never moved would pass as one that
+  * settles at once.
+  if moved = 0
+    echo "codestep: no sample of the $name edge left the 1 % band, so no settling time is printed"
+  else
+    let settle_us = (tout - t_edge)*1e6
+    echo "settle_{$name}_us = $&settle_us"
+  end
   let edge = edge + 1
 end
 .endc

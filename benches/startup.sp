@@ -41,19 +41,19 @@ let ifinal = iout[n-1]
 let ifinal_ua = ifinal*1e6
 echo "ifinal_ua = $&ifinal_ua"
 
-* late drift
-let late = time ge 6m
-let imin_late = vecmin(iout*late + ifinal*(1 - late))
-let imax_late = vecmax(iout*late + ifinal*(1 - late))
-let drift_pct = (imax_late - imin_late)/ifinal*100
-echo "drift_pct = $&drift_pct"
-
 let t_ref = 1.01m
 let alive = abs(ifinal_ua/40 - 1) lt 0.02
-let steady = drift_pct lt 0.2
 if alive = 0
   echo "startup: $&ifinal_ua uA at 7 ms, not 40 uA within 2 %, so no error or time is printed"
 else
+  * late drift
+  let late = time ge 6m
+  let imin_late = vecmin(iout*late + ifinal*(1 - late))
+  let imax_late = vecmax(iout*late + ifinal*(1 - late))
+  let drift_pct = (imax_late - imin_late)/ifinal*100
+  echo "drift_pct = $&drift_pct"
+  let steady = drift_pct lt 0.2
+
   if steady = 0
     echo "startup: the current moves by $&drift_pct % over the last 1 ms, so no error or time is printed"
   else

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_decks.py    Known answers for the measurement code of three benches
+# test_decks.py    Known answers for the benches' measurement code
 # ------------------------------------------------------------------------------
 # Each test runs a bench's own deck with its cell replaced by a known-answer
 # subcircuit from tests/cases, at 1.8 V, and reads the figures it prints.
@@ -15,8 +15,9 @@ CASES = ROOT/"tests/cases"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
-INCLUDES = {"startup": "benches/tusmi_wired.spice", "leakage": "benches/tusmi_wired.spice",
-            "clamp": "cells/tusmi_clamp.spice"}
+WIRED = "benches/tusmi_wired.spice"
+INCLUDES = {"startup": WIRED, "startup_ramp": WIRED, "startup_dip": WIRED, "leakage": WIRED,
+            "codestep": WIRED, "clamp": "cells/tusmi_clamp.spice"}
 
 
 def run_bench(bench, case):
@@ -39,7 +40,7 @@ def run_bench(bench, case):
         match = FIGURE.match(text_line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return done.returncode, figures, done.stdout
+    return done.returncode, figures, done.stdout + done.stderr
 
 
 class DeckCase(unittest.TestCase):
@@ -73,9 +74,59 @@ class Startup(DeckCase):
         self.assert_voided("startup", "startup_dead.spice", "ifinal_ua", 20.0,
                            ("err_3ms_pct", "settle_ms"), "not 40 uA within 2 %")
 
+    def test_zero_current_ends_normally(self):
+        self.assert_voided("startup", "startup_zero.spice", "ifinal_ua", 0.0,
+                           ("drift_pct", "err_3ms_pct", "settle_ms"), "not 40 uA within 2 %")
+        _, out = self.run_ok("startup", "startup_zero.spice")
+        self.assertNotIn("Error", out)
+
     def test_moving_current_gives_no_error(self):
         self.assert_voided("startup", "startup_chatter.spice", "ifinal_ua", 40.0,
                            ("err_3ms_pct", "settle_ms"), "moves by")
+
+
+class StartupRamp(DeckCase):
+
+    def test_known_error_from_both_sides(self):
+        for case in ("startup_ramp_settles.spice", "startup_ramp_dips.spice"):
+            with self.subTest(case=case):
+                figures, _ = self.run_ok("startup_ramp", case)
+                self.assertAlmostEqual(figures["ifinal_ua"], 40.0, places=3)
+                self.assertAlmostEqual(figures["err_3ms_pct"], 1.667, delta=0.01)
+
+    def test_dead_sink_gives_no_error(self):
+        self.assert_voided("startup_ramp", "startup_ramp_dead.spice", "ifinal_ua", 20.0,
+                           ("drift_pct", "err_3ms_pct"), "not 40 uA within 2 %")
+
+    def test_moving_current_gives_no_error(self):
+        self.assert_voided("startup_ramp", "startup_ramp_chatter.spice", "ifinal_ua", 40.0,
+                           ("err_3ms_pct",), "over the last 1 ms")
+
+
+class StartupDip(DeckCase):
+
+    def test_known_dip_and_error_from_both_sides(self):
+        for case in ("startup_dip_settles.spice", "startup_dip_dips.spice"):
+            with self.subTest(case=case):
+                figures, _ = self.run_ok("startup_dip", case)
+                self.assertAlmostEqual(figures["ifinal_ua"], 40.0, places=3)
+                self.assertAlmostEqual(figures["ibefore_ua"], 40.0, places=3)
+                self.assertAlmostEqual(figures["idip_ua"], 26.667, delta=0.01)
+                self.assertAlmostEqual(figures["dip_move_pct"], 33.33, delta=0.01)
+                self.assertAlmostEqual(figures["err_3ms_pct"], 1.25, delta=0.01)
+
+    def test_dip_not_seen_gives_no_error(self):
+        self.assert_voided("startup_dip", "startup_dip_unseen.spice", "ifinal_ua", 40.0,
+                           ("err_3ms_pct",), "during the dip, under 0.1 %")
+
+    def test_dead_sink_gives_nothing_more(self):
+        self.assert_voided("startup_dip", "startup_dip_dead.spice", "ifinal_ua", 20.0,
+                           ("drift_pct", "idip_ua", "dip_move_pct", "err_3ms_pct"),
+                           "not 40 uA within 2 %")
+
+    def test_moving_current_gives_no_error(self):
+        self.assert_voided("startup_dip", "startup_dip_chatter.spice", "ifinal_ua", 40.0,
+                           ("err_3ms_pct",), "over the last 1 ms")
 
 
 class Leakage(DeckCase):
@@ -92,6 +143,28 @@ class Leakage(DeckCase):
         self.assert_voided("leakage", "leakage_dead.spice", "iout_ua", 20.0,
                            ("leak_code7_na", "leak_code0_na", "iout_unpowered_ma"),
                            "not 40 uA within 2 %")
+
+
+class Codestep(DeckCase):
+
+    def test_known_edges(self):
+        figures, _ = self.run_ok("codestep", "codestep_known.spice")
+        known = {"ifinal_up_ua": (40.0, 1e-3), "peak_up_ua": (44.0, 1e-3),
+                 "dip_up_ua": (5.0, 1e-3), "q_up_pc": (1000, 0.5), "q_up_1us_pc": (3.98, 0.02),
+                 "settle_up_us": (450, 1), "ifinal_down_ua": (5.0, 1e-3),
+                 "peak_down_ua": (40.0, 1e-3), "dip_down_ua": (4.0, 1e-3),
+                 "q_down_pc": (-100, 0.5), "q_down_1us_pc": (-0.98, 0.02),
+                 "settle_down_us": (190, 1)}
+        for name, (value, delta) in known.items():
+            with self.subTest(figure=name):
+                self.assertAlmostEqual(figures[name], value, delta=delta)
+
+    def test_unmoved_edges_give_no_settling_time(self):
+        figures, out = self.run_ok("codestep", "codestep_stuck.spice")
+        self.assertAlmostEqual(figures["ifinal_up_ua"], 40.0, places=3)
+        for name in ("up", "down"):
+            self.assertNotIn(f"settle_{name}_us", figures)
+            self.assertIn(f"no sample of the {name} edge left the 1 % band", out)
 
 
 class Clamp(DeckCase):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT/"benches/model"))
 
 from fit import (FitError, density_at, error_db, knee, noise_fit,  # noqa: E402
                  output_fit, pole_fit, read_wrdata, shared_noise_fit, slope,
-                 step_charge, value_at)
+                 step_charge, step_error, value_at)
 
 
 # ------------------------------------------------------------------------------
@@ -242,6 +242,34 @@ class StepCharge(unittest.TestCase):
         t, i = self.edge(40e-6, 7)
         with self.assertRaises(FitError):
             step_charge(t, i, 10e-6, 10e-6, 40e-6, self.gm, self.tau, self.cg, 0)
+
+
+class StepError(unittest.TestCase):
+
+    def test_worst_sample_in_both_orders(self):
+        model = [42.4e-6, 40.1e-6]
+        transistors = [42.0e-6, 40.3e-6]
+        self.assertAlmostEqual(step_error(model, transistors, 40e-6), 1.0, places=6)
+        self.assertAlmostEqual(step_error(model[::-1], transistors[::-1], 40e-6), 1.0, places=6)
+
+    def test_model_low_or_high_alike(self):
+        self.assertAlmostEqual(step_error([41.8e-6], [42.2e-6], 40e-6), 1.0, places=6)
+        self.assertAlmostEqual(step_error([42.2e-6], [41.8e-6], 40e-6), 1.0, places=6)
+
+    def test_share_of_the_full_scale_given(self):
+        self.assertAlmostEqual(step_error([42.4e-6], [42.0e-6], 20e-6), 2.0, places=6)
+
+    def test_unpaired_samples_fail(self):
+        with self.assertRaises(FitError):
+            step_error([42.4e-6, 40.1e-6], [42.0e-6], 40e-6)
+        with self.assertRaises(FitError):
+            step_error([], [], 40e-6)
+
+    def test_bad_values_fail(self):
+        with self.assertRaises(FitError):
+            step_error([float("nan")], [42.0e-6], 40e-6)
+        with self.assertRaises(FitError):
+            step_error([42.4e-6], [42.0e-6], 0.0)
 
 
 class ErrorDb(unittest.TestCase):

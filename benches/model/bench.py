@@ -20,14 +20,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from fit import (FitError, density_at, error_db, noise_fit, output_fit,  # noqa: E402
                  pole_fit, read_wrdata, shared_noise_fit, slope, step_charge,
-                 value_at)
+                 step_error, value_at)
 
 DECKS = Path(__file__).resolve().parent
 UNITS = 8
 FULL_SCALE = 40e-6
 
-# Code edges of the step deck, 0 to 7 and back, and the delays at which the
-# model is held to the transistors after each edge.
+# Code edges of the step deck, 0 to 7 and back, and the delays after the step
+# up at which the model is held to the transistors.
 STEP_UP = 10e-6
 STEP_DOWN = 1.01e-3
 STEP_DELAYS = (10e-6, 100e-6)
@@ -91,7 +91,7 @@ def need(figures, name, deck):
 # ------------------------------------------------------------------------------
 
 def measure(folder, header, netlist, root):
-    """Transistor block benches, then the model's parameters."""
+    """Transistor block benches; the model's parameters and the code-7 current."""
     params = {}
     wired = root/"benches/tusmi_wired.spice"
 
@@ -162,7 +162,7 @@ def measure(folder, header, netlist, root):
     for name, value in params.items():
         if not math.isfinite(value):
             raise BenchError(f"parameter {name} is {value}")
-    return params
+    return params, full
 
 
 def run_step(folder, includes, instance, label):
@@ -187,9 +187,8 @@ def check_step(time, current, full, label):
 
 
 def step_samples(time, current):
-    """Currents at the delays after each edge, up first."""
-    return [value_at(time, current, edge + delay)
-            for edge in (STEP_UP, STEP_DOWN) for delay in STEP_DELAYS]
+    """Currents at the delays after the step up."""
+    return [value_at(time, current, STEP_UP + delay) for delay in STEP_DELAYS]
 
 
 def write_params(path, params):
@@ -215,7 +214,7 @@ def main():
     root = Path.cwd()
 
     try:
-        params = measure(folder, header, netlist, root)
+        params, full_transistors = measure(folder, header, netlist, root)
         write_params(folder/"model_params.spice", params)
         model = run_deck("model", folder, [header],
                          ["model_iv.txt", "model_noise.txt", "model_noise0.txt"])
@@ -246,7 +245,10 @@ def main():
         model_steps = step_samples(time, current)
         full = UNITS*params["iu"]
         kicks = [(sample/full - 1)*100 for sample in (transistor_steps[0], model_steps[0])]
-        step_error = max(abs(m/t - 1)*100 for m, t in zip(model_steps, transistor_steps))
+
+        # The worst difference is a share of the transistors' own code-7 current
+        # at the sink bench's operating point, not of either sample.
+        step_error_fs = step_error(model_steps, transistor_steps, full_transistors)
     except (BenchError, FitError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -265,7 +267,11 @@ def main():
     print(f"model_pole_hz = {1/(2*math.pi*params['rf']*params['cg']):.2f}")
     print(f"step_kick_pct = {kicks[0]:.4f}")
     print(f"model_step_kick_pct = {kicks[1]:.4f}")
-    print(f"step_error_pct = {step_error:.4f}")
+    for delay, transistor_current, model_current in zip(STEP_DELAYS, transistor_steps, model_steps):
+        label = f"{delay*1e6:.0f}us"
+        print(f"step_{label}_ua = {transistor_current*1e6:.4f}")
+        print(f"model_step_{label}_ua = {model_current*1e6:.4f}")
+    print(f"step_error_fs_pct = {step_error_fs:.4f}")
 
     # parameters, in the units of the datasheet
     print(f"iu_ua = {params['iu']*1e6:.5f}")

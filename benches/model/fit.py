@@ -250,6 +250,19 @@ def step_charge(time, current, t_edge, delay, final, gm, tau, cg, units):
     return deviation/gm*cg*math.exp(delay/tau)/units
 
 
+def step_error(model, transistors, full):
+    """Worst |model - transistors| over paired samples, in % of full."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.size == 0 or model.shape != transistors.shape:
+        raise FitError("a step comparison needs one model sample for each transistor sample")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise FitError("a step sample is not finite")
+    if not (math.isfinite(full) and full > 0):
+        raise FitError("the full-scale current must be positive")
+    return float(np.max(np.abs(model - transistors))/full*100)
+
+
 def error_db(model, reference):
     """Model against reference, in dB of a noise density."""
     if model <= 0 or reference <= 0:

@@ -1,0 +1,79 @@
+TUSMI start-up on a 1 ms supply ramp with the reference, code 7
+* ------------------------------------------------------------------------------
+* startup_ramp.sp    Slow supply ramp start-up testbench
+* ------------------------------------------------------------------------------
+.include benches/tusmi_wired.spice
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+* The supply, the reference's supply, the reference current and the code bits
+* all ramp from zero over the same 1 ms, so the last of them arrives at 1 ms.
+Vdd   vdd   0     pwl(0 0 1m {vdd})
+Vrs   rs    0     pwl(0 0 1m {vdd})
+Iref  rs    iref  pwl(0 0 1m 20u)
+Rsh   rs    iref  20Meg
+Vout  out   0     1.0
+Vc0   c0    0     pwl(0 0 1m {vdd})
+Rc0   c0    code0 1k
+Vc1   c1    0     pwl(0 0 1m {vdd})
+Rc1   c1    code1 1k
+Vc2   c2    0     pwl(0 0 1m {vdd})
+Rc2   c2    code2 1k
+
+XDUT  iref out code0 code1 code2 vdd 0 tusmi
+
+* ------------------------------------------------------------------------------
+* Error 3 ms after the ramp
+* ------------------------------------------------------------------------------
+* The final value, taken at 7 ms, is printed first and always. No error follows
+* unless it lies within 2 % of 40 uA and moves by less than 0.2 % over the last
+* 1 ms. The deck still ends normally so that its current row judges it.
+.control
+option method=gear
+save i(Vout)
+tran 1u 7m 0 5u
+
+* end of the ramp, as the sources above
+let t_ramp = 1m
+let t_stop = 7m
+if time[length(time) - 1] lt t_stop - 1n
+  echo "startup_ramp: transient stopped early"
+  quit 1
+end
+
+let iout = -i(Vout)
+let n = length(iout)
+let ifinal = iout[n-1]
+let ifinal_ua = ifinal*1e6
+echo "ifinal_ua = $&ifinal_ua"
+
+let alive = abs(ifinal_ua/40 - 1) lt 0.02
+if alive = 0
+  echo "startup_ramp: $&ifinal_ua uA at 7 ms, not 40 uA within 2 %, so no error is printed"
+else
+  * late drift
+  let late = time ge t_stop - 1m
+  let imin_late = vecmin(iout*late + ifinal*(1 - late))
+  let imax_late = vecmax(iout*late + ifinal*(1 - late))
+  let drift_pct = (imax_late - imin_late)/ifinal*100
+  let steady = drift_pct lt 0.2
+  echo "drift_pct = $&drift_pct"
+
+  if steady = 0
+    echo "startup_ramp: the current moves by $&drift_pct % over the last 1 ms, so no error is printed"
+  else
+    * current 3 ms after the ramp, between the samples around it
+    let t_err = t_ramp + 3m
+    let k = 1
+    while time[k] lt t_err
+      let k = k + 1
+    end
+    let share = (t_err - time[k-1])/(time[k] - time[k-1])
+    let i_err = iout[k-1] + share*(iout[k] - iout[k-1])
+    let err_3ms_pct = abs(i_err/ifinal - 1)*100
+    echo "err_3ms_pct = $&err_3ms_pct"
+  end
+end
+.endc
+.end
