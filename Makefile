@@ -10,7 +10,7 @@ CORNER    ?= tt
 CORNERS   := tt,ss_cold,ff_hot,ss_cold_lowrc
 CROSSINGS := x_ff_cold,x_ff_cold_lowv,x_ff_hot_lowv,x_ss_hot,x_ss_hot_lowrc,x_ss_cold_highv,x_ff_hot_highrc,x_ff_cold_highrc,x_tt_lowrc,x_tt_highrc,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot,x_sf_hot_highv,x_fs_hot_highv
 
-.PHONY: all deps pydeps plotdeps gds capm lef wires model model-check curves plots sim shares margins clamp crossings unittests test clean
+.PHONY: all deps pydeps plotdeps gds capm lef wires model model-check curves characterize plots sim shares margins clamp crossings unittests test clean
 
 all: sim
 
@@ -114,6 +114,32 @@ curves: deps pydeps gds model
 	done; \
 	exit $$status
 
+# ------------------------------------------------------------------------------
+# Datasheet characterization, outside CI
+# ------------------------------------------------------------------------------
+# Each bench runs at the four locked corners, except the drift bench, whose
+# temperature sweep is run at tt alone. Without mismatch every unit is the
+# same and the code steps are exactly equal, so the codes bench runs once more
+# at tt with 50 fixed-seed mismatch samples to give INL and DNL a spread.
+
+CHARACTERIZE := psrr zout codes refrange noisesweep
+
+characterize: deps gds model
+	@mkdir -p build/characterize
+	@status=0; \
+	for bench in $(CHARACTERIZE); do \
+	    $(SIGNOFF) sim benches/characterize.toml $$bench --corner $(CORNERS) \
+	        --out build/characterize/$$bench 2>&1 | tee build/characterize/$$bench.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	done; \
+	$(SIGNOFF) sim benches/characterize.toml drift --corner tt \
+	    --out build/characterize/drift 2>&1 | tee build/characterize/drift.log; \
+	test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	$(SIGNOFF) sim benches/characterize.toml codes --corner tt --samples 50 \
+	    --out build/characterize/codes_mismatch 2>&1 | tee build/characterize/codes_mismatch.log; \
+	test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	exit $$status
+
 # matplotlib draws the curves and is not part of the machine image.
 plotdeps:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib
@@ -125,6 +151,9 @@ plots: plotdeps doc/tusmi_core_layout.png doc/tusmi_layout.png
 	$(PYTHON) plots/plot_powerup.py  build/curves/powerup  doc/tusmi_powerup.png
 	$(PYTHON) plots/plot_loop.py     build/curves/loop     doc/tusmi_loop.png
 	$(PYTHON) plots/plot_noise.py    build/curves/model    doc/tusmi_noise.png
+	$(PYTHON) plots/plot_psrr.py     build/characterize/psrr   doc/tusmi_psrr.png
+	$(PYTHON) plots/plot_zout.py     build/characterize/zout   doc/tusmi_zout.png
+	$(PYTHON) plots/plot_drift.py    build/characterize/drift  doc/tusmi_drift.png
 
 doc/tusmi_core_layout.png: build/gds/tusmi_core.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@

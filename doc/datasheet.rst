@@ -144,9 +144,10 @@ Code input, high                        ``vdd``         V      Driven through 1 
 
 The output must not stand above ``vdd`` for long. In the power-up bench,
 ``out`` is held at 1.0 V while ``vdd`` ramps from 0 V, and the sink then draws
-6.5 mA at tt and 15.6 mA at ff_hot from ``out`` at the start of the ramp,
-falling below 0.1 mA within 1.5 us at tt and 2.3 us at ff_hot (curves run,
-extracted cells, samples at most 1 us apart). The likely path is the drain junctions
+6.5 mA at tt and 15.6 mA at ff_hot from ``out`` at the start of the ramp.
+The first sample under 0.1 mA falls at 1.49 us at tt and 2.33 us at ff_hot,
+after samples at 0.97 us and 2.02 us that were still above it (curves run,
+extracted cells). The likely path is the drain junctions
 of the transmission gates' pfets, whose wells sit on ``vdd``. The leakage
 bench holds ``vdd`` at 0 V and reads 49.1 mA to 65.1 mA into ``out`` at
 1.6 V, and at most 194 nA at 0.3 V (CI run, extracted cells, four locked
@@ -426,8 +427,9 @@ sees 65 pF at tt, which puts the filter pole near 460 Hz (model bench, CI
 run). The filter keeps the noise of the reference leg and the master off the
 array. It sits outside the Wilson loop, so the loop sees only Rf's end
 capacitance at Y and not the filter pole. The filter's time constant is held
-by the power-up row, which needs about 6.8 time constants within 3 ms at
-ss_cold. Rf's own noise still sets the 1 kHz figure (21.3 of 22.4 pA/rtHz at
+by the power-up row. At ss_cold, Rf x C_G is 0.415 ms (5.73 MOhm and
+72.5 pF, model bench, CI run), and power-up takes 2.44 ms, near six time
+constants. Rf's own noise still sets the 1 kHz figure (21.3 of 22.4 pA/rtHz at
 tt, shares run, schematic cells). Cf grew by 1.7 in area with the degenerated
 units, rather than Rf, because the worst 1 kHz case is at low R/C and hot,
 where the pole sits near 1 kHz and a larger Rf adds noise about as fast as it
@@ -444,12 +446,14 @@ then left 0.22 V of room at ``iref`` at ss_cold, and a wider LVT gains only
 threshold gives the room back, 0.426 V at ss_cold (section 7). Its threshold
 goes negative when hot, so a wide native M3 would hold Y up and keep the
 array on with no reference source (1.83 % of full scale at sf, 1.62 V, 125 C
-with W = 48 um). M3 is therefore narrow. Even at W = 2.5 um it held Y near
-0.28 V with ``iref`` held at ``vss``, so the output read 221 nA at code 7 at
-ff_hot and 342 nA at sf, 1.98 V, 125 C, and 1.04 % of full scale with no
-reference source at that crossing. The kit's native model stops at
-L = 0.908 um, and a bleed from Y large enough to stop the leak took the room
-at ``iref`` below its budget.
+with W = 48 um, TUSMI design review, D3). M3 is therefore narrow. Even at
+W = 2.5 um it held Y near 0.28 V with ``iref`` held at ``vss``, so the output
+read 221 nA at code 7 at ff_hot and 342 nA at sf, 1.98 V, 125 C, and 1.04 %
+of full scale with no reference source at that crossing (a copy of the sink
+without its clamp, schematic cells, TUSMI design notes, note 17). The kit's
+native model stops at L = 0.908 um, and a bleed from Y large enough to stop
+the leak took the room at ``iref`` below 0.35 V, the least that the
+reference source is given.
 
 6.6.1 Gate-line clamp
 ~~~~~~~~~~~~~~~~~~~~~
@@ -461,10 +465,11 @@ inverter with its input on X (a pull-down nfet of 1 um x 1 um under two
 0.78 V in use (clamp and crossings runs, CI run). The clamp acts on G, after the filter, rather than on Y: a
 clamp on Y lies inside the Wilson loop, and every sizing of one that was run
 oscillated with no reference at some corner. On G it loads Y only through
-Rf's 5 MOhm. In use its off current, at most 17 pA at ff_hot, lowers full
-scale by 0.015 %. With ``iref`` at ``vss`` and ``out`` at 1.6 V the output
+Rf's 5 MOhm. In use its off current is at most 14.0 pA at ff_hot (clamp
+run) and 20.6 pA at sf, 1.98 V, 125 C (crossings run), which moves G by
+about 0.1 mV across Rf. With ``iref`` at ``vss`` and ``out`` at 1.6 V the output
 reads at most 5.40 nA at code 7 (CI run, ff_hot); with no reference source it
-reads at most 0.032 % of full scale, steady to 1e-8 % over the bench's last
+reads at most 0.032 % of full scale, steady to 3e-8 % over the bench's last
 1 ms. The ``leakage``, ``noref`` and ``startup_late`` rows hold those cases
 (TUSMI design notes, note 17).
 
@@ -477,7 +482,7 @@ ss_cold_lowrc, because a low MIM corner shrinks Cc while the second pole at Y
 stays on gate capacitance. Cc is now four 35 um x 35 um pieces of
 cap_mim_m3_1 (9.8 pF), and ``loop_pm`` reads at least 83.4 deg (CI run, extracted cells). The
 degenerated M1 has a lower transconductance, which moved the crossover from
-2.2 MHz to 3.2 MHz down to 0.82 MHz to 1.22 MHz (CI run against the first
+2.2 MHz to 3.2 MHz down to 0.81 MHz to 1.22 MHz (CI run against the first
 sink's). The loop
 bench injects a voltage and a current at the break and combines them, because
 a single voltage injection at M3's gate reads the margin high.
@@ -498,15 +503,17 @@ L = 0.5 um to keep their off-state leakage low when hot.
 
 Every matched unit (M1's four, M2 and the eight array units) is two fingers
 of W = 8 um, L = 6 um, and each finger has its own res_high_po_0p69 resistor
-of L = 112 um (54 kOhm, 0.135 V at 2.5 uA) under its source. The first sink
+of L = 112 um (55.4 kOhm by the kit's model card at 27 C, 0.14 V at
+2.5 uA) under its source. The first sink
 had undegenerated units of W = 12 um, L = 8 um, and missed the 1 kHz stretch
 row at 76 to 89 pA/rtHz, because Rf's thermal noise on G reached the output
 through the array's full transconductance. The resistor lowers a unit's
 transconductance to 20.8 uS at tt (model bench, CI run), so every voltage
 noise on G, Y and the units' own gates reaches the output reduced, and the
 resistors' own 4kT/R takes the place of most of the channel noise. The
-1 kHz figure fell to 16.9 to 27.6 pA/rtHz and the 100 kHz figure from 4.8 to
-5.1 pA/rtHz to 1.9 to 2.6 pA/rtHz (CI run, extracted cells).
+1 kHz figure fell to 16.9 to 27.6 pA/rtHz and the 100 kHz figure from up to
+5.05 pA/rtHz (TUSMI design notes, note 3) to 1.9 to 2.6 pA/rtHz (CI run,
+extracted cells).
 
 Each finger has its own resistor, in its own column, so the resistors share
 the units' common centroid, and every resistor tracks the others in
@@ -607,7 +614,7 @@ code change before it relies on the current, and must tolerate a spike of up
 to 1.8 mA lasting nanoseconds, during which the sink briefly sources up to
 78 uA. The function bench, which holds each code for 1 ms, reads every code
 within 0.35 % (section 4). The larger Cf of the degenerated sink lengthened
-the settling from 0.37 ms to 0.55 ms in the first sink.
+the settling from 0.37 ms to 0.55 ms in the first sink to 0.48 ms to 0.72 ms.
 
 9. Behavioural model
 ====================
@@ -865,7 +872,7 @@ The open items are listed below.
   therefore read on the schematic cells by the margins run. The two operating
   points differ little, with a full-scale error of 0.2008 % on the schematic
   cells and 0.1984 % on the extracted cells at tt (CI run and ``signoff sim``
-  of the full-scale bench with ``--schematic``; TUSMI design notes, note 7).
+  of the full-scale bench with ``--schematic``).
 - The transmission-gate drop at a 0.45 V output has no testbench of its own
   and was not measured; the ``headroom`` row judges its effect. The
   off-state leakage into ``out`` is measured by the ``leakage`` bench and

@@ -16,10 +16,10 @@ sys.path.insert(0, str(ROOT/"benches/model"))
 import bench  # noqa: E402
 
 
-@unittest.skipIf(shutil.which("ngspice") is None, "ngspice is not installed")
 class RunDeck(unittest.TestCase):
 
     def setUp(self):
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not installed")
         self.folder = Path(tempfile.mkdtemp())
 
     def tearDown(self):

@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# plot_psrr.py    Supply rejection against frequency, from a psrr run
+# ------------------------------------------------------------------------------
+"""Draws the PNG of the supply rejection from one psrr run.
+
+The image is generated from the run folder given to
+`signoff sim benches/characterize.toml psrr --out RUN`, and from nothing else.
+Each corner's 100 kHz point is the one its run printed.
+
+usage: python3 plots/plot_psrr.py RUN PNG
+"""
+import numpy as np
+
+from common import CORNERS, arguments, fail, figure_of, plt, require, save, table
+
+SPAN = (10.0, 10e6)             # frequency range drawn, Hz
+
+
+def load(folder):
+    """Frequency, output current per volt of ripple in nA/V, and the 100 kHz point."""
+    path, log = folder / "psrr.txt", folder / "run.log"
+    data = table(path, ["frequency", "psrr_nav", "psrr_deg"], 100)
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0) or np.any(data[:, 1] <= 0):
+        fail(f"{path} has falling frequencies or a magnitude that is not positive")
+    if frequency[0] > SPAN[0] * 1.001 or frequency[-1] < SPAN[1] * 0.999:
+        fail(f"{path} runs from {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
+             f"not from {SPAN[0]:g} Hz to {SPAN[1]:g} Hz")
+    require(log)
+    return frequency, data[:, 1], figure_of(log.read_text(errors="replace"), "psrr_100k_nav")
+
+
+run, target = arguments()
+runs = {corner: load(run / "spec" / "psrr" / corner) for corner in CORNERS}
+
+# ------------------------------------------------------------------------------
+# Figure
+# ------------------------------------------------------------------------------
+
+figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+
+for corner, colour in CORNERS.items():
+    frequency, rejection, at_100k = runs[corner]
+    axes.plot(frequency, rejection, color=colour, linewidth=1.2,
+              label=f"{corner}, {at_100k:.3g} nA/V at 100 kHz")
+    axes.plot(100e3, at_100k, "o", color=colour, markersize=4)
+
+axes.set_xscale("log")
+axes.set_yscale("log")
+axes.set_xlim(*SPAN)
+axes.set_xlabel("Frequency (Hz)")
+axes.set_ylabel("Output current per volt on vdd (nA/V)")
+axes.set_title("Supply rejection, code 7, out at 1.0 V, extracted cells")
+axes.legend(loc="upper left", frameon=True, framealpha=0.9, fontsize=7)
+axes.grid(True, which="major", color="0.85", linewidth=0.5)
+save(figure, "psrr", run, target)

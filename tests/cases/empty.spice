@@ -1,0 +1,1 @@
+* empty.spice    No sink at all, so that a bench finds no tusmi
