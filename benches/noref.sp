@@ -27,7 +27,7 @@ XDUT  iref out code0 code1 code2 vdd 0 tusmi
 * ------------------------------------------------------------------------------
 .control
 option method=gear
-save i(Vout)
+save i(Vout) v(iref) v(vdd)
 tran 1u 5m 0 5u
 let t_stop = 5m
 if time[length(time) - 1] lt t_stop - 1n
@@ -55,5 +55,14 @@ let tail = time ge t_stop - 100u
 let iend = mean(iout*tail)/mean(tail)
 let iout_pct = iend/40u*100
 echo "iout_pct = $&iout_pct"
+
+* shunt current through the 1:2 mirror, 2 (VDD - V_X) / 20 MOhm
+* This is what the sink would carry without its clamp. The clamp holds G while
+* X stays this low, so iout_pct lies far under it.
+let vx_v = mean(v(iref)*tail)/mean(tail)
+let vdd_end = v(vdd)[length(time) - 1]
+let shunt_pct = 2*(vdd_end - vx_v)/20e6/40u*100
+echo "vx_v = $&vx_v"
+echo "shunt_pct = $&shunt_pct"
 .endc
 .end

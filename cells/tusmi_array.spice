@@ -37,7 +37,7 @@ XU71  a7  g   s71 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2
 XU72  a7  g   s72 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * source resistors, matched with M1's
-XRS01 s01 vss vss sky130_fd_pr__res_high_po_0p69 l=112 $ 54 kOhm, as under M1
+XRS01 s01 vss vss sky130_fd_pr__res_high_po_0p69 l=112 $ 55.4 kOhm, as under M1
 XRS02 s02 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 XRS11 s11 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 XRS12 s12 vss vss sky130_fd_pr__res_high_po_0p69 l=112

@@ -24,7 +24,7 @@ XM1D1 z4  y   s41 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2
 XM1D2 z4  y   s42 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * source resistors, one a finger, matched with the array's
-XR11  s11 vss vss sky130_fd_pr__res_high_po_0p69 l=112 $ 54 kOhm, 0.135 V at 2.5 uA; sets the units' gm, and with it the 1 kHz noise
+XR11  s11 vss vss sky130_fd_pr__res_high_po_0p69 l=112 $ 55.4 kOhm (kit model card, 27 C), 0.14 V at 2.5 uA; sets the units' gm, and with it the 1 kHz noise
 XR12  s12 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 XR21  s21 vss vss sky130_fd_pr__res_high_po_0p69 l=112
 XR22  s22 vss vss sky130_fd_pr__res_high_po_0p69 l=112

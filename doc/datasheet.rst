@@ -225,6 +225,8 @@ Clamp run        ``make clamp``, the clamp alone at the four locked       schema
                  corners
 Mismatch run     ``signoff sim signoff/tusmi.toml mismatch --corner tt    schematic
                  --schematic``
+Characterization ``make characterize``, four locked corners (drift at tt   extracted
+run              alone, codes also with 50 mismatch samples at tt)
 ================ ======================================================== ==========================
 
 4.3 Results
@@ -234,34 +236,39 @@ The table below gives every locked row at the four corners from the CI run,
 on the four extracted cells. The Verdict column repeats the marks recorded
 with the CI run.
 
-================== ====================== ======= ======= ======= ============= =============================
-Row                Limit                  tt      ss_cold ff_hot  ss_cold_lowrc Verdict
-================== ====================== ======= ======= ======= ============= =============================
-``noise_100k``     <= 6 pA/rtHz           2.21    1.92    2.61    2.21          met, extracted
-``headroom``       <= 1 %                 0.048   0.043   0.143   0.052         met, extracted
-``fullscale``      -1.5 % to 1.5 %        0.198   0.098   0.264   0.114         met, extracted
-``ratio_mismatch`` \|mean\| + 3 sigma     0.328                                 met, extracted, 50 samples
-                   <= 4 %
-``loop_pm``        >= 55 deg              84.8    85.9    83.4    83.6          met, extracted
-``supply``         <= 30 uA               11.2                                  met, extracted
-``function_tt``    <= 1.5 %               0.262                                 met, extracted
-``function``       <= 1.5 %               0.262   0.190   0.311   0.139         met, extracted
-``powerup``        <= 3 ms                2.03    2.44    1.67    1.51          met, extracted
-``model_noise``    -1.5 dB to 1.5 dB      -0.006  -0.008  -0.005  -0.0002       met, model against extracted
-``noise_1k``       <= 30 pA/rtHz          21.7    16.9    27.6    26.5          stretch, met
-``headroom_035``   <= 1 %                 0.368   0.183   0.807   0.088         stretch, met
-``noise_1k_own``   <= 30 pA/rtHz          21.7    16.9    27.6    26.5          met, extracted (own row)
-``model_in_100k``  <= 6 pA/rtHz           2.21    1.92    2.61    2.21          met, model (own row)
-``model_in_1k``    <= 30 pA/rtHz          21.7    16.9    27.5    26.5          met, model (own row)
-``noise_iout``     39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
-``supply_iout``    39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
-``powerup_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
-``noref``          <= 1 %                 0.0001  0.016   0.013   0.032         met, extracted (own row)
-``leakage_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
-``leakage``        <= 10 nA               0.058   0.054   5.40    0.054         met, extracted (own row)
-``startup_iout``   39.2 uA to 40.8 uA     40.08   40.04   40.11   40.05         met, extracted (own row)
-``startup_late``   <= 1.5 %               0.059   0.142   0.010   0.001         met, extracted (own row)
-================== ====================== ======= ======= ======= ============= =============================
+===================== ================== ====== ======= ====== ============= ======================================
+Row                   Limit              tt     ss_cold ff_hot ss_cold_lowrc Verdict
+===================== ================== ====== ======= ====== ============= ======================================
+``noise_100k``        <= 6 pA/rtHz       2.21   1.92    2.61   2.21          met, extracted
+``headroom``          <= 1 %             0.048  0.043   0.143  0.052         met, extracted
+``fullscale``         -1.5 % to 1.5 %    0.198  0.098   0.264  0.114         met, extracted
+``ratio_mismatch``    \|mean\| + 3 sigma 0.328                               met, extracted, 50 samples
+                      <= 4 %
+``loop_pm``           >= 55 deg          84.8   85.9    83.4   83.6          met, extracted
+``supply``            <= 30 uA           11.2                                met, extracted
+``function_tt``       <= 1.5 %           0.262                               met, extracted
+``function``          <= 1.5 %           0.262  0.190   0.311  0.139         met, extracted
+``powerup``           <= 3 ms            2.03   2.44    1.67   1.51          met, extracted
+``model_noise``       -1.5 dB to 1.5 dB  -0.006 -0.008  -0.005 -0.0002       met, model against extracted
+``noise_1k``          <= 30 pA/rtHz      21.7   16.9    27.6   26.5          stretch, met
+``headroom_035``      <= 1 %             0.368  0.183   0.807  0.088         stretch, met
+``noise_1k_own``      <= 30 pA/rtHz      21.7   16.9    27.6   26.5          met, extracted (own row)
+``model_in_100k``     <= 6 pA/rtHz       2.21   1.92    2.61   2.21          met, model (own row)
+``model_in_1k``       <= 30 pA/rtHz      21.7   16.9    27.5   26.5          met, model (own row)
+``noise_iout``        39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``supply_iout``       39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``powerup_iout``      39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``noref``             <= 1 %             0.0001 0.016   0.013  0.032         met, extracted (own row)
+``leakage_iout``      39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``leakage``           <= 10 nA           0.058  0.054   5.40   0.054         met, extracted (own row)
+``startup_iout``      39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``startup_late``      <= 1.5 %           0.059  0.142   0.010  0.001         met, extracted (own row)
+``startup_ramp_iout`` 39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``startup_ramp``      <= 1.5 %           0.0084 0.040   0.0012 0.00007       met, extracted (own row)
+``startup_dip_iout``  39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``startup_dip``       <= 1.5 %           2.1e-5 0.0025  1.9e-8 4.2e-5        met, extracted (own row)
+``model_step``        <= 1 %             0.0047 0.0020  0.0090 0.0053        met, model against extracted (own row)
+===================== ================== ====== ======= ====== ============= ======================================
 
 The row ``ratio_mismatch`` is a schematic run at tt in the specification's
 terms. That run (``signoff sim signoff/tusmi.toml mismatch --corner tt
@@ -279,8 +286,10 @@ and start-up benches check before any other figure; those benches print
 nothing more on a sink that misses 40 uA by 2 %, so a dead or mis-coded sink
 fails these rows rather than passing the others. ``noref`` and ``leakage``
 hold the sink off without its reference, which the native M3 would otherwise
-prevent when hot (section 6.6), and ``startup_late`` shows it settled after a
-reference that arrives late.
+prevent when hot (section 6.6). ``startup_late``, ``startup_ramp`` and
+``startup_dip`` show it settled after a late reference, a slow supply and a
+supply dip (section 4.5), and ``model_step`` holds the model to the
+transistors after a code step (section 9).
 
 Each row is measured as given in the table below.
 
@@ -316,6 +325,12 @@ Row                Measurement
 ``startup_late``   Code 7 current 3 ms after a reference that arrives 1 ms after the
                    supply, against its value at 7 ms; no figure unless it moves by less
                    than 0.2 % over the last 1 ms
+``startup_ramp``   The same, 3 ms after a 1 ms ramp of supply, reference and code bits
+``startup_dip``    The same, 3 ms after ``vdd``, the reference's supply and the code bits
+                   return from 10 us at 1.2 V; no figure unless the dip moved the current
+                   by more than 0.1 %
+``model_step``     Largest difference between model and transistors 10 us and 100 us after
+                   a code step from 0 to 7, as a share of the transistors' code 7 current
 ================== ==========================================================================
 
 The crossings run held every binding row and every own row at all sixteen
@@ -323,6 +338,205 @@ corners between the locked ones, on the extracted cells, with at most
 6.06 nA on ``leakage`` and 0.273 % on ``noref``. The 0.35 V stretch row read
 up to 1.59 % at three hot crossings with high R/C or the ss or fs process.
 The worst figures are given in the TUSMI design notes, note 10.
+
+4.4 Supply current
+------------------
+
+The supply current excludes the reference and output currents and is taken
+at code 7 with ``out`` at 1.0 V. The table below gives it at every corner from
+the supply rejection bench's operating point (characterization run, extracted
+cells). The ``supply`` row reads the same 11.2 uA at tt in the CI run.
+
+================ =========
+Corner           ``vdd``
+================ =========
+tt               11.18 uA
+ss_cold          11.08 uA
+ff_hot           12.47 uA
+ss_cold_lowrc    11.07 uA
+================ =========
+
+4.5 Start-up, supply dip and power-down
+---------------------------------------
+
+The sink settles within 1.5 % of its final current 3 ms after the last of
+supply and reference arrives, and holds the same after a short supply dip.
+Three benches check this at code 7 with ``out`` at 1.0 V, each against the
+current at 7 ms. In ``startup`` the reference arrives 1 ms after a 10 us
+supply ramp. In ``startup_ramp`` the supply, the reference and the code bits
+ramp together over 1 ms. In ``startup_dip`` the settled sink sees ``vdd``, the
+reference's supply and the code bits fall to 1.2 V with 1 us edges for 10 us.
+The table below gives each row from the CI run (extracted cells), with the
+least current during the dip.
+
+============================ ======= ======= ======= ============= =========
+Figure                       tt      ss_cold ff_hot  ss_cold_lowrc Limit
+============================ ======= ======= ======= ============= =========
+``startup_late`` (%)         0.059   0.142   0.010   0.001         1.5
+``startup_ramp`` (%)         0.0084  0.040   0.0012  0.00007       1.5
+``startup_dip`` (%)          2.1e-5  0.0025  1.9e-8  4.2e-5        1.5
+Least current in the dip     37.70   21.75   39.88   25.57
+(uA)
+============================ ======= ======= ======= ============= =========
+
+Each bench prints no error unless its final current lies within 2 % of
+40 uA and moves by less than 0.2 % over the last 1 ms, and the dip bench
+also needs the dip to have moved the current by more than 0.1 %. The
+reference current itself stays ideal during the dip, so a reference that
+loses its own headroom at 1.2 V adds its recovery to these figures.
+
+With no reference source, the 20 MOhm shunt alone would feed the mirror
+(VDD - V_X) / 20 MOhm, and the sink would carry 2 (VDD - V_X) / 20 MOhm.
+The gate-line clamp holds G while X sits this low (section 6.6.1), so the
+output stays far under that figure. The sink therefore turns off when its
+reference is removed, and a chip can use this as the block's power-down. With
+``iref`` held at ``vss`` and ``out`` at 1.6 V the current into ``out`` is an
+upper bound of the off paths' leakage. The table below gives these cases at
+code 7 (CI run, extracted cells).
+
+================================= ======= ======= ======= ============= =========
+Figure                            tt      ss_cold ff_hot  ss_cold_lowrc Limit
+================================= ======= ======= ======= ============= =========
+V_X with no reference (V)         0.334   0.521   0.051   0.521
+2 (VDD - V_X) / 20 MOhm (% of     0.367   0.275   0.482   0.275
+full scale)
+``noref``, output with no         0.0001  0.016   0.013   0.032         1
+reference (% of full scale)
+``leakage``, ``iref`` at ``vss``  0.058   0.054   5.40    0.054         10
+(nA)
+================================= ======= ======= ======= ============= =========
+
+4.6 Supply rejection
+--------------------
+
+The table below gives
+the output current per volt of ripple at code 7 with ``out`` at 1.0 V, the
+reference source and its shunt on a quiet supply (characterization run,
+extracted cells), in nA/V.
+
+================ ======= ======= ======= =============
+Frequency        tt      ss_cold ff_hot  ss_cold_lowrc
+================ ======= ======= ======= =============
+100 Hz           15.3    33.3    6.0     34.1
+10 kHz           37.7    81.2    22.5    94.2
+100 kHz          41.7    148     88.1    153
+1 MHz            229     1316    833     1272
+================ ======= ======= ======= =============
+
+At 10 kHz and 100 mV of ripple the output moves by at most 9.4 nA, 0.024 %
+of full scale.
+
+.. figure:: tusmi_psrr.png
+
+   Output current per volt of ``vdd`` ripple, code 7, ``out`` at 1.0 V.
+
+4.7 Output impedance and capacitance
+------------------------------------
+
+The output impedance at code 7 with ``out`` at 1.0 V is given in the table
+below (characterization run, extracted cells). ``out``'s capacitance is
+taken from the admittance at 1 MHz, where its phase lies within 0.2 deg of
+90 deg at every corner.
+
+=========================== ======= ======= ======= =============
+Figure                      tt      ss_cold ff_hot  ss_cold_lowrc
+=========================== ======= ======= ======= =============
+\|Z\| at 100 Hz (MOhm)      152     2757    79.2    2388
+\|Z\| at 10 kHz (MOhm)      53.0    192     28.7    191
+\|Z\| at 100 kHz (MOhm)     6.20    19.3    3.41    19.3
+\|Z\| at 1 MHz (kOhm)       620     1931    341     1931
+\|Z\| at 10 MHz (kOhm)      59.1    192     32.5    192
+``out`` capacitance, code 7 257     82      467     82
+(fF)
+``out`` capacitance, code 0 90      67      120     67
+(fF)
+=========================== ======= ======= ======= =============
+
+The capacitance depends on the corner because at 1.0 V the transmission
+gates' devices sit near their thresholds, and their channel charge appears
+only where one is inverted.
+
+.. figure:: tusmi_zout.png
+
+   Output impedance at codes 7 (solid) and 0 (dashed), ``out`` at 1.0 V.
+
+4.8 Temperature drift
+---------------------
+
+From -40 C to 125 C at tt and 1.8 V, code 7, ``out`` at 1.0 V, full scale
+moves from 40.071 uA to 40.086 uA, 2.2 ppm/K, and its ratio to the current
+into ``iref`` 1.8 ppm/K (drift bench, characterization run, extracted cells).
+Both are taken by the box method, the spread over the mean and 165 K. The
+reference source is ideal, so a real reference adds its own drift, and the
+full scale includes the shunt current, which follows V_X.
+
+.. figure:: tusmi_drift.png
+
+   Full scale and its ratio to ``iref`` against temperature, tt, 1.8 V.
+
+4.9 Error at every code
+-----------------------
+
+The current at every code with ``out`` at 1.0 V is given in the table below
+(codes bench, characterization run, extracted cells), in uA.
+
+====== ======= ======= ======= =============
+Code   tt      ss_cold ff_hot  ss_cold_lowrc
+====== ======= ======= ======= =============
+0      5.0099  5.0049  5.0140  5.0057
+1      10.020  10.010  10.027  10.011
+2      15.030  15.015  15.040  15.017
+3      20.040  20.020  20.053  20.023
+4      25.050  25.025  25.066  25.029
+5      30.059  30.029  30.079  30.034
+6      35.069  35.034  35.093  35.040
+7      40.079  40.039  40.106  40.046
+====== ======= ======= ======= =============
+
+Every code stands high by the same share, so the error against
+5 uA x (code + 1) is the full-scale error (at most 0.021 LSB of 5 uA,
+0.264 %, at ff_hot), and end-point INL and DNL are zero without mismatch. The
+same bench run at tt with 50 fixed-seed mismatch samples gives end-point INL
+from -0.0054 LSB to 0.0048 LSB, DNL from -0.0096 LSB to 0.0098 LSB, and
+INL against the ideal from -0.010 LSB to 0.034 LSB (characterization run,
+extracted cells).
+
+4.10 Reference range
+--------------------
+
+The sink follows a reference from 10 uA to 30 uA. The table below gives the
+full-scale ratio to the current into ``iref`` and the room at ``iref`` below
+``vdd`` at 10 uA, 20 uA and 30 uA (refrange bench, characterization run,
+extracted cells).
+
+============================ ======= ======= ======= =============
+Figure                       tt      ss_cold ff_hot  ss_cold_lowrc
+============================ ======= ======= ======= =============
+Ratio at 10 uA               2.0007  2.0001  1.9997  2.0003
+Ratio at 30 uA               2.0000  1.9998  1.9996  1.9998
+Room at 10 uA (V)            0.968   0.617   1.358   0.644
+Room at 20 uA (V)            0.772   0.426   1.151   0.481
+Room at 30 uA (V)            0.605   0.261   0.978   0.342
+============================ ======= ======= ======= =============
+
+The ratio stays within 0.04 % of 2 over the range. The room falls by 70 mV
+to 100 mV for each 5 uA at the cold corners, so a reference above 20 uA at
+ss_cold must work with less room than the 0.426 V of section 3.
+
+4.11 Noise spectrum
+-------------------
+
+The output current noise at code 7 with ``out`` at 1.0 V, integrated from
+10 Hz to 100 kHz and from 10 Hz to 10 MHz, is given in the table below
+(noisesweep bench, characterization run, extracted cells), in nA rms. The
+spectrum is the first figure of section 5.
+
+================ ======= ======= ======= =============
+Band             tt      ss_cold ff_hot  ss_cold_lowrc
+================ ======= ======= ======= =============
+10 Hz to 100 kHz 1.61    1.36    1.92    1.78
+10 Hz to 10 MHz  10.0    11.3    10.4    11.2
+================ ======= ======= ======= =============
 
 5. Typical curves
 =================
@@ -466,8 +680,9 @@ inverter with its input on X (a pull-down nfet of 1 um x 1 um under two
 clamp on Y lies inside the Wilson loop, and every sizing of one that was run
 oscillated with no reference at some corner. On G it loads Y only through
 Rf's 5 MOhm. In use its off current is at most 14.0 pA at ff_hot (clamp
-run) and 20.6 pA at sf, 1.98 V, 125 C (crossings run), which moves G by
-about 0.1 mV across Rf. With ``iref`` at ``vss`` and ``out`` at 1.6 V the output
+run) and 20.6 pA at sf, 1.98 V, 125 C (crossings run). Through Rf that
+lowers full scale by about 0.03 % at ff_hot (by hand), which the
+``fullscale`` row includes. With ``iref`` at ``vss`` and ``out`` at 1.6 V the output
 reads at most 5.40 nA at code 7 (CI run, ff_hot); with no reference source it
 reads at most 0.032 % of full scale, steady to 3e-8 % over the bench's last
 1 ms. The ``leakage``, ``noref`` and ``startup_late`` rows hold those cases
@@ -571,10 +786,12 @@ ss_cold_lowrc    0.481 V
 ================ ==============================
 
 The room is smallest at the cold corners, where the supply is lowest and
-M3's threshold is highest. The crossings run read 0.432 V at fs, 1.62 V,
--40 C (extracted cells). A simple pfet mirror fits in this room as the
-reference source. A stacked pfet cascode, which needs near 0.5 V, does not fit
-at the cold corners.
+M3's threshold is highest. The least over the four locked corners and the
+sixteen crossings is 0.426 V at ss_cold (CI run); the crossings run read at
+least 0.432 V, at fs, 1.62 V, -40 C (extracted cells). A simple pfet mirror
+fits in this room as the reference source. A stacked pfet cascode, which
+needs near 0.5 V, does not fit at the cold corners. The room shrinks with a
+larger reference (section 4.10).
 
 8. Code steps
 =============
@@ -701,12 +918,27 @@ idd (uA)                 11.2    11.1    12.5    11.1
 
 Noise densities are per rtHz. The model reads the transistors' 100 kHz noise
 within 0.009 dB, their 1 kHz noise within 0.013 dB and their code-0 noise
-within 0.006 dB at every corner. After a step from code 0 to 7 the
-transistors stand 5.4 % to 6.6 % high 10 us after the edge, and the model
-follows them within 0.12 %. Its
-full-scale current is the transistors' own, because Iu is fitted there. The
-bench writes the parameters
-as a ``.model`` card, ``model_params.spice``, in each corner's run folder.
+within 0.006 dB at every corner. Its full-scale current is the
+transistors' own, because Iu is fitted there. The bench writes the
+parameters as a ``.model`` card, ``model_params.spice``, in each corner's run
+folder.
+
+After a step from code 0 to 7 the transistors stand 5.4 % to 6.6 % high
+10 us after the edge. The table below gives both currents 10 us and 100 us
+after the edge from the model bench of the CI run, in uA, and the
+``model_step`` row, their largest difference as a share of full scale. qu is
+fitted at 10 us, so the two agree there by construction, and the figure at
+100 us tests the decay through Rf and C_G.
+
+=========================== ======= ======= ======= =============
+Figure                      tt      ss_cold ff_hot  ss_cold_lowrc
+=========================== ======= ======= ======= =============
+Transistors, 10 us          42.460  42.203  42.743  42.688
+Model, 10 us                42.460  42.203  42.743  42.688
+Transistors, 100 us         41.915  41.780  42.036  41.886
+Model, 100 us               41.917  41.781  42.040  41.888
+``model_step`` (%)          0.0047  0.0020  0.0090  0.0053
+=========================== ======= ======= ======= =============
 
 9.3 Limits of the model
 -----------------------
@@ -716,7 +948,9 @@ dependence beyond the code thresholds. It takes the reference as given and
 has no gate-line clamp, so it does not show the sink off without its
 reference. It carries the slow kick after a code
 step, but not the nanosecond spike of section 8. Its knee is fitted at code 7
-and applied to every code, and it still sinks 2.5 % of its current at 0 V.
+and applied to every code. At 0 V it still sinks 2 mV / vk of its current,
+because the output voltage is smoothed at zero over 4 mV, which is 1.1 % to
+1.3 % with the vk of the table above.
 Above 2 MHz it leaves out the array's parasitic poles (section 5).
 
 10. Layout
@@ -814,7 +1048,7 @@ poly, li1 or met1 lies under or across a MIM tile in any cell or in the macro
 (the kit's rule capm.10). Neither deck that signoff runs has that rule, so
 ``make capm`` checks it in the form of the kit's full KLayout deck.
 Extraction is of capacitance only, so the wiring resistance to each source
-resistor is never simulated. Near 1 Ohm against 54 kOhm, it moves a finger's
+resistor is never simulated. Near 1 Ohm against 55.4 kOhm, it moves a finger's
 current by under 0.01 % (hand estimate, TUSMI design notes, note 14).
 
 11. Sign-off and open items

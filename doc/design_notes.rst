@@ -16,8 +16,25 @@ at a time (2026-12-25, signoff 1.6c). Notes 1 to 9 and the first part of note
 11 were written for the first drawn core, before its units were degenerated,
 and their figures are of that sink. The last paragraph of note 11 and notes
 12 to 17 are of the degenerated sink and its redrawn core, with the bias
-branch, the filter and the clamp still schematic. Note 10 and note 18 are of
+branch, the filter and the clamp still schematic. Notes 10, 18 and 19 are of
 the drawn macro.
+
+The notes judge the design against the budgets below as well as against the
+specification's rows. The first four were set for the first sink, before
+the units were degenerated.
+
+=============================================== ==================================================
+Quantity                                        Budget
+=============================================== ==================================================
+Cascodes, gates and bias branch together        0.5 pA/rtHz at 100 kHz, code 7
+Output noise at 100 kHz at ff_hot               4.4 pA/rtHz
+Array drain V_DA                                0.2 V to 0.3 V
+Transmission-gate drop                          10 mV at most at a 0.45 V output and 20 uA
+Off-state leakage into ``out``                  10 nA at most at ff_hot, ``out`` at 1.6 V
+Room at ``iref`` below ``vdd``                  0.35 V at least at ss_cold and every crossing
+Power-up at ss_cold                             2.5 ms
+Output with no reference source                 1 % of full scale at most
+=============================================== ==================================================
 
 1. False code-1 error in the transient benches
 ==============================================
@@ -62,38 +79,39 @@ instead, and the row is now met at every corner (note 13).
 3. Bias branch noise over its budget
 ====================================
 
-The plan gave cascodes, gates and the bias branch 0.5 pA/rtHz together at
+Cascodes, gates and the bias branch were budgeted 0.5 pA/rtHz together at
 100 kHz. The bias branch alone gives 1.68 pA/rtHz at tt, 2.15 at ss_cold,
 1.52 at ff_hot and 2.31 at ss_cold_lowrc (``make shares``, schematic core).
 Its noise reaches the output through CG and the array cascodes, and the pfet
 mirror of the feeder multiplies the feeder's noise current by four. The total
 still meets ``noise_100k`` at every corner (worst 5.05 pA/rtHz at ff_hot on
 the extracted core, against 6), so no change was made. A filter on CG, or a
-smaller mirror ratio with a larger feeder, is the way to recover the plan's
-margin.
+smaller mirror ratio with a larger feeder, is the way to recover the
+budget's margin.
 
-4. Output noise at ff_hot over its plan budget
-==============================================
+4. Output noise at ff_hot over its budget
+=========================================
 
-The plan budgeted 4.4 pA/rtHz at ff_hot, and the sink gives 5.05 pA/rtHz
+The budget was 4.4 pA/rtHz at ff_hot, and the sink gives 5.05 pA/rtHz
 there on the extracted core, with the array at 4.68, the filter at 1.08 and
 the bias branch at 1.52 (``make shares``, schematic core). The array's share
 is near its budget, and the excess comes from the bias branch (note 3) and
 from the filter, whose resistance is lowest at ff_hot. Extraction added
 0.005 pA/rtHz, and the row holds with 16 % margin.
 
-5. Drain voltage and unmeasured budgets against the plan
-========================================================
+5. Drain voltage and unmeasured budgets
+=======================================
 
-The plan put the array drain V_DA between 0.2 V and 0.3 V. It reads 0.231 V
+The budget put the array drain V_DA between 0.2 V and 0.3 V. It reads 0.231 V
 at tt and 0.291 V at ff_hot, but 0.182 V at ss_cold and ss_cold_lowrc, below
-the plan's range (``make margins``, schematic core). The units still hold the
+that range (``make margins``, schematic core). The units still hold the
 headroom row there (0.26 % at worst), so the bias branch was kept as it is.
 The cause was not traced.
 
-Two plan budgets have no bench yet and were not measured: the off-state
-leakage into ``out`` (10 nA at ff_hot with ``out`` at 1.6 V) and the
-transmission-gate drop (10 mV at a 0.45 V output and 20 uA).
+Two budgets had no bench then and were not measured: the off-state leakage
+into ``out`` and the transmission-gate drop. The leakage now has a bench and
+a row of its own (5.40 nA at ff_hot, CI run, note 17). The drop still has no
+bench, and the ``headroom`` row judges its effect.
 
 6. Loop margin at cold corners with low capacitors
 ==================================================
@@ -222,12 +240,12 @@ The 0.35 V row also read 1.582 % at ss, 1.62 V, 125 C, RC high and 1.567 % at
 fs, 1.98 V, 125 C, RC high, and held at the thirteen other crossings (0.83 %
 at worst). No row judges a crossing, and note 15 gives the attempts on that
 row. The least room at ``iref`` is 0.432 V (fs, 1.62 V, -40 C), above the
-plan's 0.35 V. The margins bench gives at least 83.2 mV to M1's fingers and
+budget's 0.35 V. The margins bench gives at least 83.2 mV to M1's fingers and
 82.3 mV to the array units less their resistor drops (fs, 1.62 V, -40 C), at
 least 103 mV to the replica cascodes (sf, 1.98 V, 125 C), at least 111 mV to
 the bias branch (sf, 1.62 V, -40 C), and V_Z - V_DA within 4.44 mV. Power-up
 reached 2.72 ms against the 3 ms row at the crossings with high R and C and
-hot, above the plan's 2.5 ms, which the plan sets at ss_cold alone. At hot
+hot, above the 2.5 ms budget, which is set at ss_cold alone. At hot
 crossings the native diode M4 runs in its linear region, because its
 threshold is below zero, which is harmless while the replica cascodes keep
 that margin. Every current row read 40.04 uA to 40.11 uA. The no-reference
@@ -267,14 +285,16 @@ its unit test. It now fits the gain and the pole together.
 With the degenerated units the model bench also runs the array and the gate
 line at code 0 and through a code step from 0 to 7 and back, because each unit
 that is off sits in its linear region. Those units add 0.41 pF to 0.44 pF to
-G each and move 115 fC to 142 fC onto G whenever they switch, which holds the
+G each and move 114 fC to 141 fC onto G whenever they switch, which holds the
 output 5.4 % to 6.6 % high 10 us after a step from code 0 to 7 (model bench,
-extracted core, four corners). The model carries both, and follows the
-transistors within 0.12 % 10 us and 100 us after each edge. The array's noise
+CI run, extracted cells, four corners). The model carries both. The
+``model_step`` row holds the model's current 10 us and 100 us after that step
+within 1 % of full scale of the transistors', and it reads at most 0.009 %
+(ff_hot). The charge is fitted at 10 us, so the 100 us figure is the test. The array's noise
 is split into the units' own noise, which adds with the number of units on,
 and the shared noise of the cascode bias, which adds with its square. This
-took the model's error at code 0 from 0.40 dB to 0.75 dB down to under
-0.005 dB. The step deck integrates with Gear, because the trapezoidal rule got
+took the model's error at code 0 from 0.40 dB to 0.75 dB down to at most
+0.0051 dB (CI run). The step deck integrates with Gear, because the trapezoidal rule got
 the sign of the transistors' kick wrong at 1 us steps.
 
 12. Row benches that passed on a dead sink
@@ -292,17 +312,24 @@ stop with a reason unless code 7 carries 40 uA within 2 %. The power-up bench
 stops unless its current at 8 ms lies within 2 % of 40 uA and moves by less
 than 0.2 % over the last millisecond. A check against the bench's own
 operating point would not do, because a stuck or inverted code moves both
-alike. The code-step bench stops when no sample left the 1 % band, instead
-of printing a zero or negative settling time.
+alike. The code-step bench prints no settling time for an edge after which
+no sample left the 1 % band, and says why. It first quit ngspice there,
+which voided the whole run, and also on an edge whose only sample outside
+the band was the edge itself; both cases now end normally, with known-answer
+tests of the deck.
 
 Each guard was shown at tt with a temporary copy of its deck, on the
 schematic core of the first degenerated cut (note 13). With the reference source at zero the noise and supply benches stopped
 at 0.152 uA and gave no value. With ``code2`` held low the power-up bench
 stopped at 20.04 uA, and with every code bit held high the code-step bench
-stopped on its up edge. The sink passes every guard at the four
-locked corners with its power-up current at 40.04 uA to 40.12 uA and a late
-drift under 2e-5 % (``signoff run``, extracted core). The planted code-inversion fault then fails
-``noise_100k``, ``supply`` and ``powerup`` at every corner.
+stopped on its up edge. The sink passes every guard at the four locked
+corners with its power-up current at 40.04 uA to 40.11 uA and a late drift
+under 2e-5 % (CI run, extracted cells). The planted code-inversion fault
+fails the ``noise_iout``, ``supply_iout`` and ``powerup_iout`` rows at every
+corner (note 16). The power-up and late-reference benches also computed
+their late drift before the current check, so a sink carrying exactly 0 A
+stopped ngspice on a division by zero. Both now take the drift only from a
+live sink, and a deck test with a sink of 0 A holds it.
 
 Note that ngspice reads ``<`` inside a ``let`` of a control block as input
 redirection, so the vector is never made and the run is void. The benches use
@@ -336,9 +363,10 @@ The first degenerated cut used fingers of w = 6 um, l = 8 um over 41.6 kOhm
 (l = 86.2 um) and M3 of w = 4 um. It met every binding row and the 1 kHz row
 on the schematic (29.70 pA/rtHz at ff_hot, per corner, schematic), but lost
 the 0.35 V headroom row at ff_hot (1.12 %). Note 15 gives the attempts on that
-row. The sink now uses fingers of w = 8 um, l = 6 um over 54 kOhm
-(l = 112 um), the bias branch's resistors at l = 56 um, the feeder at
-w = 4 um, l = 6 um, and M3 at w = 2.5 um, l = 0.9 um.
+row. The sink now uses fingers of w = 8 um, l = 6 um over 55.4 kOhm
+(l = 112 um, the kit's model card at 27 C), the feeder at w = 4 um,
+l = 6 um over two such resistors in series, the wide-swing diode over two in
+parallel (note 18), and M3 at w = 2.5 um, l = 0.9 um.
 
 The per-block shares of the noise at tt are given in the table below, in
 pA/rtHz (``make shares``, schematic core).
@@ -346,19 +374,19 @@ pA/rtHz (``make shares``, schematic core).
 =============================== ======== ========
 Block                           1 kHz    100 kHz
 =============================== ======== ========
-Total                           22.39    2.252
-Filter (Rf)                     21.29    0.236
-Array units                     5.66     1.569
+Total                           22.37    2.252
+Filter (Rf)                     21.27    0.235
+Array units                     5.66     1.570
 Array source resistors          1.55     1.547
-Reference leg                   3.27     0.035
-Bias branch and its resistors   1.47     0.396
+Reference leg                   3.26     0.035
+Bias branch and its resistors   1.46     0.391
 M1 and M2 source resistors      0.93     0.036
 =============================== ======== ========
 
 The filter still sets the 1 kHz figure, now reduced by the degeneration, and
 the 100 kHz figure is near the resistors' own floor. The 1 kHz figure is worst
-at ff_hot (27.66 pA/rtHz, ``signoff run``, extracted core), and the extracted core reads
-0.5 to 0.8 pA/rtHz under its schematic at every corner.
+at ff_hot (27.6 pA/rtHz, CI run, extracted cells), and the extracted cells
+read 0.56 to 0.84 pA/rtHz under the schematic at every corner.
 
 14. Core drawn again
 ====================
@@ -399,7 +427,7 @@ layer class that the review had found. The redrawn core has none.
 The core is 23,980 um2, 3.4 times the first core's 6,966 um2, because of the
 two resistor rows and the row of Cc's tiles. Each finger's resistor chain
 meets the guard ring within about 5 um of a via stack to the met3 plate, near
-1 Ohm, which moves a finger's current by under 0.01 % against its 54 kOhm
+1 Ohm, which moves a finger's current by under 0.01 % against its 55.4 kOhm
 (by hand, not simulated). The source straps of note 9 are gone.
 
 15. Headroom from 0.35 V lost when hot
@@ -477,8 +505,8 @@ With ``iref`` held at ``vss`` the native M3 still conducts when hot, because
 its threshold is below zero, and holds Y near 0.28 V, where the array
 conducts. With ``out`` at 1.6 V the output read 221 nA at code 7 at ff_hot
 and 342 nA at sf, 1.98 V, 125 C, and with no reference source the
-no-reference row read 1.037 % at that crossing, against the plan's 10 nA and
-the 1 % row. Each attempt below was run in a patched copy of the project on
+no-reference row read 1.037 % at that crossing, against the 10 nA and 1 %
+of the ``leakage`` and ``noref`` rows. Each attempt below was run in a patched copy of the project on
 the schematic cells (``signoff sim benches/crossings.toml`` with the leakage,
 no-reference and full-scale benches and ``--schematic``). The leak columns
 are the code-7 current at ff_hot and at sf, 1.98 V, 125 C; the room is
@@ -533,14 +561,15 @@ threshold, X where K crosses half the supply, lies at 0.39 V to 0.60 V, the
 lowest at sf, 1.62 V, 125 C and the highest at ss, 1.98 V, -40 C. In use X is
 at least 0.78 V (``vdd`` less the largest room at ``iref``, 1.200 V at sf,
 1.98 V, 125 C, extracted core), and with X at 0.77 V the inverter draws at
-most 75 nA and the clamp passes at most 17 pA, which lowers full scale
-through Rf by about 0.015 % at ff_hot. With X at ``vss`` the clamp sinks
+most 75 nA and the clamp passes at most 14.0 pA at ff_hot (clamp run) and
+20.6 pA at the crossings. Through Rf that lowers G by about 70 uV at ff_hot
+and full scale by about 0.03 % (by hand, with the CI run's Rf and gmu). With X at ``vss`` the clamp sinks
 6.3 uA to 22 uA from G held at 0.75 V, where Y can push at most 0.1 uA
 through Rf.
 
 The CI run (extracted core, four locked corners) reads at most 5.40 nA on
-the leakage row (ff_hot), 0.032 % on the no-reference row, 2.42 ms of
-power-up at ss_cold, at least 83.5 deg of loop margin, and 0.135 % at most
+the leakage row (ff_hot), 0.032 % on the no-reference row, 2.44 ms of
+power-up at ss_cold, at least 83.4 deg of loop margin, and 0.142 % at most
 on ``startup_late``, where the reference arrives 1 ms after the supply. Note
 10 gives the crossings: 6.06 nA and 0.273 % at worst, the latter at fs,
 1.62 V, -40 C, where X with no reference sits near the inverter's threshold
@@ -623,3 +652,64 @@ branch is extracted, so they moved to the margins bench, which runs on the
 schematic (``make margins``). The full-scale bench keeps the room at
 ``iref``, a net of the top level.
 
+
+19. Characterization of the drawn macro
+=======================================
+
+``make characterize`` ran the characterization benches on the four extracted
+cells joined through the wired top level, at the four locked corners, with
+the drift bench at tt alone. Every bench ended normally at every corner. The
+worst figure of each is given in the table below, and the datasheet gives
+the full tables (sections 4.4 to 4.11).
+
+====================================== ============================= ===============
+Figure                                 Worst                         Corner
+====================================== ============================= ===============
+Supply current                         12.47 uA                      ff_hot
+Supply rejection, 100 kHz              153 nA/V                      ss_cold_lowrc
+Supply rejection, 1 MHz                1316 nA/V                     ss_cold
+Output impedance, 100 kHz              3.41 MOhm                     ff_hot
+``out`` capacitance, code 7            467 fF                        ff_hot
+Full-scale drift, -40 C to 125 C       2.2 ppm/K                     tt
+Error at any code against ideal        0.264 %                       ff_hot
+Full-scale ratio, 10 uA to 30 uA       within 0.04 % of 2            every corner
+Room at ``iref``, 30 uA                0.261 V                       ss_cold
+Noise, 10 Hz to 100 kHz                1.92 nA rms                   ff_hot
+====================================== ============================= ===============
+
+The room at ``iref`` falls under the 0.35 V budget at 25 uA and 30 uA at
+ss_cold (0.342 V and 0.261 V) and at 30 uA at ss_cold_lowrc (0.342 V). The
+budget is set for the 20 uA reference, so no cell was changed, and the
+datasheet states the room at each reference current. The start-up rows of a
+1 ms supply ramp and a 10 us dip to 1.2 V were met at every corner with room
+to spare (CI run, datasheet section 4.5). The dip drives the current down to
+21.75 uA at ss_cold, and the sink is back within 0.0025 % 3 ms later.
+
+The failures met on the way are listed below, each with its fix.
+
+- Without mismatch every unit is the same, so the codes bench read end-point
+  INL and DNL near 1e-11 LSB, the solver's own noise. The same bench runs
+  again at tt with 50 fixed-seed mismatch samples, which gives them a
+  spread (datasheet section 4.9).
+- ngspice spreads an ``ac dec`` sweep so that it ends exactly on its stop
+  frequency, so a decade is a sweep point only where the span is a whole
+  number of decades, and a ``meas ... at=`` on the last point failed. The
+  supply rejection and impedance benches sweep whole decades and read each
+  figure at its own point, and stop where a point is missing.
+- The power-up and late-reference benches divided their late drift by the
+  final current before the current check, so a sink carrying exactly 0 A
+  stopped ngspice instead of failing its current row (note 12).
+- The code-step bench quit ngspice on an edge after which no sample left
+  the 1 % band, which voided the whole run (note 12).
+- xschem wrote an empty ``.subckt tusmi`` for the symbol's test schematic,
+  because no schematic stands behind the symbol, until the symbol was marked
+  ``spice_primitive``. Plain labels on the test schematic's nets made xschem
+  exit with status 10 on undriven nets, so it uses pins.
+- Two planted faults stopped applying once comments of the cells they patch
+  were restated, because a patch carries the lines around its change. The
+  patches were written again with the new comments.
+
+The no-reference bench now also prints V_X and the share of full scale that
+the 20 MOhm shunt alone would give through the mirror, 2 (VDD - V_X) /
+20 MOhm, so the clamp's effect is read from the same run (datasheet section
+4.5).

@@ -20,8 +20,7 @@ review of the degeneration plan, which ran the schematic trial at the locked
 corners and crossings before any cell was changed. Rows P1 to P4 are cases
 that this project's own reading of that plan added before the cells were
 changed. R16, and M1 to M5 from the review of the macro plan, were closed
-when the macro was drawn; R17 and R18 belong to the characterisation, which
-is not built yet. Rows R19 to R24 come from the review of the degenerated sink,
+when the macro was drawn, and R17 and R18 when the macro was characterised. Rows R19 to R24 come from the review of the degenerated sink,
 which ran it at the four corners, at eight further corners and with a second
 mismatch seed. The table below
 gives each failing case, its severity, the fix taken, and the run that covers
@@ -47,7 +46,7 @@ entry says that the schematic core was run.
      - serious
      - M3's drain goes to ``vdd``. The bias branch takes its current from a
        feeder nfet on Y through a pfet mirror.
-     - ``make margins`` (schematic core) gives M3 at least 846 mV and M2 at
+     - ``make margins`` (schematic core) gives M3 at least 847 mV and M2 at
        least 441 mV above V_dsat, and ``fullscale`` prints the bias branch's
        smallest margin, 268 mV at ss_cold. ``supply`` reads 10.9 uA at tt.
    * - 2
@@ -79,7 +78,8 @@ entry says that the schematic core was run.
      - M3 is an LVT in its own p-well with its body on Y, budgeted at
        ``vdd`` - 0.35 V.
      - ``fullscale`` prints the room at ``iref`` below ``vdd``, 0.369 V at
-       ss_cold.
+       ss_cold; that core's crossings reached 0.347 V, under the 0.35 V
+       budget (R5).
    * - 5
      - Power-up settling was computed for the gate voltage, while a 1 %
        current error needs 6.8 time constants.
@@ -145,8 +145,8 @@ entry says that the schematic core was run.
        A probe of a net inside the core also failed there, a limit of
        signoff that stands on the pending list (design note 7).
    * - R4
-     - Each code step sends a current spike of 0.03 mA to 0.66 mA into
-       ``out`` and settles to 1 % in about 50 us.
+     - By the review's hand estimate, each code step sends a current spike
+       of 0.03 mA to 0.66 mA into ``out`` and settles to 1 % in about 50 us.
      - minor
      - The datasheet states the spike charge, the whole charge, the peak and
        the settling time of each edge at each corner (section 8).
@@ -154,15 +154,21 @@ entry says that the schematic core was run.
        to 4.9 pC in the first microsecond, peaks of 0.95 mA to 1.39 mA, and
        settling to 1 % in 0.37 ms to 0.55 ms rather than about 50 us,
        because the current stands 8 % to 11 % high after the step and
-       settles with the filter.
+       settles with the filter. On the present sink the same bench reads
+       3.77 pC to 4.26 pC, peaks of 1.40 mA to 1.82 mA and settling in
+       0.48 ms to 0.72 ms (curves run, extracted cells), and the current
+       stands 5.4 % to 6.6 % high 10 us after the step (model bench, CI
+       run).
    * - R5
      - The reference pin leaves 0.37 V of room at ss_cold, too little for a
        stacked pfet cascode as the reference.
      - minor
      - The datasheet states the reference's compliance at each corner
        (section 7).
-     - ``fullscale`` prints 0.369 V at ss_cold, and the crossings reach
-       0.347 V (design note 10).
+     - ``fullscale`` printed 0.369 V at ss_cold, and that core's crossings
+       reached 0.347 V, under the 0.35 V budget. The present sink reads at
+       least 0.426 V (ss_cold, CI run) and 0.432 V at the crossings (design
+       note 10).
    * - R6
      - A circuit fault in a drawn cell's schematic stops moving what the rows
        simulate once the core has a layout key.
@@ -234,7 +240,10 @@ entry says that the schematic core was run.
        and the capacitance that each off unit adds, both fitted from a code
        step bench at each corner.
      - The model bench reads the transistors 5.4 % to 6.6 % high 10 us
-       after the step, and the model within 0.12 % of them (design note 11).
+       after the step, and the own row ``model_step`` holds the model within
+       1 % of full scale of them 10 us and 100 us after it: at most 0.009 %
+       (ff_hot, CI run, design note 11). The array's noise is scaled by the
+       knee, and the model reads the code-0 noise within 0.006 dB.
    * - R15
      - Cc's tiles lay over the matched rows with a gap over one column of M1,
        so M1's gates were 89 % covered by metal and the array's 93 %, a
@@ -252,9 +261,9 @@ entry says that the schematic core was run.
      - serious
      - Cf grows by 1.7 (tiles of 58.7 um), Rf stays; budgets of 30 pA/rtHz at
        the locked corners and 2.5 ms of power-up at ss_cold.
-     - ``noise_1k`` reads 17.0 to 27.7 pA/rtHz and ``powerup`` 1.50 ms to
-       2.42 ms at the four corners, and 28.6 pA/rtHz and 2.70 ms at worst in
-       ``make crossings`` (design note 10).
+     - ``noise_1k`` reads 16.9 to 27.6 pA/rtHz and ``powerup`` 1.51 ms to
+       2.44 ms at the four corners (CI run), and 28.5 pA/rtHz and 2.72 ms at
+       worst in ``make crossings`` (design note 10).
    * - D2
      - With 20 kOhm under every unit, Y and X rise and the room at ``iref``
        falls to 0.22 V at ss_cold; a wider LVT M3 gains only 73 mV a decade
@@ -271,9 +280,10 @@ entry says that the schematic core was run.
      - M3 of w = 4 um, l = 0.9 um, sized from the no-reference case at the
        hot corners, and a row of the project's own, ``noref``, at most 1 %
        of full scale.
-     - ``noref`` reads 0.28 % to 0.75 % at the four corners and 0.94 % at
-       worst in ``make crossings`` (sf, 1.62 V, 125 C), with M3 of
-       w = 2.5 um.
+     - With M3 of w = 2.5 um and before the clamp (R20), ``noref`` read
+       0.28 % to 0.75 % at the four corners and 0.94 % at worst in
+       ``make crossings`` (sf, 1.62 V, 125 C). With the clamp it reads at
+       most 0.032 % (CI run) and 0.273 % at the crossings.
    * - D4
      - Each unit needs I x Rs + V_dsat, so the output cascode has almost no
        V_DS at a 0.45 V output when hot, and the 0.35 V stretch row reads
@@ -281,7 +291,7 @@ entry says that the schematic core was run.
      - moderate
      - The 0.45 V row is kept; units of larger W/L at the same area are
        tried for the stretch row, and each attempt is recorded.
-     - With fingers of w = 8 um, l = 6 um over 54 kOhm, ``headroom_035``
+     - With fingers of w = 8 um, l = 6 um over 55.4 kOhm, ``headroom_035``
        reads at most 0.81 % at the four corners, and 1.59 % at three hot
        crossings that no row judges; the attempts in design note 15.
    * - D5
@@ -289,7 +299,8 @@ entry says that the schematic core was run.
        samples, tt).
      - minor
      - res_high_po_0p69 at the same resistance.
-     - ``ratio_mismatch`` reads 0.329 % (50 samples, tt).
+     - ``ratio_mismatch`` reads 0.344 % on the schematic (mismatch run) and
+       0.328 % on the extracted cells (CI run), 50 samples at tt.
    * - P1
      - One resistor under a unit of two fingers puts the unit's resistor on
        one side of the unit, so the resistors' centroid no longer follows
@@ -297,8 +308,9 @@ entry says that the schematic core was run.
      - moderate
      - Every matched unit is two fingers of w = 6 um, each with its own
        41.6 kOhm resistor (l = 86.2 um), drawn in the finger's own column.
-     - ``ratio_mismatch`` 0.329 %, and LVS of the redrawn core in
-       ``signoff/core.toml`` (98 devices match).
+     - The fingers became w = 8 um over l = 112 um (D4). ``ratio_mismatch``
+       reads 0.328 % (CI run), and LVS of the redrawn core in
+       ``signoff/core.toml`` matches 98 devices.
    * - P2
      - The benches that print saturation margins ignore the drop across each
        unit's source resistor (the feeder read 226 mV where 108 mV is true
@@ -322,9 +334,10 @@ entry says that the schematic core was run.
        shape explained, which flatters the loop margin.
      - minor
      - Magic counted the met4 strips over Cc's tiles as coupling to the
-       bottom plate. One narrow met4 bar a tile leaves 33.9 fF (design
+       bottom plate. One narrow met4 bar a tile leaves 34.1 fF (design
        note 14).
-     - ``loop_pm`` reads at least 83.3 degrees at the four corners.
+     - ``loop_pm`` reads at least 83.4 degrees at the four corners (CI
+       run).
    * - R19
      - The sink's sign-off ended OPEN: with the code bits inverted the
        noise, supply and power-up benches quit ngspice with status 1, which
@@ -351,15 +364,16 @@ entry says that the schematic core was run.
        the loop. The crossings gained sf and fs at 1.98 V, 125 C, and the
        benches ``leakage`` and ``startup`` came in with their rows.
      - ``leakage`` reads at most 5.40 nA (ff_hot) against 10 nA, ``noref``
-       at most 0.032 %, and ``startup_late`` at most 0.135 % with no drift,
+       at most 0.032 %, and ``startup_late`` at most 0.142 % with no drift,
        at the four corners in the CI run; the crossings in design note 10.
        The planted fault ``clamp_missing`` fails ``leakage``.
    * - R21
      - The array cascode's comment gave 0.12 V of V_DS at a 0.45 V output,
-       where 27 mV remain at ff_hot.
+       less than remains at ff_hot.
      - minor
-     - Comment corrected in ``cells/tusmi_array.spice``.
-     - A comment has no run of its own; ``headroom`` reads 0.144 % at
+     - The comment in ``cells/tusmi_array.spice`` now gives the reason for
+       the LVT cascode and no figure.
+     - A comment has no run of its own; ``headroom`` reads 0.143 % at
        ff_hot in the CI run.
    * - R22
      - Each drawn finger resistor has five bar heads, 57.0 kOhm against the
@@ -380,8 +394,8 @@ entry says that the schematic core was run.
      - The datasheet and README quote the row's own schematic run and give
        the extracted figure beside it.
      - ``signoff sim signoff/tusmi.toml mismatch --corner tt --schematic``
-       reads 0.343 % (sigma 0.106 %, 50 samples); the CI run's extracted
-       core 0.327 %.
+       reads 0.344 % (sigma 0.106 %, 50 samples); the CI run's extracted
+       cells 0.328 %.
    * - R24
      - The power-up bench drives ``out`` at 1.0 V while ``vdd`` ramps from
        0 V, and the pins' junctions to ``vdd`` then conduct milliamperes.
@@ -457,4 +471,31 @@ entry says that the schematic core was run.
        within 0.001 pA/rtHz of ``noise_100k``; ``tests/test_wires.py``
        checks that the loads stand only in ``tusmi_wiring``, which every
        bench that rebuilds the top level places.
-
+   * - R17
+     - Documents stated figures that no run made or that disagreed: the
+       least room at ``iref`` as 0.369 V where the crossings read 0.347 V,
+       a power-up current under 0.1 mA within 0.64 us where a rerun first
+       fell under it at 1.28 us, a 5 mV gate drop and 62 deg in cell
+       comments, the first review's code-step figures beside the run's,
+       846 mV against 847 mV, and budgets quoted from a plan that the
+       project does not hold.
+     - minor
+     - Every figure in the README, the datasheet, the design notes, this
+       table and the cells' comments was read against its run and restated
+       from it or removed. The budgets stand in a table of the design notes.
+     - The CI, curves, characterization, shares, margins, clamp and
+       crossings runs named beside each figure.
+   * - R18
+     - The datasheet gave no supply rejection, output impedance, drift,
+       start-up with a late reference or a slow supply, off-state leakage,
+       per-code error, reference range or pin capacitance.
+     - minor
+     - Characterization benches run by ``make characterize`` at the four
+       locked corners (drift at tt), and own rows for a 1 ms supply ramp and
+       a 10 us supply dip to 1.2 V beside the late reference and leakage
+       rows. The datasheet gives each in sections 4.4 to 4.11, and an xschem
+       symbol carries the ports.
+     - Characterization run (supply rejection at most 1316 nA/V at 1 MHz,
+       drift 2.2 ppm/K, room at ``iref`` 0.261 V at 30 uA at ss_cold);
+       ``startup_ramp`` and ``startup_dip`` at most 0.040 % and 0.0025 % in
+       the CI run; the symbol's pin order in ``make unittests``.

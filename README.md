@@ -20,7 +20,7 @@ outside the loop passes Y to the array gate line G, and a wide-swing branch
 fed from Y sets the cascode gates CG. Eight units of M1's own size, one always
 on and groups of 1, 2 and 4 switched by transmission gates in their drain
 paths, form the output. Each finger of every matched unit has its own
-res_high_po resistor of 54 kOhm under its source, which lowers a unit's
+res_high_po resistor of 55.4 kOhm under its source, which lowers a unit's
 transconductance to 20.8 uS at tt, so less of the gate lines' noise reaches
 the output and the 1 kHz noise meets the specification's stretch limit.
 While X is low, as with no reference, an inverter from X drives a clamp that
@@ -100,7 +100,7 @@ capacitors high), ff_hot (1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V,
 | `noise_100k`     | <= 6 pA/rtHz      | 2.21  | 1.92    | 2.61   | 2.21          | met, extracted  |
 | `headroom`       | <= 1 %            | 0.048 | 0.043   | 0.143  | 0.052         | met, extracted  |
 | `fullscale`      | -1.5 % to 1.5 %   | 0.198 | 0.098   | 0.264  | 0.114         | met, extracted  |
-| `ratio_mismatch` | mean + 3 sigma <= 4 % | 0.328 |     |        |               | met, extracted, 50 samples |
+| `ratio_mismatch` | \|mean\| + 3 sigma <= 4 % | 0.328 |     |        |               | met, extracted, 50 samples |
 | `loop_pm`        | >= 55 deg         | 84.8  | 85.9    | 83.4   | 83.6          | met, extracted  |
 | `supply`         | <= 30 uA          | 11.2  |         |        |               | met, extracted  |
 | `function_tt`    | <= 1.5 %          | 0.262 |         |        |               | met, extracted  |
@@ -120,6 +120,11 @@ capacitors high), ff_hot (1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V,
 | `leakage`        | <= 10 nA          | 0.058 | 0.054   | 5.40   | 0.054         | met, extracted (own row) |
 | `startup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
 | `startup_late`   | <= 1.5 %          | 0.059 | 0.142   | 0.010  | 0.001         | met, extracted (own row) |
+| `startup_ramp_iout` | 39.2 uA to 40.8 uA | 40.08 | 40.04 | 40.11  | 40.05         | met, extracted (own row) |
+| `startup_ramp`   | <= 1.5 %          | 0.0084 | 0.040  | 0.0012 | 0.00007       | met, extracted (own row) |
+| `startup_dip_iout` | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
+| `startup_dip`    | <= 1.5 %          | 2.1e-5 | 0.0025 | 1.9e-8 | 4.2e-5        | met, extracted (own row) |
+| `model_step`     | <= 1 %            | 0.0047 | 0.0020 | 0.0090 | 0.0053        | met, model against extracted (own row) |
 
 The specification's `ratio_mismatch` row is a schematic run at tt: `signoff
 sim signoff/tusmi.toml mismatch --corner tt --schematic` read 0.344 %
@@ -130,8 +135,11 @@ it is met, the model's own noise at both frequencies, the code-7 current that
 each guarded bench checks before its other figures (the `_iout` rows), the
 output with no reference source (the 20 MOhm shunt kept) against 1 % of full
 scale, the current into `out` at 1.6 V with `iref` held at `vss` against
-10 nA, and the output 3 ms after a reference that arrives 1 ms after the
-supply. The gate-line clamp (`tusmi_clamp`) holds those off-state rows; the
+10 nA, the output 3 ms after a reference that arrives 1 ms after the
+supply, after a 1 ms ramp of supply, reference and code bits, and after a
+10 us dip of the supply to 1.2 V, each against 1.5 %, and the model's current
+10 us and 100 us after a code step from 0 to 7 against the transistors' to
+1 % of full scale. The gate-line clamp (`tusmi_clamp`) holds those off-state rows; the
 design notes, note 17, give its choice and the attempts that failed. The
 full-scale bench prints the room at `iref` from the same run. The replica
 drain check and every saturation margin, the bias branch's included, name
@@ -191,6 +199,19 @@ after the verdicts.
 `make crossings` ran the sink's benches at sixteen further corners of the
 ranges. Its figures are in `doc/design_notes.rst`, notes 10 and 17.
 
+`make characterize` runs the characterization benches on the extracted cells
+at the four locked corners, outside CI: supply current and rejection, output
+impedance and capacitance, drift over temperature at tt, the current at every
+code, the reference range from 10 uA to 30 uA, and the integrated noise. The
+datasheet gives their figures (sections 4.4 to 4.11), with plots of supply
+rejection, output impedance and drift.
+
+An xschem symbol, `xschem/tusmi.sym`, carries the seven ports in the order
+of the subcircuit. `make unittests` netlists the test schematic
+`xschem/tusmi_tb.sch` with xschem in batch mode and fails if the instance's
+pins differ from the `.subckt tusmi` line of `cells/tusmi.spice`. A deck that
+uses the symbol includes `cells/tusmi.spice` and the cells itself.
+
 ## 5. Layout
 
 The macro `tusmi` is drawn by `layout/tusmi.py`, which places the four drawn
@@ -248,7 +269,7 @@ and not the macro.
 | `g`    | filter, core, clamp            | 98.9 fF            |
 | `cg`   | bias branch, core              | 8.4 fF             |
 
-The 98.9 fF on `g` adds 0.15 % to Cf, and the met5 plate over Cf's met4
+The 98.9 fF on `g` adds 0.15 % to C_G (65.0 pF at tt), and the met5 plate over Cf's met4
 top-plate bars is part of it.
 
 The core holds the 13 matched units in two mirrored rows of 15 columns, with
@@ -285,9 +306,10 @@ The make targets below cover the project.
 | `make wires`       | Extracts the macro and its cells and prints the wiring capacitance between the cells |
 | `make model`       | Compiles the model into `build/model/tusmi.osdi`                          |
 | `make model-check` | Checks the model's current and noise against its own equations            |
-| `make unittests`   | Tests of the measurement code: the model bench, the capm.10 check, the abstract's pin check, the wiring capacitance, and the leakage, start-up and clamp decks with known-answer cells |
+| `make unittests`   | Tests of the measurement code: the model bench, the capm.10 check, the abstract's pin check, the wiring capacitance, the symbol's pin order, the start-up, leakage, clamp, code-step and characterization decks with known-answer cells |
 | `make test`        | What CI runs: GDS, abstract, model, tests, signoff run on each configuration |
 | `make curves`      | Datasheet benches and the model bench at the four corners, outside CI     |
+| `make characterize`| Characterization benches at the four corners, outside CI                  |
 | `make plots`       | Draws the datasheet's curves and the layout view in `doc/` from those runs |
 | `make shares`      | Noise shares by block at the four corners, schematic cells                |
 | `make margins`     | Replica drain check and saturation margins, schematic cells               |
@@ -297,7 +319,7 @@ The make targets below cover the project.
 
 `make sim CORNER=ss_cold` runs the function bench at another corner of
 `signoff/tusmi.limits.toml`. Design notes are in `doc/design_notes.rst`, and
-the review of the plan and of the first landing in `doc/design_review.rst`.
+the design review table in `doc/design_review.rst`.
 
 ## 7. Tools
 
@@ -313,6 +335,7 @@ under `PDK_ROOT`.
 | Python 3 with `klayout`       | The layout scripts and their views               |
 | Python 3 with numpy and scipy | The model bench's fits and their tests           |
 | Python 3 with matplotlib      | The datasheet's curves                           |
+| xschem                        | Netlists the symbol's test schematic             |
 | GNU make                      | The targets above                                |
 
 `.ci/run` installs make with apt, and the `klayout`, numpy and scipy modules
