@@ -74,6 +74,26 @@ def table(path, names, rows, delimiter=None):
     return data
 
 
+def sweep(path, names, rows, span, unit, positive):
+    """A table whose first column rises over span, and whose columns in
+    positive are all above zero."""
+    data = table(path, names, rows)
+    axis = data[:, 0]
+    if np.any(np.diff(axis) <= 0) or np.any(data[:, positive] <= 0):
+        fail(f"{path} has a falling {names[0]} or a value that is not positive")
+    if axis[0] > span[0] + abs(span[0])*0.001 or axis[-1] < span[1] - abs(span[1])*0.001:
+        fail(f"{path} runs from {axis[0]:g} {unit} to {axis[-1]:g} {unit}, "
+             f"not from {span[0]:g} {unit} to {span[1]:g} {unit}")
+    return data
+
+
+def printed(folder):
+    """The text of a run's log, for figure_of."""
+    log = folder / "run.log"
+    require(log)
+    return log.read_text(errors="replace")
+
+
 def save(figure, bench, run, target, right=1):
     """Signs the figure with its bench and run, and writes the PNG."""
     figure.text(0.01, 0.01, f"signoff sim, bench {bench}, run {run}", fontsize=6, color="0.4")

@@ -9,27 +9,16 @@ nothing else. The drifts in the legend are the ones the run printed.
 
 usage: python3 plots/plot_drift.py RUN PNG
 """
-import numpy as np
-
-from common import arguments, fail, figure_of, plt, require, save, table
+from common import arguments, figure_of, plt, printed, save, sweep
 
 SPAN = (-40.0, 125.0)           # temperature range, C
 
 
 def load(folder):
     """Temperature, full scale in uA, its ratio to iref, and both drifts in ppm/K."""
-    path, log = folder / "drift.txt", folder / "run.log"
-    data = table(path, ["temp-sweep", "fullscale_ua", "ratio"], 20)
-    temperature = data[:, 0]
-    if np.any(np.diff(temperature) <= 0) or np.any(data[:, 1:] <= 0):
-        fail(f"{path} has falling temperatures or a current that is not positive")
-    if temperature[0] > SPAN[0] + 0.01 or temperature[-1] < SPAN[1] - 0.01:
-        fail(f"{path} runs from {temperature[0]:g} C to {temperature[-1]:g} C, "
-             f"not from {SPAN[0]:g} C to {SPAN[1]:g} C")
-    require(log)
-    text = log.read_text(errors="replace")
-    return temperature, data[:, 1], data[:, 2], figure_of(text, "fs_drift_ppmk"), figure_of(text, "ratio_drift_ppmk")
-
+    data = sweep(folder / "drift.txt", ["temp-sweep", "fullscale_ua", "ratio"], 20, SPAN, "C", [1, 2])
+    text = printed(folder)
+    return data[:, 0], data[:, 1], data[:, 2], figure_of(text, "fs_drift_ppmk"), figure_of(text, "ratio_drift_ppmk")
 
 run, target = arguments()
 temperature, fullscale, ratio, fs_drift, ratio_drift = load(run / "spec" / "drift" / "tt")

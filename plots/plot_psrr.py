@@ -9,26 +9,15 @@ Each corner's 100 kHz point is the one its run printed.
 
 usage: python3 plots/plot_psrr.py RUN PNG
 """
-import numpy as np
-
-from common import CORNERS, arguments, fail, figure_of, plt, require, save, table
+from common import CORNERS, arguments, figure_of, plt, printed, save, sweep
 
 SPAN = (10.0, 10e6)             # frequency range drawn, Hz
 
 
 def load(folder):
     """Frequency, output current per volt of ripple in nA/V, and the 100 kHz point."""
-    path, log = folder / "psrr.txt", folder / "run.log"
-    data = table(path, ["frequency", "psrr_nav", "psrr_deg"], 100)
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0) or np.any(data[:, 1] <= 0):
-        fail(f"{path} has falling frequencies or a magnitude that is not positive")
-    if frequency[0] > SPAN[0] * 1.001 or frequency[-1] < SPAN[1] * 0.999:
-        fail(f"{path} runs from {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
-             f"not from {SPAN[0]:g} Hz to {SPAN[1]:g} Hz")
-    require(log)
-    return frequency, data[:, 1], figure_of(log.read_text(errors="replace"), "psrr_100k_nav")
-
+    data = sweep(folder / "psrr.txt", ["frequency", "psrr_nav", "psrr_deg"], 100, SPAN, "Hz", [1])
+    return data[:, 0], data[:, 1], figure_of(printed(folder), "psrr_100k_nav")
 
 run, target = arguments()
 runs = {corner: load(run / "spec" / "psrr" / corner) for corner in CORNERS}

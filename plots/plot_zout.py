@@ -9,27 +9,16 @@ Each corner's capacitances are the ones its run printed.
 
 usage: python3 plots/plot_zout.py RUN PNG
 """
-import numpy as np
-
-from common import CORNERS, arguments, fail, figure_of, plt, require, save, table
+from common import CORNERS, arguments, figure_of, plt, printed, save, sweep
 
 SPAN = (100.0, 10e6)            # frequency range drawn, Hz
 
 
 def load(folder):
     """Frequency, |Z| at codes 7 and 0 in MOhm, and the capacitances in pF."""
-    path, log = folder / "zout.txt", folder / "run.log"
-    data = table(path, ["frequency", "z_mohm", "z_deg", "z0_mohm"], 100)
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0) or np.any(data[:, 1] <= 0) or np.any(data[:, 3] <= 0):
-        fail(f"{path} has falling frequencies or an impedance that is not positive")
-    if frequency[0] > SPAN[0] * 1.001 or frequency[-1] < SPAN[1] * 0.999:
-        fail(f"{path} runs from {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
-             f"not from {SPAN[0]:g} Hz to {SPAN[1]:g} Hz")
-    require(log)
-    text = log.read_text(errors="replace")
-    return frequency, data[:, 1], data[:, 3], figure_of(text, "cout_code7_pf"), figure_of(text, "cout_code0_pf")
-
+    data = sweep(folder / "zout.txt", ["frequency", "z_mohm", "z_deg", "z0_mohm"], 100, SPAN, "Hz", [1, 3])
+    text = printed(folder)
+    return data[:, 0], data[:, 1], data[:, 3], figure_of(text, "cout_code7_pf"), figure_of(text, "cout_code0_pf")
 
 run, target = arguments()
 runs = {corner: load(run / "spec" / "zout" / corner) for corner in CORNERS}
