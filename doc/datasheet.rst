@@ -375,8 +375,7 @@ Figure                       tt      ss_cold ff_hot  ss_cold_lowrc Limit
 ``startup_late`` (%)         0.059   0.142   0.010   0.001         1.5
 ``startup_ramp`` (%)         0.0084  0.040   0.0012  0.00007       1.5
 ``startup_dip`` (%)          2.1e-5  0.0025  1.9e-8  4.2e-5        1.5
-Least current in the dip     37.70   21.75   39.88   25.57
-(uA)
+Least current in dip (uA)    37.70   21.75   39.88   25.57
 ============================ ======= ======= ======= ============= =========
 
 Each bench prints no error unless its final current lies within 2 % of
@@ -394,17 +393,14 @@ reference is removed, and a chip can use this as the block's power-down. With
 upper bound of the off paths' leakage. The table below gives these cases at
 code 7 (CI run, extracted cells).
 
-================================= ======= ======= ======= ============= =========
-Figure                            tt      ss_cold ff_hot  ss_cold_lowrc Limit
-================================= ======= ======= ======= ============= =========
-V_X with no reference (V)         0.334   0.521   0.051   0.521
-2 (VDD - V_X) / 20 MOhm (% of     0.367   0.275   0.482   0.275
-full scale)
-``noref``, output with no         0.0001  0.016   0.013   0.032         1
-reference (% of full scale)
-``leakage``, ``iref`` at ``vss``  0.058   0.054   5.40    0.054         10
-(nA)
-================================= ======= ======= ======= ============= =========
+=============================================== ======= ======= ======= ============= =========
+Figure                                          tt      ss_cold ff_hot  ss_cold_lowrc Limit
+=============================================== ======= ======= ======= ============= =========
+V_X with no reference (V)                       0.334   0.521   0.051   0.521
+2 (VDD - V_X) / 20 MOhm (% of full scale)       0.367   0.275   0.482   0.275
+``noref``, no reference (% of full scale)       0.0001  0.016   0.013   0.032         1
+``leakage``, ``iref`` at ``vss`` (nA)           0.058   0.054   5.40    0.054         10
+=============================================== ======= ======= ======= ============= =========
 
 4.6 Supply rejection
 --------------------
@@ -438,19 +434,17 @@ below (characterization run, extracted cells). ``out``'s capacitance is
 taken from the admittance at 1 MHz, where its phase lies within 0.2 deg of
 90 deg at every corner.
 
-=========================== ======= ======= ======= =============
-Figure                      tt      ss_cold ff_hot  ss_cold_lowrc
-=========================== ======= ======= ======= =============
-\|Z\| at 100 Hz (MOhm)      152     2757    79.2    2388
-\|Z\| at 10 kHz (MOhm)      53.0    192     28.7    191
-\|Z\| at 100 kHz (MOhm)     6.20    19.3    3.41    19.3
-\|Z\| at 1 MHz (kOhm)       620     1931    341     1931
-\|Z\| at 10 MHz (kOhm)      59.1    192     32.5    192
-``out`` capacitance, code 7 257     82      467     82
-(fF)
-``out`` capacitance, code 0 90      67      120     67
-(fF)
-=========================== ======= ======= ======= =============
+================================ ======= ======= ======= =============
+Figure                           tt      ss_cold ff_hot  ss_cold_lowrc
+================================ ======= ======= ======= =============
+\|Z\| at 100 Hz (MOhm)           152     2757    79.2    2388
+\|Z\| at 10 kHz (MOhm)           53.0    192     28.7    191
+\|Z\| at 100 kHz (MOhm)          6.20    19.3    3.41    19.3
+\|Z\| at 1 MHz (kOhm)            620     1931    341     1931
+\|Z\| at 10 MHz (kOhm)           59.1    192     32.5    192
+``out`` capacitance, code 7 (fF) 257     82      467     82
+``out`` capacitance, code 0 (fF) 90      67      120     67
+================================ ======= ======= ======= =============
 
 The capacitance depends on the corner because at 1.0 V the transmission
 gates' devices sit near their thresholds, and their channel charge appears
