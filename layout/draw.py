@@ -186,32 +186,44 @@ def tie(band, y):
 HEAD = 2.08                                      # poly past each end of a bar's body
 
 
-def bar_0p69(x, y0, length):
-    """One res_high_po_0p69 bar, centred on x with its poly from y0, in the
-    shapes that Magic's own generator draws. Returns the met1 of its lower
-    and upper head."""
+def poly_bar(x, y0, length, width, columns, high_gap):
+    """One res_high_po bar of width, centred on x with its poly from y0, in
+    the shapes that Magic's own generator draws. Each head holds six mcon in
+    every column of columns (left edges from x), the upper head's first
+    high_gap above the body. Returns the met1 of its lower and upper head."""
+    half = width / 2
     top_y = y0 + length + 2 * HEAD
     body = (y0 + HEAD, y0 + HEAD + length)
-    rect("poly", x - 0.345, y0, x + 0.345, top_y)
-    rect("polyres", x - 0.345, body[0], x + 0.345, body[1])
-    rect("npc", x - 0.44, y0 - 0.095, x + 0.44, top_y + 0.095)
+    rect("poly", x - half, y0, x + half, top_y)
+    rect("polyres", x - half, body[0], x + half, body[1])
+    rect("npc", x - half - 0.095, y0 - 0.095, x + half + 0.095, top_y + 0.095)
 
     # heads
     rect("licon", x - 0.095, body[0] - 2.0, x + 0.095, body[0])
     rect("licon", x - 0.095, body[1], x + 0.095, body[1] + 2.0)
-    rect("li1", x - 0.345, y0, x + 0.345, body[0] + 0.08)
-    rect("li1", x - 0.345, body[1] - 0.08, x + 0.345, top_y)
-    for offset in (-0.265, 0.095):
+    rect("li1", x - half, y0, x + half, body[0] + 0.08)
+    rect("li1", x - half, body[1] - 0.08, x + half, top_y)
+    for offset in columns:
         for i in range(6):
             low = body[0] - 0.185 - 0.36 * i
-            high = body[1] + 0.015 + 0.36 * i
+            high = body[1] + high_gap + 0.36 * i
             rect("mcon", x + offset, low, x + offset + 0.17, low + 0.17)
             rect("mcon", x + offset, high, x + offset + 0.17, high + 0.17)
-    lower = (x - 0.295, y0 + 0.03, x + 0.295, body[0] + 0.055)
-    upper = (x - 0.295, body[1] - 0.055, x + 0.295, top_y - 0.03)
+    lower = (x - half + 0.05, y0 + 0.03, x + half - 0.05, body[0] + 0.055)
+    upper = (x - half + 0.05, body[1] - 0.055, x + half - 0.05, top_y - 0.03)
     rect("met1", *lower)
     rect("met1", *upper)
     return lower, upper
+
+
+def bar_0p69(x, y0, length):
+    """A res_high_po_0p69 bar, two columns of mcon a head."""
+    return poly_bar(x, y0, length, 0.69, (-0.265, 0.095), 0.015)
+
+
+def bar_0p35(x, y0, length):
+    """A res_high_po_0p35 bar, one column of mcon a head."""
+    return poly_bar(x, y0, length, 0.35, (-0.085,), 0.01)
 
 
 # ------------------------------------------------------------------------------

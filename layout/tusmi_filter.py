@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-from draw import hwire, mim_tile, pin, rect, start, tap, via, via2, via3, vwire
+from draw import HEAD, bar_0p35, hwire, mim_tile, pin, rect, start, tap, via, via2, via3, vwire
 
 # ------------------------------------------------------------------------------
 # Device sizes (um)
@@ -20,7 +20,6 @@ MIM_COLUMNS    = 3
 # Floorplan (um, origin at the cell's lower left corner)
 # ------------------------------------------------------------------------------
 BAR_PITCH      = 1.0
-HEAD           = 2.08                            # poly past each end of a bar's body
 BAR_X          = 0.635                           # first bar, y's end
 TAP_Y          = 0.8                             # substrate strip under the bars
 RES_Y          = 3.0                             # bottom of the bars' poly
@@ -44,28 +43,7 @@ def bar_x(i):
 
 
 def resistor_bar(x):
-    """One res_high_po_0p35 bar in the shapes that Magic's own generator draws
-    for w 0.35. Returns the met1 of its lower and upper head."""
-    body = (RES_Y + HEAD, RES_Y + HEAD + BAR)
-    rect("poly", x - 0.175, RES_Y, x + 0.175, RES_TOP)
-    rect("polyres", x - 0.175, body[0], x + 0.175, body[1])
-    rect("npc", x - 0.27, RES_Y - 0.095, x + 0.27, RES_TOP + 0.095)
-
-    # heads
-    rect("licon", x - 0.095, body[0] - 2.0, x + 0.095, body[0])
-    rect("licon", x - 0.095, body[1], x + 0.095, body[1] + 2.0)
-    rect("li1", x - 0.175, RES_Y, x + 0.175, body[0] + 0.08)
-    rect("li1", x - 0.175, body[1] - 0.08, x + 0.175, RES_TOP)
-    for i in range(6):
-        low = body[0] - 0.185 - 0.36 * i
-        high = body[1] + 0.01 + 0.36 * i
-        rect("mcon", x - 0.085, low, x + 0.085, low + 0.17)
-        rect("mcon", x - 0.085, high, x + 0.085, high + 0.17)
-    lower = (x - 0.125, RES_Y + 0.03, x + 0.125, body[0] + 0.055)
-    upper = (x - 0.125, body[1] - 0.055, x + 0.125, RES_TOP - 0.03)
-    rect("met1", *lower)
-    rect("met1", *upper)
-    return lower, upper
+    return bar_0p35(x, RES_Y, BAR)
 
 
 def resistor():
