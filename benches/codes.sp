@@ -21,8 +21,11 @@ Bc1   c1    0     V = {vdd}*(floor(v(sel)/2 + 0.25) - 2*floor(v(sel)/4 + 0.125))
 Rc1   c1    code1 1k
 Bc2   c2    0     V = {vdd}*floor(v(sel)/4 + 0.125)
 Rc2   c2    code2 1k
+.param range=0
+Vrg   rg    0     {vdd*range}
+Rrg   rg    range 1k
 
-XDUT  iref out code0 code1 code2 vdd 0 tusmi
+XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 
 * ------------------------------------------------------------------------------
 * Full-scale check and linearity

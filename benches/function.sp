@@ -25,8 +25,11 @@ Vc2   c2    0     pwl(0 0 4m 0 4.000001m {vdd} 12m {vdd} 12.000001m 0)
 Rc0   c0    code0 1k
 Rc1   c1    code1 1k
 Rc2   c2    code2 1k
+.param range=0
+Vrg   rg    0     {vdd*range}
+Rrg   rg    range 1k
 
-XDUT  iref out code0 code1 code2 vdd 0 tusmi
+XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 
 * ------------------------------------------------------------------------------
 * Transient and each code's current

@@ -18,6 +18,9 @@ Vc1   c1    0     {vdd}
 Rc1   c1    code1 1k
 Vc2   c2    0     {vdd}
 Rc2   c2    code2 1k
+.param range=0
+Vrg   rg    0     {vdd*range}
+Rrg   rg    range 1k
 
 * ------------------------------------------------------------------------------
 * Sink with the loop opened
@@ -25,7 +28,7 @@ Rc2   c2    code2 1k
 * The loop is broken at M3's gate and injected twice, a series voltage (Vinj)
 * and a shunt current (Iinj), because neither side of the break is ideal. The
 * two ratios combine into the loop gain exactly.
-XCORE x  xg y g cg out code0 code1 code2 vdd 0 tusmi_core
+XCORE x  xg y g cg out code0 code1 code2 range vdd 0 tusmi_core
 XBIAS y  cg vdd 0                              tusmi_bias
 XFILT y  g  0                                  tusmi_filter
 XCLMP x  g  vdd 0                              tusmi_clamp

@@ -24,8 +24,11 @@ Vc1   c1    0     pwl(0 {vdd} {tdip} {vdd} {tdip + 1u} 1.2 {tdip + 11u} 1.2 {tdi
 Rc1   c1    code1 1k
 Vc2   c2    0     pwl(0 {vdd} {tdip} {vdd} {tdip + 1u} 1.2 {tdip + 11u} 1.2 {tdip + 12u} {vdd})
 Rc2   c2    code2 1k
+.param range=0
+Vrg   rg    0     {vdd*range}
+Rrg   rg    range 1k
 
-XDUT  iref out code0 code1 code2 vdd 0 tusmi
+XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 
 * ------------------------------------------------------------------------------
 * Least current in the dip, and error 3 ms after the supply is back

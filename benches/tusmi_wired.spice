@@ -14,8 +14,8 @@ CWG   g    vss 98.9f
 CWC   cg   vss 8.4f
 .ends tusmi_wiring
 
-.subckt tusmi iref out code0 code1 code2 vdd vss
-XCORE iref iref y g cg out code0 code1 code2 vdd vss tusmi_core
+.subckt tusmi iref out code0 code1 code2 range vdd vss
+XCORE iref iref y g cg out code0 code1 code2 range vdd vss tusmi_core
 XBIAS y  cg  vdd vss                                   tusmi_bias
 XFILT y  g   vss                                       tusmi_filter
 XCLMP iref g vdd vss                                   tusmi_clamp

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * tusmi_array.spice    Eight switched output units with bit drivers
 * ------------------------------------------------------------------------------
-.subckt tusmi_array g cg out code0 code1 code2 vdd vss
-* g:I cg:I out:O code0:I code1:I code2:I vdd:B vss:B
+.subckt tusmi_array g cg out code0 code1 code2 range vdd vss
+* g:I cg:I out:O code0:I code1:I code2:I range:I vdd:B vss:B
 
 * bit drivers
 XD0N  n0  code0 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
@@ -17,6 +17,12 @@ XD2N  n2  code2 vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.
 XD2P  n2  code2 vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
 XE2N  p2  n2    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
 XE2P  p2  n2    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
+
+* range driver, nr closes the switches of the low range's stopped fingers
+XDRN  nr  range vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ same pair as a code bit's
+XDRP  nr  range vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
+XERN  pr  nr    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58 
+XERP  pr  nr    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58 
 
 * units, same size as M1
 XU01  a0  g   s01 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ always on
@@ -37,22 +43,40 @@ XU71  a7  g   s71 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2
 XU72  a7  g   s72 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * source resistors, matched with M1's
-XRS01 s01 vss vss sky130_fd_pr__res_high_po_0p69 l=112 $ 55.4 kOhm, as under M1
-XRS02 s02 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS11 s11 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS12 s12 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS21 s21 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS22 s22 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS31 s31 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS32 s32 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS41 s41 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS42 s42 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS51 s51 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS52 s52 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS61 s61 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS62 s62 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS71 s71 vss vss sky130_fd_pr__res_high_po_0p69 l=112
-XRS72 s72 vss vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS01 s01 t01 vss sky130_fd_pr__res_high_po_0p69 l=112 $ 55.4 kOhm, as under M1
+XRS02 s02 t02 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS11 s11 t11 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS12 s12 t12 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS21 s21 t21 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS22 s22 t22 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS31 s31 t31 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS32 s32 t32 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS41 s41 t41 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS42 s42 t42 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS51 s51 t51 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS52 s52 t52 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS61 s61 t61 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS62 s62 t62 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS71 s71 t71 vss sky130_fd_pr__res_high_po_0p69 l=112
+XRS72 s72 t72 vss sky130_fd_pr__res_high_po_0p69 l=112
+
+* range switches, one under each finger; nr opens one finger of every unit
+XW01  t01 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 $ 4/0.15, under 270 Ohm at ss_cold, 0.5 % of Rs
+XW02  t02 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 $ held on, the same drop as an open-able one
+XW11  t11 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW12  t12 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW21  t21 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW22  t22 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW31  t31 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW32  t32 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW41  t41 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW42  t42 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW51  t51 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW52  t52 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW61  t61 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW62  t62 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW71  t71 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW72  t72 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * cascodes
 XK0   d0  cg  a0  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ LVT, so it stays saturated down to a 0.45 V output

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT/"xschem"))
 from pin_order import PinOrderError, compare, instance_nets, netlist, subckt_ports  # noqa: E402
 
 CASES = ROOT/"tests/cases/symbol"
-PORTS = ["iref", "out", "code0", "code1", "code2", "vdd", "vss"]
+PORTS = ["iref", "out", "code0", "code1", "code2", "range", "vdd", "vss"]
 
 
 class Symbol(unittest.TestCase):
@@ -50,13 +50,13 @@ class Comparison(unittest.TestCase):
     def test_missing_pin_fails(self):
         lines, good = compare(instance_nets(CASES/"missing.spice", "XDUT", "tusmi"), PORTS)
         self.assertFalse(good)
-        self.assertEqual(lines, ["pin 7: nothing where the subcircuit has vss",
-                                 "6 pins on the instance, 7 ports on the subcircuit"])
+        self.assertEqual(lines, ["pin 8: nothing where the subcircuit has vss",
+                                 "7 pins on the instance, 8 ports on the subcircuit"])
 
     def test_extra_pin_fails(self):
         lines, good = compare(PORTS + ["body"], PORTS)
         self.assertFalse(good)
-        self.assertIn("pin 8: body where the subcircuit has nothing", lines)
+        self.assertIn("pin 9: body where the subcircuit has nothing", lines)
 
     def test_garbled_and_missing_inputs_fail(self):
         with self.assertRaises(PinOrderError):

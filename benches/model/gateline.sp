@@ -20,6 +20,9 @@ Vc1   c1    0     {vcode}
 Rc1   c1    code1 1k
 Vc2   c2    0     {vcode}
 Rc2   c2    code2 1k
+.param range=0
+Vrg   rg    0     {vdd*range}
+Rrg   rg    range 1k
 Vf    yf    0     dc {vg} ac 1
 Vra   ra    0     1
 Vrb   rb    0     0
@@ -28,7 +31,7 @@ Vrb   rb    0     0
 * Loaded filter, bare filter
 * ------------------------------------------------------------------------------
 XFILT yf   g    0                                  tusmi_filter
-XCORE iref iref y g cg out code0 code1 code2 vdd 0 tusmi_core
+XCORE iref iref y g cg out code0 code1 code2 range vdd 0 tusmi_core
 XBIAS y    cg   vdd 0                              tusmi_bias
 XCLMP iref g    vdd 0                              tusmi_clamp
 XWIRE iref y    g   cg 0                           tusmi_wiring

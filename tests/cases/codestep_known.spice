@@ -4,7 +4,7 @@
 * 3.01 ms, back to none at 3.21 ms. The excess leaves the 1 % band last at
 * 460 us and 3.2 ms, so 450 us and 190 us after the edges, and carries 1000 pC
 * and -100 pC.
-.subckt tusmi iref out code0 code1 code2 vdd vss
+.subckt tusmi iref out code0 code1 code2 range vdd vss
 Riref  iref  vss 40k
 Vextra extra vss pwl(0 0 10u 0 10.001u 4 510u 0 3.01m 0 3.010001m -1 3.21m 0 6.01m 0)
 Bout   out   vss I = 5u*(1 + (v(code0) + 2*v(code1) + 4*v(code2))/1.8) + 1e-6*v(extra)

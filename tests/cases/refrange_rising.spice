@@ -4,7 +4,7 @@
 * for a 10 uA source and 30.04505 uA for 30 uA, so the room is 0.50050 V and
 * 0.90090 V, the full scale 19.9501 uA and 59.9901 uA, and the ratio 1.99002
 * and 1.99667.
-.subckt tusmi iref out code0 code1 code2 vdd vss
+.subckt tusmi iref out code0 code1 code2 range vdd vss
 Vsen  iref a   0
 Hsen  a    b   Vsen -20k
 Vb    b    vss 1.5

@@ -1,5 +1,5 @@
 * continued.spice    Ports across a continuation line, and a parameter
 .subckt tusmi iref out code0 code1 code2
-+ vdd vss params: trim=0
++ range vdd vss params: trim=0
 XCORE iref out vdd vss core
 .ends tusmi
