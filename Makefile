@@ -55,15 +55,21 @@ $(foreach cell,$(LEAVES),build/gds/$(cell).gds): build/gds/%.gds: layout/%.py la
 build/gds/tusmi.gds: layout/tusmi.py layout/draw.py cells/tusmi.spice $(foreach cell,$(LEAVES),build/gds/$(cell).gds)
 	$(PYTHON) layout/tusmi.py build/gds $@
 
-# Magic writes the abstract. The check after it asks what signoff's lef check
-# does not: every port at the macro's boundary, the supplies on met4 or met5.
+# Magic writes the abstract. Its -hide obstructs each metal only as far as that
+# metal is drawn, so the recipe first paints Magic's obstruction types of met1
+# to met4 over the whole cell, unlocking them because the kit locks them. The
+# check after it asks what signoff's lef check does not: every port at the
+# macro's boundary, the supplies on met4 or met5, and met1 to met4 obstructed
+# over the whole macro.
+OBSTRUCTED := obsm1 obsm2 obsm3 obsm4
+
 lef: build/lef/tusmi.lef
 
 build/lef/tusmi.lef: build/gds/tusmi.gds layout/lef_pins.py
 	@mkdir -p $(@D)
 	rm -f $@
-	printf 'gds readonly true\ngds read %s\nload tusmi\nlef write %s -hide\nquit -noprompt\n' $< $@ \
-	    | magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/magic.log 2>&1
+	printf 'gds readonly true\ngds read %s\nload tusmi\nselect top cell\nforeach layer {%s} {tech unlock $$layer; paint $$layer}\nlef write %s -hide\nquit -noprompt\n' \
+	    $< "$(OBSTRUCTED)" $@ | magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/magic.log 2>&1
 	@test -s $@ || { echo "lef: magic wrote no $@ (build/lef/magic.log)"; exit 1; }
 	$(PYTHON) layout/lef_pins.py $@ tusmi cells/tusmi.spice
 
@@ -120,9 +126,11 @@ curves: deps pydeps gds model
 # Each bench runs at the four locked corners, except the drift bench, whose
 # temperature sweep is run at tt alone. Without mismatch every unit is the
 # same and the code steps are exactly equal, so the codes bench runs once more
-# at tt with 50 fixed-seed mismatch samples to give INL and DNL a spread.
+# at tt with 50 fixed-seed mismatch samples to give INL and DNL a spread. The
+# codes and the noise spectrum run again with range high.
 
-CHARACTERIZE := psrr zout codes refrange noisesweep
+CHARACTERIZE     := psrr zout codes refrange noisesweep
+CHARACTERIZE_LOW := codes noisesweep
 
 characterize: deps gds model
 	@mkdir -p build/characterize
@@ -138,6 +146,11 @@ characterize: deps gds model
 	$(SIGNOFF) sim benches/characterize.toml codes --corner tt --samples 50 \
 	    --out build/characterize/codes_mismatch 2>&1 | tee build/characterize/codes_mismatch.log; \
 	test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	for bench in $(CHARACTERIZE_LOW); do \
+	    $(SIGNOFF) sim benches/characterize.toml $$bench --corner $(CORNERS) --at range=1 \
+	        --out build/characterize/$${bench}_low 2>&1 | tee build/characterize/$${bench}_low.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	done; \
 	exit $$status
 
 # matplotlib draws the curves and is not part of the machine image.
@@ -181,6 +194,7 @@ shares: deps model
 
 margins: deps model
 	$(SIGNOFF) sim signoff/tusmi.toml margins --schematic --corner $(CORNERS) --out build/margins
+	$(SIGNOFF) sim signoff/tusmi.toml margins --schematic --corner $(CORNERS) --at range=1 --out build/margins_low
 
 clamp: deps model
 	$(SIGNOFF) sim signoff/tusmi.toml clamp --schematic --corner $(CORNERS) --out build/clamp

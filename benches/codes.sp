@@ -1,4 +1,4 @@
-TUSMI current at every code against 5 uA x (code + 1), out at 1.0 V
+TUSMI current at every code against 5 uA x (code + 1) / (1 + range), out at 1.0 V
 * ------------------------------------------------------------------------------
 * codes.sp    Code linearity testbench
 * ------------------------------------------------------------------------------
@@ -24,6 +24,7 @@ Rc2   c2    code2 1k
 .param range=0
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
+.csparam range_param={range}
 
 XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 
@@ -31,18 +32,23 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 * Full-scale check and linearity
 * ------------------------------------------------------------------------------
 * The code-7 current is printed first and always. Nothing follows unless it is
-* 40 uA within 2 %, and the deck still ends normally.
+* the range's full scale, 40 uA / (1 + range), within 2 %, and the deck still
+* ends normally.
 *
-* An LSB is 5 uA against the ideal and (I7 - I0)/7 against the end points, and
-* every percentage is of the ideal 40 uA full scale. Each worst is the value of
-* largest magnitude, with its sign.
+* An LSB is the range's unit, 5 uA / (1 + range), against the ideal and
+* (I7 - I0)/7 against the end points, and every percentage is of the range's
+* ideal full scale. Each worst is the value of largest magnitude, with its sign.
 .control
 op
 let iout_ua = -i(Vout)*1e6
 echo "iout_ua = $&iout_ua"
+let unit_ua = 5/(1 + range_param)
+let full_ua = 8*unit_ua
 
-if abs(iout_ua/40 - 1) lt 0.02
+if abs(iout_ua/full_ua - 1) lt 0.02
   dc Vsel 0 7 1
+  let unit_ua = 5/(1 + range_param)
+  let full_ua = 8*unit_ua
   let code = v(sel)
   let icode_ua = -i(Vout)*1e6
   let k = 0
@@ -53,16 +59,16 @@ if abs(iout_ua/40 - 1) lt 0.02
     let k = k + 1
   end
 
-  * against 5 uA x (code + 1)
-  let inl = icode_ua/5 - (code + 1)
+  * against the range's unit x (code + 1)
+  let inl = icode_ua/unit_ua - (code + 1)
   let inl_lsb = vecmax(inl)*(vecmax(inl) ge -vecmin(inl)) + vecmin(inl)*(vecmax(inl) lt -vecmin(inl))
-  let inl_pct = inl_lsb*5/40*100
+  let inl_pct = inl_lsb*unit_ua/full_ua*100
 
   * against the line through codes 0 and 7
   let lsb_ua = (icode_ua[7] - icode_ua[0])/7
   let inl_end = (icode_ua - icode_ua[0])/lsb_ua - code
   let inl_end_lsb = vecmax(inl_end)*(vecmax(inl_end) ge -vecmin(inl_end)) + vecmin(inl_end)*(vecmax(inl_end) lt -vecmin(inl_end))
-  let inl_end_pct = inl_end_lsb*lsb_ua/40*100
+  let inl_end_pct = inl_end_lsb*lsb_ua/full_ua*100
 
   * steps between neighbouring codes
   let dnl = (icode_ua[1,7] - icode_ua[0,6])/lsb_ua - 1
@@ -74,7 +80,7 @@ if abs(iout_ua/40 - 1) lt 0.02
   echo "inl_end_pct = $&inl_end_pct"
   echo "dnl_lsb = $&dnl_lsb"
 else
-  echo "codes: code 7 carries $&iout_ua uA, not 40 uA within 2 %, so no linearity is printed"
+  echo "codes: code 7 carries $&iout_ua uA, not $&full_ua uA within 2 %, so no linearity is printed"
 end
 .endc
 .end

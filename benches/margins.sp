@@ -1,4 +1,4 @@
-TUSMI saturation margins and replica drain, schematic only
+TUSMI saturation margins, replica drain and range switches, schematic only
 * ------------------------------------------------------------------------------
 * margins.sp    Saturation margins and replica drain voltage
 * ------------------------------------------------------------------------------
@@ -21,6 +21,7 @@ Rc2   c2    code2 1k
 .param range=0
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
+.csparam range_param={range}
 
 XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 
@@ -67,12 +68,13 @@ foreach letter a b c d
   let index = index + 1
 end
 
-* array units, least of the sixteen fingers
+* array units, least of the fingers that conduct (range high stops eight)
 let unit_mv = 1e6
 foreach unit 0 1 2 3 4 5 6 7
   foreach finger 1 2
     let next = 1000*(v(xdut.xcore.xarr.a{$unit}) - v(xdut.xcore.xarr.s{$unit}{$finger}) - @m.xdut.xcore.xarr.xu{$unit}{$finger}.msky130_fd_pr__nfet_01v8[vdsat])
-    if next lt unit_mv
+    let current = @m.xdut.xcore.xarr.xw{$unit}{$finger}.msky130_fd_pr__nfet_01v8[id]
+    if next lt unit_mv and current gt 1u
       let unit_mv = next
     end
   end
@@ -100,5 +102,42 @@ echo "c1_mv = $&c1_mv"
 echo "m1_mv = $&m1_mv"
 echo "unit_mv = $&unit_mv"
 echo "bias_mv = $&bias_mv"
+
+* range switches: the largest closed resistance and the stopped fingers' leakage
+let switch_ohm = 0
+let stopped_na = 0
+foreach unit 0 1 2 3 4 5 6 7
+  foreach finger 1 2
+    let current = @m.xdut.xcore.xarr.xw{$unit}{$finger}.msky130_fd_pr__nfet_01v8[id]
+    let ohm = v(xdut.xcore.xarr.t{$unit}{$finger})/current
+    if abs(current) gt 1u and ohm gt switch_ohm
+      let switch_ohm = ohm
+    end
+  end
+end
+foreach stopped 01 12 21 32 42 51 61 72
+  let stopped_na = stopped_na + 1e9*abs(@m.xdut.xcore.xarr.xw{$stopped}.msky130_fd_pr__nfet_01v8[id])
+end
+let index = 1
+foreach letter 1 2 3 4
+  foreach finger 1 2
+    let ohm = v(xdut.xcore.xref.t{$letter}{$finger})/@m.xdut.xcore.xref.xw{$letter}{$finger}.msky130_fd_pr__nfet_01v8[id]
+    if ohm gt switch_ohm
+      let switch_ohm = ohm
+    end
+  end
+end
+foreach finger 1 2
+  let ohm = v(xdut.xcore.xmas.tm{$finger})/@m.xdut.xcore.xmas.xwm{$finger}.msky130_fd_pr__nfet_01v8[id]
+  if ohm gt switch_ohm
+    let switch_ohm = ohm
+  end
+end
+echo "switch_ohm = $&switch_ohm"
+
+* the stopped fingers carry their share with range low, so only range high gives a leakage
+if range_param gt 0.5
+  echo "stopped_leak_na = $&stopped_na"
+end
 .endc
 .end

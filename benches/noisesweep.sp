@@ -23,6 +23,7 @@ Rc2   c2    code2 1k
 .param range=0
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
+.csparam range_param={range}
 
 XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 
@@ -30,7 +31,8 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 * Full-scale check, spectrum and integrated noise
 * ------------------------------------------------------------------------------
 * The current is printed first and always. Nothing follows unless code 7
-* carries 40 uA within 2 %, and the deck still ends normally.
+* carries the range's full scale, 40 uA / (1 + range), within 2 %, and the deck
+* still ends normally.
 *
 * ngspice integrates the noise over its own sweep, so the band from 10 Hz to
 * 100 kHz has a second run of its own.
@@ -38,8 +40,9 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 op
 let iout_ua = -i(Vout)*1e6
 echo "iout_ua = $&iout_ua"
+let full_ua = 40/(1 + range_param)
 
-if abs(iout_ua/40 - 1) lt 0.02
+if abs(iout_ua/full_ua - 1) lt 0.02
   * 10 Hz to 10 MHz
   noise v(sense) Vout dec 20 10 10meg
   let in_rms_10m_na = onoise_total*1e9
@@ -55,7 +58,7 @@ if abs(iout_ua/40 - 1) lt 0.02
   let in_rms_na = onoise_total*1e9
   echo "in_rms_na = $&in_rms_na"
 else
-  echo "noisesweep: code 7 carries $&iout_ua uA, not 40 uA within 2 %, so no noise is printed"
+  echo "noisesweep: code 7 carries $&iout_ua uA, not $&full_ua uA within 2 %, so no noise is printed"
 end
 .endc
 .end

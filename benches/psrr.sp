@@ -7,13 +7,16 @@ TUSMI supply rejection and supply current, code 7, out at 1.0 V
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-* Only Vdd carries the ripple. The reference source with its 20 MOhm shunt and
-* the code pins hang on quiet supplies of their own, so the figure is the
-* sink's own rejection and leaves out whatever a reference fed from vdd adds.
+* Only Vdd carries the ripple. The reference source and the code pins hang on
+* quiet supplies of their own. The 20 MOhm shunt is first on the quiet supply,
+* which gives the sink's own rejection, and then on vdd, as for a reference
+* built on the chip's supply. Both resistors stay in the netlist, and the one
+* out of use is set to 1e15 Ohm by alter, so the DC point is the same.
 Vdd   vdd   0     dc {vdd} ac 1
 Vrs   rs    0     {vdd}
 Iref  rs    iref  20u
 Rsh   rs    iref  20Meg
+Rshv  vdd   iref  1e15
 Vout  out   0     1.0
 Vc0   c0    0     {vdd}
 Rc0   c0    code0 1k
@@ -64,6 +67,25 @@ if abs(iout_ua/40 - 1) lt 0.02
   set wr_singlescale
   set wr_vecnames
   wrdata psrr.txt psrr_nav psrr_deg
+
+  * shunt on the rippling supply
+  alter Rsh = 1e15
+  alter Rshv = 20Meg
+  ac dec 20 10 10meg
+  let shunt_nav = abs(i(Vout))*1e9
+  let at100 = abs(real(frequency)/100 - 1) lt 1e-6
+  let at10k = abs(real(frequency)/10k - 1) lt 1e-6
+  let at100k = abs(real(frequency)/100k - 1) lt 1e-6
+  let at1m = abs(real(frequency)/1meg - 1) lt 1e-6
+  let psrr_shunt_100_nav = mean(shunt_nav*at100)/mean(at100)
+  let psrr_shunt_10k_nav = mean(shunt_nav*at10k)/mean(at10k)
+  let psrr_shunt_100k_nav = mean(shunt_nav*at100k)/mean(at100k)
+  let psrr_shunt_1m_nav = mean(shunt_nav*at1m)/mean(at1m)
+  echo "psrr_shunt_100_nav = $&psrr_shunt_100_nav"
+  echo "psrr_shunt_10k_nav = $&psrr_shunt_10k_nav"
+  echo "psrr_shunt_100k_nav = $&psrr_shunt_100k_nav"
+  echo "psrr_shunt_1m_nav = $&psrr_shunt_1m_nav"
+  wrdata psrr_shunt.txt shunt_nav
 else
   echo "psrr: code 7 carries $&iout_ua uA, not 40 uA within 2 %, so no rejection is printed"
 end

@@ -8,10 +8,10 @@
 
 * wiring between the cells, the macro's extraction less its cells' own (make wires)
 .subckt tusmi_wiring iref y g cg vss
-CWI   iref vss 37.3f
-CWY   y    vss 24.0f
-CWG   g    vss 98.9f
-CWC   cg   vss 8.4f
+CWI   iref vss 37.9f
+CWY   y    vss 24.3f
+CWG   g    vss 99.2f
+CWC   cg   vss 8.7f
 .ends tusmi_wiring
 
 .subckt tusmi iref out code0 code1 code2 range vdd vss

@@ -60,23 +60,23 @@ XRS62 s62 t62 vss sky130_fd_pr__res_high_po_0p69 l=112
 XRS71 s71 t71 vss sky130_fd_pr__res_high_po_0p69 l=112
 XRS72 s72 t72 vss sky130_fd_pr__res_high_po_0p69 l=112
 
-* range switches, one under each finger; nr opens one finger of every unit
-XW01  t01 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 $ 4/0.15, under 270 Ohm at ss_cold, 0.5 % of Rs
-XW02  t02 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 $ held on, the same drop as an open-able one
-XW11  t11 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW12  t12 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW21  t21 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW22  t22 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW31  t31 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW32  t32 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW41  t41 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW42  t42 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW51  t51 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW52  t52 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW61  t61 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW62  t62 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW71  t71 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW72  t72 nr  vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* range switches, one under each finger, nr low stops one finger of every unit
+XW01  t01 nr  vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 95 Ohm at ss_cold, wide so that vdd ripple on its gate moves the finger little
+XW02  t02 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ held on, the same drop as an open-able one
+XW11  t11 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW12  t12 nr  vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW21  t21 nr  vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW22  t22 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW31  t31 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW32  t32 nr  vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW41  t41 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW42  t42 nr  vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW51  t51 nr  vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW52  t52 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW61  t61 nr  vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW62  t62 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW71  t71 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW72  t72 nr  vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * cascodes
 XK0   d0  cg  a0  vss sky130_fd_pr__nfet_01v8_lvt w=8   l=1   nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16 $ LVT, so it stays saturated down to a 0.45 V output

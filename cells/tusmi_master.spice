@@ -9,6 +9,6 @@ XM21  y   y   sm1 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2
 XM22  y   y   sm2 vss sky130_fd_pr__nfet_01v8     w=8   l=6   nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 XRM1  sm1 tm1 vss sky130_fd_pr__res_high_po_0p69 l=112 $ M2's share of the matched source resistors
 XRM2  sm2 tm2 vss sky130_fd_pr__res_high_po_0p69 l=112
-XWM1  tm1 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 $ held on, as under every finger
-XWM2  tm2 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XWM1  tm1 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ held on, as under every finger
+XWM2  tm2 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 .ends tusmi_master

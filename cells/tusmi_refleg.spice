@@ -34,14 +34,14 @@ XR41  s41 t41 vss sky130_fd_pr__res_high_po_0p69 l=112
 XR42  s42 t42 vss sky130_fd_pr__res_high_po_0p69 l=112
 
 * switches held on, matched with the array's range switches
-XW11  t11 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58 $ the array's 4/0.15, so every finger sees the same series resistance
-XW12  t12 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW21  t21 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW22  t22 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW31  t31 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW32  t32 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW41  t41 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XW42  t42 vdd vss vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XW11  t11 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ the array's switch, so every finger sees the same series resistance
+XW12  t12 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW21  t21 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW22  t22 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW31  t31 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW32  t32 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW41  t41 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XW42  t42 vdd vss vss sky130_fd_pr__nfet_01v8     w=8   l=0.15 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * loop compensation
 XCC1  x   vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ Cc, 4 x 2.47 pF at tt; half of it missed the 55 deg row at ss_cold_lowrc (52.8 deg, first core)

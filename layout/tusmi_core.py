@@ -13,6 +13,8 @@ UNIT_L         = 6.0                             # unit finger length
 RES_L          = 112.0                           # source resistor of one finger
 M3_W           = 2.5                             # native M3, narrow for the no-reference case
 RES_BARS       = 5                               # straight bars in series, odd
+SWITCH_W       = 8.0                             # range switch, wide for supply rejection
+SWITCH_L       = 0.15
 
 # ------------------------------------------------------------------------------
 # Units and their places
@@ -42,6 +44,11 @@ COLUMNS = {
      1: "U6",  2: "M1C",  3: "U3",  4: "U0",  5: "M1D",  6: "U7",
 }
 DUMMY_COLUMN = 7
+
+# The finger of each array unit that the low range stops (1 upper, 2 lower).
+# Every group of two or more units stops half its fingers in each row.
+STOPPED   = {"U0": 1, "U1": 2, "U2": 1, "U3": 2, "U4": 2, "U5": 1, "U6": 1, "U7": 2}
+STOP_GATE = "nr"
 
 
 def sources(unit):
@@ -79,7 +86,10 @@ BAR            = round(RES_L / RES_BARS / 0.005) * 0.005
 BAR_PITCH      = PITCH / RES_BARS
 RES_Y          = TAP_Y + 1.4                     # bottom of the bars' poly
 RES_TOP        = RES_Y + BAR + 2 * HEAD
-RING_Y         = RES_TOP + 0.8
+SWITCH_Y       = RES_TOP + 0.6                   # range switches, nsdm clear of rpm
+SWITCH_X       = -SWITCH_W / 2                   # drain row spans every bar head
+SWITCH_TRACKS  = {STOP_GATE: SWITCH_Y + 1.65, "vdd": SWITCH_Y + 2.25}
+RING_Y         = SWITCH_Y + 2.85
 VDD_Y          = RING_Y + 1.6
 
 ROW_LEFT       = -DUMMY_COLUMN * PITCH - HALF - 0.505
@@ -106,7 +116,7 @@ TG_P           = TG_N + 5.4                      # transmission-gate pfets
 PFET_BUS_X     = TG_P + 5.3
 DRIVER_P       = PFET_BUS_X + 3.5                # driver pfets
 DRIVER_N       = DRIVER_P + 3.0                  # driver nfets
-DRIVER_Y       = -5.6                            # D0, E0, D1, E1, D2, E2 upwards
+DRIVER_Y       = -5.6                            # D0, E0, D1, E1, D2, E2, DR, ER upwards
 
 SLICES   = {0: 17.6, 1: 14.4, 2: 11.2, 3: 8.0, 4: -9.5, 5: -12.7, 6: -15.9, 7: -19.1}
 TG_GATES = {0: ("vdd", "vss"), 1: ("p0", "n0"), 2: ("p1", "n1"), 3: ("p1", "n1"),
@@ -121,6 +131,7 @@ def gate_bus(side, first, start):
 
 NFET_BUS = gate_bus(0, "vdd", NFET_BUS_X)
 PFET_BUS = gate_bus(1, "vss", PFET_BUS_X)
+RANGE_X  = max(PFET_BUS.values()) + TRACK        # met3 riser to the range switches
 
 # ------------------------------------------------------------------------------
 # Cell edges and pins
@@ -203,10 +214,31 @@ def source_resistor(source_y, dummy):
         first, second = heads[i][end], heads[i + 1][end]
         rect("met1", first[0], first[1], second[2], first[3])
 
-    # first bar to the source row, last bar to the ring
-    lower, upper = heads[0][0], heads[-1][1]
+    # first bar to the source row
+    lower = heads[0][0]
     rect("met1", lower[0], source_y, lower[2], lower[1])
-    rect("met1", upper[0], upper[1], upper[2], RING_Y + 0.3)
+
+
+def range_switch(gate):
+    """The range switch over a finger's resistor, drain to the last bar's
+    upper head, source to the guard ring and gate to its track. gate None
+    draws a dummy with every terminal on the ring."""
+    (drain, source), _ = fingers(SWITCH_X, SWITCH_X + SWITCH_W, SWITCH_Y, [SWITCH_L], left=0.5)
+    for band in (drain, source):
+        cuts("mcon", band[0] + 0.05, band[1] + 0.08, band[2] - 0.05, band[3] - 0.08, 0.17, 0.19)
+        rect("met1", *band)
+    last_bar = (RES_BARS - 1) / 2 * BAR_PITCH
+    rect("met1", last_bar - 0.295, RES_TOP - 0.1, last_bar + 0.295, drain[3])
+    rect("met1", source[0], source[1], source[2], RING_Y + 0.3)
+
+    gate_x, gate_y = SWITCH_X - 0.335, SWITCH_Y + SD + SWITCH_L / 2
+    poly_contact(gate_x, gate_y)
+    mcon(gate_x, gate_y)
+    if gate is None:
+        vwire("met1", gate_x, gate_y, RING_Y + 0.3)
+        return
+    vwire("met1", gate_x, gate_y, SWITCH_TRACKS[gate])
+    via(gate_x, SWITCH_TRACKS[gate])
 
 
 # ------------------------------------------------------------------------------
@@ -225,9 +257,9 @@ def cascode_tracks():
 
 
 def column_half(column, side, unit):
-    """A unit's finger, its cascode's finger and the finger's source resistor,
-    drawn up from the channel in a frame that is mirrored for the lower row.
-    unit None draws dummies."""
+    """A unit's finger, its cascode's finger, the finger's source resistor and
+    its range switch, drawn up from the channel in a frame that is mirrored
+    for the lower row. unit None draws dummies."""
     mirror_gate, drain, gate, cascode_drain = UNITS[unit] if unit else ("vss",) * 4
     lane_drain, lane_cascode = LANES[side]
 
@@ -244,6 +276,8 @@ def column_half(column, side, unit):
         cuts("mcon", unit_s[0] + 0.05, unit_s[1] + 0.08, unit_s[2] - 0.05, unit_s[3] - 0.08, 0.17, 0.19)
         rect("met1", GATE_X - 0.17 if unit is None else unit_s[0], unit_s[1], unit_s[2], unit_s[3])
         source_resistor(unit_s[1], unit is None)
+        finger = 1 if side > 0 else 2
+        range_switch(None if unit is None else STOP_GATE if STOPPED.get(unit) == finger else "vdd")
 
         if unit is None:
             # every terminal on the substrate strip
@@ -305,6 +339,7 @@ def matched_rows():
             tap(RING_LEFT, TAP_Y, RING_RIGHT, TAP_Y + 0.6, metal=False)
             rect("psdm", first_bar - 0.455, RES_Y - 0.11, -first_bar + 0.455, RES_TOP + 0.11)
             rect("rpm", first_bar - 0.635, RES_Y - 0.2, -first_bar + 0.635, RES_TOP + 0.2)
+            rect("nsdm", ROW_LEFT, SWITCH_Y - 0.125, ROW_RIGHT, SWITCH_Y + 2 * SD + SWITCH_L + 0.125)
     return lanes
 
 
@@ -441,9 +476,9 @@ def switches():
     hwire("met2", OUT_X, RIGHT_EDGE - PIN, OUT_Y)
     pin("met2", "out", RIGHT_EDGE - PIN, OUT_Y - PIN / 2, RIGHT_EDGE, OUT_Y + PIN / 2)
 
-    # bit drivers: code to n, n to p
-    inputs = ["code0", "n0", "code1", "n1", "code2", "n2"]
-    outputs = ["n0", "p0", "n1", "p1", "n2", "p2"]
+    # bit drivers and the range driver: pin to n, n to p
+    inputs = ["code0", "n0", "code1", "n1", "code2", "n2", "range", "nr"]
+    outputs = ["n0", "p0", "n1", "p1", "n2", "p2", "nr", "pr"]
     for row, (source, output) in enumerate(zip(inputs, outputs)):
         y0 = DRIVER_Y + 2.0 * row
         first = row % 2 == 0
@@ -457,9 +492,13 @@ def switches():
 
         mcon(DRIVER_P + 0.5, y0 + 0.9)
         via(DRIVER_P + 0.5, y0 + 0.9)
-        hwire("met2", DRIVER_P + 0.5, buses[output], y0 + 0.9)
-        via(buses[output], y0 + 0.9)
-        bus_ends.setdefault(output, []).append(y0 + 0.9)
+        if output in buses:
+            hwire("met2", DRIVER_P + 0.5, buses[output], y0 + 0.9)
+            via(buses[output], y0 + 0.9)
+            bus_ends.setdefault(output, []).append(y0 + 0.9)
+        elif output == STOP_GATE:
+            hwire("met2", DRIVER_P + 0.5, RANGE_X, y0 + 0.9)
+            via2(RANGE_X, y0 + 0.9)
 
         x = DRIVER_N + 1.335 if first else DRIVER_P - 0.335
         poly_contact(x, y0 + 0.575)
@@ -471,7 +510,7 @@ def switches():
             hwire("met1", x, DRIVER_P + 0.5, y0 - 1.1)
             vwire("met1", x, y0 - 1.1, y0 + 0.575)
 
-    top_row = DRIVER_Y + 10.0
+    top_row = DRIVER_Y + 2.0 * (len(inputs) - 1)
     rect("psdm", DRIVER_P - 0.125, DRIVER_Y - 0.125, DRIVER_P + 2.125, top_row + 1.275)
     rect("nsdm", DRIVER_N - 0.125, DRIVER_Y - 0.125, DRIVER_N + 1.125, top_row + 1.275)
 
@@ -481,12 +520,13 @@ def switches():
     tap(TG_P, well_top - 1.1, DRIVER_P + 2.0, well_top - 0.6, "n")
     tap(max(PFET_BUS.values()) + 0.7, DRIVER_Y - 1.8, DRIVER_P + 2.0, DRIVER_Y - 1.3, "n")
     tap(DRIVER_N - 0.2, DRIVER_Y - 1.8, DRIVER_N + 1.2, DRIVER_Y - 1.3, "p")
+    tap(DRIVER_N - 0.2, top_row + 1.9, DRIVER_N + 1.2, top_row + 2.4, "p")
     tap(RING_RIGHT + 0.6, -RING_Y - 0.6, DRIVER_N + 1.5, -RING_Y)
 
-    # supply rails
-    vwire("met1", DRIVER_P + 1.4, DRIVER_Y - 1.55, VDD_Y)
+    # supply rails, vdd down to the lower range switches' track
+    vwire("met1", DRIVER_P + 1.4, -SWITCH_TRACKS["vdd"], VDD_Y)
     via(DRIVER_P + 1.4, VDD_Y)
-    vwire("met1", DRIVER_N + 0.5, -RING_Y - 0.3, top_row + 0.25)
+    vwire("met1", DRIVER_N + 0.5, -RING_Y - 0.3, top_row + 2.15)
 
     # gate buses
     for net, ends in bus_ends.items():
@@ -497,6 +537,18 @@ def switches():
     vwire("met1", NFET_BUS["vdd"], max(bus_ends["vdd"]), VDD_Y)
     via(NFET_BUS["vdd"], VDD_Y)
     vwire("met1", PFET_BUS["vss"], -RING_Y - 0.3, max(bus_ends["vss"]))
+
+    # range switch gate tracks and their riser
+    for side in (1, -1):
+        for net, y in SWITCH_TRACKS.items():
+            end = RANGE_X if net == STOP_GATE else DRIVER_P + 1.4
+            hwire("met2", ROW_LEFT, end, side * y)
+            if net == STOP_GATE:
+                via2(end, side * y)
+                inner_label("met2", net, ROW_LEFT, side * y)
+            else:
+                via(end, side * y)
+    vwire("met3", RANGE_X, -SWITCH_TRACKS[STOP_GATE], SWITCH_TRACKS[STOP_GATE], 0.5)
 
 
 # ------------------------------------------------------------------------------

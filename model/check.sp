@@ -1,6 +1,6 @@
-TUSMI behavioural model check, DC, output noise and code step at 27 C
+TUSMI behavioural model check, DC, output noise, code step and range at 27 C
 * ------------------------------------------------------------------------------
-* check.sp    Behavioural model DC, noise and code-step check
+* check.sp    Behavioural model DC, noise, code-step and range check
 * ------------------------------------------------------------------------------
 * Run it from the project root with ngspice -b model/check.sp, after make model.
 
@@ -16,8 +16,9 @@ H1    sense 0     Vout 1
 Vc0   code0 0     dc 1.8 pwl(0 1.8 10u 1.8 10.001u 0)
 Vc1   code1 0     dc 1.8 pwl(0 1.8 10u 1.8 10.001u 0)
 Vc2   code2 0     dc 1.8 pwl(0 1.8 10u 1.8 10.001u 0)
+Vrg   range 0     dc 0
 
-NDUT  iref out code0 code1 code2 vdd 0 tusmi_model
+NDUT  iref out code0 code1 code2 range vdd 0 tusmi_model
 
 .model tusmi_model tusmi
 + iu  = 5e-6     iref_nom = 20e-6   go  = 2e-4    vk  = 0.08   mk = 2.0
@@ -27,6 +28,9 @@ NDUT  iref out code0 code1 code2 vdd 0 tusmi_model
 + sws = 0.4e-23  kfs      = 1e-19   afs = 0.8
 + svw = 1e-15    svf      = 1e-11   afv = 1.0
 + idd = 11e-6    vsmooth  = 0.02
++ iu_low  = 2.5e-6   gmu_low  = 25e-6
++ sw_low  = 0.95e-23 kf_low   = 1.2e-19  af_low  = 0.9
++ sws_low = 0.1e-23  kfs_low  = 0.3e-19  afs_low = 0.7
 
 .temp 27
 
@@ -59,6 +63,14 @@ let afv    = @tusmi_model[afv]
 let qu     = @tusmi_model[qu]
 let idd    = @tusmi_model[idd]
 let vx     = @tusmi_model[vx]
+let iu_low  = @tusmi_model[iu_low]
+let gmu_low = @tusmi_model[gmu_low]
+let sw_low  = @tusmi_model[sw_low]
+let kf_low  = @tusmi_model[kf_low]
+let af_low  = @tusmi_model[af_low]
+let sws_low = @tusmi_model[sws_low]
+let kfs_low = @tusmi_model[kfs_low]
+let afs_low = @tusmi_model[afs_low]
 let fourkt = 4*1.380649e-23*(27 + 273.15)
 
 * failing defaults
@@ -81,6 +93,10 @@ let err0_db      = 1e9
 let array_ratio  = 1e9
 let shared_ratio = 1e9
 let gate_error   = 1e9
+let iout_low_ua  = 1e9
+let low_ratio    = 1e9
+let scale_low    = 1e9
+let err_low_db   = 1e9
 
 * operating point, code 7
 op
@@ -253,6 +269,54 @@ if abs(shared_ratio*64 - 1) > 1e-3
 end
 if gate_error > 1e-3
   echo "check: gate-line noise does not scale by 1/64 through the code-0 filter"
+  let fails = fails + 1
+end
+
+* code 7, range high
+* The low range's own iu_low and gmu_low hold another ratio than iu and gmu,
+* so a reference sweep shows which pair scales the gate-line deviation.
+alter Vc0 dc 1.8
+alter Vc1 dc 1.8
+alter Vc2 dc 1.8
+alter Vrg dc 1.8
+op
+let iout_low_ua = -i(Vout)*1e6
+let low_ratio   = iout_low_ua/iout_c7_ua
+echo "iout_low_ua = $&iout_low_ua"
+echo "low_ratio = $&low_ratio"
+if abs(iout_low_ua/(8*iu_low*1e6) - 1) > 1e-3
+  echo "check: code 7 current with range high is off"
+  let fails = fails + 1
+end
+
+dc Iref 10u 30u 10u
+let iout = -i(Vout)
+let scale_low = iout[0]/iout[1]
+echo "scale_low_10u = $&scale_low"
+if abs(scale_low/0.5 - 1) > 1e-3
+  echo "check: range high does not track a 10 uA reference"
+  let fails = fails + 1
+end
+
+noise v(sense) Vout lin 2 1k 100k 1
+setplot previous
+let freq = real(frequency)
+let slow = onoise_spectrum^2
+let lowpass7 = 1 + (2*pi*freq*rf*cg)^2
+let handlow = sw_low + kf_low/freq^af_low + sws_low + kfs_low/freq^afs_low
+let handlow = handlow + (8*gmu_low)^2*(svw + svf/freq^afv + fourkt*rf)/lowpass7
+let inlow_1k = sqrt(slow[0])*1e12
+let inlow_100k = sqrt(slow[1])*1e12
+let handlow_1k = sqrt(handlow[0])*1e12
+let handlow_100k = sqrt(handlow[1])*1e12
+let err_low_db = vecmax(abs(10*log10(slow/handlow)))
+echo "inlow_1k_pa = $&inlow_1k"
+echo "inlow_1k_hand_pa = $&handlow_1k"
+echo "inlow_100k_pa = $&inlow_100k"
+echo "inlow_100k_hand_pa = $&handlow_100k"
+echo "noiselow_err_db = $&err_low_db"
+if err_low_db > 0.1
+  echo "check: code 7 noise with range high misses the hand formula"
   let fails = fails + 1
 end
 

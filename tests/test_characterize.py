@@ -15,16 +15,21 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT/"tests/cases"
 INCLUDE = ".include benches/tusmi_wired.spice\n"
+RANGE = ".param range=0\n"
 FIGURE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$")
 
 
 class Run:
     """One run of a bench's deck on a case: exit status, figures, output and folder."""
 
-    def __init__(self, bench, case):
+    def __init__(self, bench, case, range_high=False):
         text = (ROOT/"benches"/f"{bench}.sp").read_text()
         if text.count(INCLUDE) != 1:
             raise AssertionError(f"{bench}.sp does not include benches/tusmi_wired.spice once")
+        if text.count(RANGE) != 1:
+            raise AssertionError(f"{bench}.sp does not set range once")
+        if range_high:
+            text = text.replace(RANGE, ".param range=1\n")
         title, rest = text.split("\n", 1)
         rest = rest.replace(INCLUDE, ".param vdd=1.8\n" + (CASES/case).read_text())
         self.folder = Path(tempfile.mkdtemp())
@@ -48,8 +53,8 @@ class Run:
 
 class BenchCase(unittest.TestCase):
 
-    def run_ok(self, bench, case):
-        run = Run(bench, case)
+    def run_ok(self, bench, case, range_high=False):
+        run = Run(bench, case, range_high)
         self.addCleanup(shutil.rmtree, run.folder)
         self.assertEqual(run.code, 0, run.out)
         return run
@@ -93,6 +98,14 @@ class Psrr(BenchCase):
         # the ripple leads through the high-pass, 45 deg at its corner
         corner = np.argmin(abs(data[:, 0] - 10e3))
         self.assertAlmostEqual(data[corner, 2], 45.0, delta=0.1)
+
+    def test_shunt_on_the_rippling_supply(self):
+        run = self.run_ok("psrr", "psrr_mirror.spice")
+        self.assert_figures(run.figures, {
+            "iout_ua": 40.09, "psrr_shunt_100_nav": 99.776, "psrr_shunt_10k_nav": 99.776,
+            "psrr_shunt_100k_nav": 99.776, "psrr_shunt_1m_nav": 99.776})
+        for decade in ("100", "10k", "100k", "1m"):
+            self.assertLess(run.figures[f"psrr_{decade}_nav"], 1e-3)
 
     def test_dead_sink_gives_no_rejection(self):
         self.assert_voided("psrr")
@@ -174,6 +187,18 @@ class Codes(BenchCase):
             "inl_lsb": 0.06, "inl_pct": 0.75, "inl_end_lsb": -0.038352,
             "inl_end_pct": -0.48214, "dnl_lsb": -0.075284})
 
+    def test_low_range(self):
+        run = self.run_ok("codes", "codes_half.spice", range_high=True)
+        self.assertAlmostEqual(run.figures["i_code7_ua"], 20.10, places=4)
+        self.assert_figures(run.figures, {
+            "inl_lsb": 0.06, "inl_pct": 0.75, "inl_end_lsb": -0.038352,
+            "inl_end_pct": -0.48214, "dnl_lsb": -0.075284})
+
+    def test_full_current_is_dead_in_the_low_range(self):
+        run = self.run_ok("codes", "codes_high.spice", range_high=True)
+        self.assertEqual(list(run.figures), ["iout_ua"])
+        self.assertIn("not 20 uA within 2 %", run.out)
+
     def test_dead_sink_gives_no_linearity(self):
         self.assert_voided("codes")
 
@@ -218,6 +243,15 @@ class Noisesweep(BenchCase):
         self.assertEqual(header, ["frequency", "in_pa"])
         self.assertEqual((data[0, 0], len(data)), (10.0, 121))
         np.testing.assert_allclose(data[:, 1], 0.81427, rtol=1e-3)
+
+    def test_low_range(self):
+        run = self.run_ok("noisesweep", "noise_half.spice", range_high=True)
+        self.assert_figures(run.figures, {"iout_ua": 20.0, "in_rms_na": 0.18207})
+
+    def test_full_current_is_dead_in_the_low_range(self):
+        run = self.run_ok("noisesweep", "noise_known.spice", range_high=True)
+        self.assertEqual(list(run.figures), ["iout_ua"])
+        self.assertIn("not 20 uA within 2 %", run.out)
 
     def test_dead_sink_gives_no_noise(self):
         self.assert_voided("noisesweep")

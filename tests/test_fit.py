@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT/"tests/cases"
 sys.path.insert(0, str(ROOT/"benches/model"))
 
-from fit import (FitError, density_at, error_db, knee, noise_fit,  # noqa: E402
-                 output_fit, pole_fit, read_wrdata, shared_noise_fit, slope,
-                 step_charge, step_error, value_at)
+from fit import (FitError, array_unit, density_at, error_db, knee,  # noqa: E402
+                 noise_fit, output_fit, pole_fit, read_wrdata, settling_time,
+                 shared_noise_fit, slope, step_charge, step_error, value_at)
 
 
 # ------------------------------------------------------------------------------
@@ -120,6 +120,42 @@ class OutputFit(unittest.TestCase):
         v, i = self.sweep()
         with self.assertRaises(FitError):
             output_fit(v[v < 0.9], i[v < 0.9])
+
+
+class ArrayUnit(unittest.TestCase):
+
+    step = np.linspace(-1e-3, 1e-3, 5)
+
+    def test_known_low_range_unit(self):
+        iu, gmu = array_unit(self.step, 8*(2.5e-6 + 10.4e-6*self.step))
+        self.assertAlmostEqual(iu/2.5e-6, 1, delta=1e-6)
+        self.assertAlmostEqual(gmu/10.4e-6, 1, delta=1e-6)
+
+    def test_units_divide_current_and_gm(self):
+        iu, gmu = array_unit(self.step, 8*(2.5e-6 + 10.4e-6*self.step), units=4)
+        self.assertAlmostEqual(iu/5e-6, 1, delta=1e-6)
+        self.assertAlmostEqual(gmu/20.8e-6, 1, delta=1e-6)
+
+    def test_current_at_zero_step_not_the_mean(self):
+        step = np.array([0, 0.5e-3, 1e-3, 1.5e-3, 2e-3])
+        iu, _ = array_unit(step, 8*(2.5e-6 + 10.4e-6*step))
+        self.assertAlmostEqual(iu/2.5e-6, 1, delta=1e-6)
+
+    def test_falling_current_fails(self):
+        with self.assertRaises(FitError):
+            array_unit(self.step, 8*(2.5e-6 - 10.4e-6*self.step))
+
+    def test_dead_array_fails(self):
+        with self.assertRaises(FitError):
+            array_unit(self.step, 1e-6*self.step)
+
+    def test_sweep_without_operating_point_fails(self):
+        with self.assertRaises(FitError):
+            array_unit(self.step + 2e-3, 8*(2.5e-6 + 10.4e-6*self.step))
+
+    def test_no_units_fails(self):
+        with self.assertRaises(FitError):
+            array_unit(self.step, 8*(2.5e-6 + 10.4e-6*self.step), units=0)
 
 
 # ------------------------------------------------------------------------------
@@ -252,6 +288,12 @@ class StepError(unittest.TestCase):
         self.assertAlmostEqual(step_error(model, transistors, 40e-6), 1.0, places=6)
         self.assertAlmostEqual(step_error(model[::-1], transistors[::-1], 40e-6), 1.0, places=6)
 
+    def test_worst_at_one_time_constant(self):
+        model = [42.46e-6, 41.92e-6, 40.60e-6]
+        transistors = [42.46e-6, 41.91e-6, 40.96e-6]
+        self.assertAlmostEqual(step_error(model, transistors, 40e-6), 0.9, places=6)
+        self.assertAlmostEqual(step_error(model[::-1], transistors[::-1], 40e-6), 0.9, places=6)
+
     def test_model_low_or_high_alike(self):
         self.assertAlmostEqual(step_error([41.8e-6], [42.2e-6], 40e-6), 1.0, places=6)
         self.assertAlmostEqual(step_error([42.2e-6], [41.8e-6], 40e-6), 1.0, places=6)
@@ -270,6 +312,78 @@ class StepError(unittest.TestCase):
             step_error([float("nan")], [42.0e-6], 40e-6)
         with self.assertRaises(FitError):
             step_error([42.4e-6], [42.0e-6], 0.0)
+
+
+class SettlingTime(unittest.TestCase):
+
+    t_edge = 10e-6
+    final = 40e-6
+
+    def edge(self, kick, tau=350e-6, final=None, end=2.51e-3):
+        final = self.final if final is None else final
+        t = np.linspace(0, end, 25101)
+        after = t >= self.t_edge
+        decay = np.exp(-np.maximum(t - self.t_edge, 0)/tau)
+        return t, np.where(after, final*(1 + kick*decay), final/8)
+
+    def test_known_decay_from_above(self):
+        t, i = self.edge(0.06)
+        settle = settling_time(t, i, self.t_edge, self.final)
+        self.assertAlmostEqual(settle/(350e-6*math.log(6)), 1, delta=1e-3)
+
+    def test_known_decay_from_below(self):
+        t, i = self.edge(-0.06)
+        settle = settling_time(t, i, self.t_edge, self.final)
+        self.assertAlmostEqual(settle/(350e-6*math.log(6)), 1, delta=1e-3)
+
+    def test_twice_the_time_constant(self):
+        t, i = self.edge(0.06, tau=700e-6)
+        settle = settling_time(t, i, self.t_edge, self.final)
+        self.assertAlmostEqual(settle/(700e-6*math.log(6)), 1, delta=1e-3)
+
+    def test_band_sets_the_time(self):
+        t, i = self.edge(0.06)
+        settle = settling_time(t, i, self.t_edge, self.final, band=0.02)
+        self.assertAlmostEqual(settle/(350e-6*math.log(3)), 1, delta=1e-3)
+
+    def test_sink_current_negative(self):
+        t, i = self.edge(0.06, final=-40e-6)
+        settle = settling_time(t, i, self.t_edge, -40e-6)
+        self.assertAlmostEqual(settle/(350e-6*math.log(6)), 1, delta=1e-3)
+
+    def test_unsettled_run_fails(self):
+        t, i = self.edge(0.06, tau=2e-3)
+        with self.assertRaises(FitError):
+            settling_time(t, i, self.t_edge, self.final)
+
+    def test_current_never_outside_fails(self):
+        t = np.linspace(0, 2.51e-3, 2511)
+        with self.assertRaises(FitError):
+            settling_time(t, np.full(t.size, self.final), self.t_edge, self.final)
+
+    def test_garbled_inputs_fail(self):
+        t, i = self.edge(0.06)
+        bad = i.copy()
+        bad[100] = float("nan")
+        cases = {"nan": (t, bad, self.t_edge, self.final),
+                 "short": (t, i[:-1], self.t_edge, self.final),
+                 "falling time": (t[::-1], i, self.t_edge, self.final),
+                 "edge after the run": (t, i, 3e-3, self.final),
+                 "no final current": (t, i, self.t_edge, 0.0)}
+        for case, args in cases.items():
+            with self.subTest(case=case):
+                with self.assertRaises(FitError):
+                    settling_time(*args)
+
+    def test_samples_from_a_file(self):
+        t, (i,) = read_wrdata(CASES/"step_settles.txt")
+        settle = settling_time(t, i, 10e-6, 40e-6)
+        self.assertAlmostEqual(settle, 420e-6, delta=1e-9)
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(FitError):
+            t, (i,) = read_wrdata(CASES/"step_garbled.txt")
+            settling_time(t, i, 10e-6, 40e-6)
 
 
 class ErrorDb(unittest.TestCase):

@@ -124,6 +124,24 @@ def output_fit(v, i, units=8, v_nominal=1.0, v_high=1.6, v_knee_max=0.6):
     return iu, go, float(vk), float(mk)
 
 
+def array_unit(step, current, units=8):
+    """Unit current and transconductance of an array from a sweep of G.
+
+    current is the array's output current with `units` units on, at the gate
+    steps `step` about G's operating point, so step 0 must lie in the sweep.
+    Returns (iu, gmu).
+    """
+    if units <= 0:
+        raise FitError("an array needs one or more units on")
+    iu = value_at(step, current, 0.0)/units
+    gmu = slope(step, current)/units
+    if iu <= 0:
+        raise FitError("the array carries no current at its operating point")
+    if gmu <= 0:
+        raise FitError("the array's current does not rise with its gate")
+    return iu, gmu
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
@@ -261,6 +279,38 @@ def step_error(model, transistors, full):
     if not (math.isfinite(full) and full > 0):
         raise FitError("the full-scale current must be positive")
     return float(np.max(np.abs(model - transistors))/full*100)
+
+
+def settling_time(time, current, t_edge, final, band=0.01):
+    """Time after t_edge from which current stays within band of final.
+
+    The crossing is interpolated between the last sample outside the band
+    and the next one. A current that never leaves the band after the edge,
+    or is still outside it at the end of the run, gives no settling time.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or time.shape != current.shape:
+        raise FitError("a settling time needs one current for each time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise FitError("a step sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("the time must rise")
+    if not (math.isfinite(final) and final != 0 and 0 < band < 1):
+        raise FitError("a settling time needs a final current and a band")
+    if not time[0] <= t_edge < time[-1]:
+        raise FitError(f"the edge at {t_edge} s lies outside the run")
+
+    deviation = (current - final)/abs(final)
+    outside = np.flatnonzero((time > t_edge) & (np.abs(deviation) > band))
+    if outside.size == 0:
+        raise FitError("the current never leaves the band after the edge")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise FitError("the current has not settled by the end of the run")
+    target = math.copysign(band, deviation[last])
+    share = (target - deviation[last])/(deviation[last + 1] - deviation[last])
+    return float(time[last] + share*(time[last + 1] - time[last]) - t_edge)
 
 
 def error_db(model, reference):

@@ -21,8 +21,11 @@ Vc1   c1    0     {vdd}
 Rc1   c1    code1 1k
 Vc2   c2    0     {vdd}
 Rc2   c2    code2 1k
+.param range=0
+Vrg   rg    0     {vdd*range}
+Rrg   rg    range 1k
 
-NDUT  iref out code0 code1 code2 vdd 0 tusmi_model
+NDUT  iref out code0 code1 code2 range vdd 0 tusmi_model
 
 * ------------------------------------------------------------------------------
 * Operating point, output sweep, output noise at codes 7 and 0

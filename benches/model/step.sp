@@ -4,7 +4,7 @@ TUSMI model parameters, code step 0 to 7 and back
 * ------------------------------------------------------------------------------
 * The model bench includes the device under test, either the transistor sink
 * or the fitted model, with the edge times tup and tdown, so both see the same
-* code edges. Both edges must lie 100 us or more before the run ends at 2.01 ms.
+* code edges. Both edges must lie 100 us or more before the run ends at 2.51 ms.
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -20,6 +20,9 @@ Vc2   c2    0     pwl(0 0 {tup} 0 {tup + 1n} {vdd} {tdown} {vdd} {tdown + 1n} 0)
 Rc0   c0    code0 1k
 Rc1   c1    code1 1k
 Rc2   c2    code2 1k
+.param range=0
+Vrg   rg    0     {vdd*range}
+Rrg   rg    range 1k
 
 * ------------------------------------------------------------------------------
 * Transient from the code-0 operating point
@@ -29,7 +32,7 @@ Rc2   c2    code2 1k
 .control
 option method=gear
 save i(Vout)
-tran 0.1u 2.01m 0 1u
+tran 0.1u 2.51m 0 1u
 let iout = -i(Vout)
 wrdata step_iout.txt iout
 .endc

@@ -40,8 +40,19 @@ MACRO box
     END
   END vss
   OBS
-      LAYER met2 ;
+      LAYER met1 ;
         RECT -10.000 -20.000 30.000 10.000 ;
+      LAYER met2 ;
+        RECT -10.000 -20.000 30.000 -5.280 ;
+        RECT -10.000 -3.720 30.000 10.000 ;
+        RECT -8.720 -5.280 30.000 -3.720 ;
+      LAYER met3 ;
+        RECT -10.000 -20.000 30.000 -0.400 ;
+        RECT -10.000 1.400 30.000 7.600 ;
+        RECT -10.000 -0.400 19.600 1.400 ;
+        RECT 22.400 -0.400 28.600 1.400 ;
+      LAYER met4 ;
+        RECT -10.000 -18.000 30.000 10.000 ;
   END
 END box
 END LIBRARY
