@@ -1,4 +1,4 @@
-TUSMI code step 0 to 7 and back, out at 1.0 V
+TUSMI code step 0 to 7 and back, and range step at code 7, out at 1.0 V
 * ------------------------------------------------------------------------------
 * codestep.sp    Code-step glitch and settling testbench
 * ------------------------------------------------------------------------------
@@ -7,11 +7,16 @@ TUSMI code step 0 to 7 and back, out at 1.0 V
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-* All three bits rise together at 10 us and fall together 3 ms later. The gate
-* line settles with the filter, about 0.5 ms to 1 % at tt, so each code is held
-* for 3 ms and its final value is the mean of the last 100 us.
-.param tup   = 10u
-.param tdown = 3.01m
+* All three bits rise together at 10 us. At code 7 the range pin rises 3 ms
+* later and falls 3 ms after that, and the bits fall together 3 ms after the
+* range is back at 0. The gate line settles with the filter, about 0.5 ms to 1 %
+* at tt, so each state is held for 3 ms and its final value is the mean of the
+* last 100 us. The range pin is stepped here, so the deck takes no range
+* parameter.
+.param tup         = 10u
+.param trange_up   = 3.01m
+.param trange_down = 6.01m
+.param tdown       = 9.01m
 
 Vdd   vdd   0     {vdd}
 Vrs   rs    0     {vdd}
@@ -24,8 +29,7 @@ Vc2   c2    0     pwl(0 0 {tup} 0 {tup + 1n} {vdd} {tdown} {vdd} {tdown + 1n} 0)
 Rc0   c0    code0 1k
 Rc1   c1    code1 1k
 Rc2   c2    code2 1k
-.param range=0
-Vrg   rg    0     {vdd*range}
+Vrg   rg    0     pwl(0 0 {trange_up} 0 {trange_up + 1n} {vdd} {trange_down} {vdd} {trange_down + 1n} 0)
 Rrg   rg    range 1k
 
 XDUT  iref out code0 code1 code2 range vdd 0 tusmi
@@ -35,13 +39,21 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 * the step after an edge: 10 ps through the spike (about 3 ns), then 0.25 ns
 * while the cascode gate line recovers (about 100 ns). A pulse needs a low time
 * of its own, because ngspice sets no breakpoint past the first period without.
-Vfu   fu    0     pulse(0 1 {tup}   10p   10p   10p   40p 125)
+Vfu   fu    0     pulse(0 1 {tup}         10p   10p   10p   40p 125)
 Rfu   fu    0     1Meg
-Vfd   fd    0     pulse(0 1 {tdown} 10p   10p   10p   40p 125)
+Vfr   fr    0     pulse(0 1 {trange_up}   10p   10p   10p   40p 125)
+Rfr   fr    0     1Meg
+Vff   ff    0     pulse(0 1 {trange_down} 10p   10p   10p   40p 125)
+Rff   ff    0     1Meg
+Vfd   fd    0     pulse(0 1 {tdown}       10p   10p   10p   40p 125)
 Rfd   fd    0     1Meg
-Vpu   pu    0     pulse(0 1 {tup}   0.25n 0.25n 0.25n 1n  100)
+Vpu   pu    0     pulse(0 1 {tup}         0.25n 0.25n 0.25n 1n  100)
 Rpu   pu    0     1Meg
-Vpd   pd    0     pulse(0 1 {tdown} 0.25n 0.25n 0.25n 1n  100)
+Vpr   pr    0     pulse(0 1 {trange_up}   0.25n 0.25n 0.25n 1n  100)
+Rpr   pr    0     1Meg
+Vpf   pf    0     pulse(0 1 {trange_down} 0.25n 0.25n 0.25n 1n  100)
+Rpf   pf    0     1Meg
+Vpd   pd    0     pulse(0 1 {tdown}       0.25n 0.25n 0.25n 1n  100)
 Rpd   pd    0     1Meg
 
 * ------------------------------------------------------------------------------
@@ -50,13 +62,15 @@ Rpd   pd    0     1Meg
 .control
 option method=gear
 save i(Vout)
-tran 1n 6.01m 0 1u
+tran 1n 12.01m 0 1u
 let iout = -i(Vout)
 
 * edge times, as the parameters above
 let t_up = 10u
-let t_down = 3.01m
-let t_stop = 6.01m
+let t_range_up = 3.01m
+let t_range_down = 6.01m
+let t_down = 9.01m
+let t_stop = 12.01m
 if time[length(time) - 1] < t_stop - 1n
   echo "codestep: transient stopped early"
   quit 1
@@ -67,12 +81,23 @@ set wr_vecnames
 wrdata codestep.txt iout
 
 let edge = 0
-while edge < 2
+while edge < 4
   if edge = 0
     set name = up
     let t_edge = t_up
+    let t_end = t_range_up
+  end
+  if edge = 1
+    set name = range_up
+    let t_edge = t_range_up
+    let t_end = t_range_down
+  end
+  if edge = 2
+    set name = range_down
+    let t_edge = t_range_down
     let t_end = t_down
-  else
+  end
+  if edge = 3
     set name = down
     let t_edge = t_down
     let t_end = t_stop

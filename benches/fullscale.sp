@@ -29,7 +29,10 @@ Vc1   c1    0     {vdd}
 Rc1   c1    code1 1k
 Vc2   c2    0     {vdd}
 Rc2   c2    code2 1k
+* The range's full scale is taken from the parameter, not from the pin, so a
+* fault in the pin's driver cannot move the target with the current.
 .param range=0
+.csparam fullscale_ua = {40/(1 + range)}
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
 
@@ -43,7 +46,7 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 .control
 op
 let iout = -i(Vout)
-let err_pct = (iout/40u - 1)*100
+let err_pct = (iout*1e6/fullscale_ua - 1)*100
 echo "err_pct = $&err_pct"
 
 * room at the reference pin

@@ -26,6 +26,7 @@ Rc0   c0    code0 1k
 Rc1   c1    code1 1k
 Rc2   c2    code2 1k
 .param range=0
+.csparam unit_ua = {5/(1 + range)}
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
 
@@ -35,7 +36,8 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 * Transient and each code's current
 * ------------------------------------------------------------------------------
 * Each current is the mean of the samples in the last 100 us of its slot, after
-* the gate line has settled from the code step.
+* the gate line has settled from the code step, and is held to
+* 5 uA x (code + 1) / (1 + range).
 .control
 * Gear integration, because the trapezoidal rule rang here and gave code 1 a
 * false 16 % error that a finer step only shrank.
@@ -60,7 +62,7 @@ while slot < 16
     quit 1
   end
   let icode = mean(iout*inside)/mean(inside)
-  let inom = 5u*(code + 1)
+  let inom = unit_ua*1e-6*(code + 1)
   let err = abs(icode/inom - 1)*100
   if err > code_err_pct
     let code_err_pct = err

@@ -22,6 +22,7 @@ Rc1   c1    code1 1k
 Vc2   c2    0     {vdd}
 Rc2   c2    code2 1k
 .param range=0
+.csparam fullscale_ua = {40/(1 + range)}
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
 
@@ -31,14 +32,15 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 * Full-scale check, then the off and unpowered currents
 * ------------------------------------------------------------------------------
 * The current is printed first and always. No leakage follows unless code 7
-* carries 40 uA within 2 %, because a dead sink also leaks little, and the deck
-* still ends normally so that a row on the current judges it.
+* carries the range's full scale, 40 uA / (1 + range), within 2 %, because a
+* dead sink also leaks little, and the deck still ends normally so that a row
+* on the current judges it.
 .control
 op
 let iout_ua = -i(Vout)*1e6
 echo "iout_ua = $&iout_ua"
 
-if abs(iout_ua/40 - 1) lt 0.02
+if abs(iout_ua/fullscale_ua - 1) lt 0.02
   * iref held at vss, code 7
   alter Rhold = 1m
   alter Vout dc = 1.6
@@ -70,7 +72,7 @@ if abs(iout_ua/40 - 1) lt 0.02
   let iout_unpowered_0v3_na = -i(Vout)*1e9
   echo "iout_unpowered_0v3_na = $&iout_unpowered_0v3_na"
 else
-  echo "leakage: code 7 carries $&iout_ua uA, not 40 uA within 2 %, so no leakage is printed"
+  echo "leakage: code 7 carries $&iout_ua uA, not $&fullscale_ua uA within 2 %, so no leakage is printed"
 end
 .endc
 .end

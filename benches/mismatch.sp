@@ -19,20 +19,21 @@ Rc1   c1    code1 1k
 Vc2   c2    0     {vdd}
 Rc2   c2    code2 1k
 .param range=0
+.csparam nominal_ratio = {2/(1 + range)}
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
 
 XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 
 * ------------------------------------------------------------------------------
-* Ratio against 2
+* Ratio against 2 / (1 + range)
 * ------------------------------------------------------------------------------
 * The shunt current is counted into the reference, so it does not count twice.
 .control
 op
 let iout = -i(Vout)
 let iin = 20u + (v(rs) - v(iref))/20Meg
-let ratio_err_pct = (iout/(2*iin) - 1)*100
+let ratio_err_pct = (iout/(nominal_ratio*iin) - 1)*100
 echo "ratio_err_pct = $&ratio_err_pct"
 .endc
 .end

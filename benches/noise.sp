@@ -32,6 +32,7 @@ Rc1   c1    code1 1k
 Vc2   c2    0     {vdd}
 Rc2   c2    code2 1k
 .param range=0
+.csparam fullscale_ua = {40/(1 + range)}
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
 
@@ -41,14 +42,16 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 * Full-scale check and noise at 1 kHz and 100 kHz
 * ------------------------------------------------------------------------------
 * The current is printed first and always. No density follows unless code 7
-* carries 40 uA within 2 %, because a starved or mis-coded sink also makes less
-* noise, and the deck still ends normally so that its current row judges it.
+* carries the range's full scale, 40 uA / (1 + range), within 2 %, because a
+* starved or mis-coded sink also makes less noise, and the deck still ends
+* normally so that its current row judges it. The full scale comes from the
+* parameter, not from the range pin, which a fault could move with the current.
 .control
 op
 let iout_ua = -i(Vout)*1e6
 echo "iout_ua = $&iout_ua"
 
-if abs(iout_ua/40 - 1) lt 0.02
+if abs(iout_ua/fullscale_ua - 1) lt 0.02
   noise v(sense) Vout lin 2 1k 100k 1
   setplot noise1
   let in_1k = onoise_spectrum[0]*1e12
@@ -56,7 +59,7 @@ if abs(iout_ua/40 - 1) lt 0.02
   echo "in_1k = $&in_1k"
   echo "in_100k = $&in_100k"
 else
-  echo "noise: code 7 carries $&iout_ua uA, not 40 uA within 2 %, so no density is printed"
+  echo "noise: code 7 carries $&iout_ua uA, not $&fullscale_ua uA within 2 %, so no density is printed"
 end
 .endc
 .end

@@ -7,10 +7,16 @@ TUSMI power-up, 10 us ramp of supply and reference, code 7
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-* The reference and the code bits come up with the supply.
+* The reference and the code bits come up with the supply. The reference is a
+* pfet mirror on its own supply, set by an ideal current into its diode, because
+* an ideal source at iref has no compliance and lifts X far above vdd while the
+* loop cannot yet take its current.
 Vdd   vdd   0     pwl(0 0 10u {vdd})
 Vrs   rs    0     pwl(0 0 10u {vdd})
-Iref  rs    iref  pwl(0 0 10u 20u)
+Iset  rd    0     pwl(0 0 10u 20u)
+* a long channel for output resistance, wide for a low V_SG
+XMRD  rd    rd    rs    rs    sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRO  iref  rd    rs    rs    sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Rsh   rs    iref  20Meg
 Vout  out   0     1.0
 Vc0   c0    0     pwl(0 0 10u {vdd})
@@ -20,6 +26,7 @@ Rc1   c1    code1 1k
 Vc2   c2    0     pwl(0 0 10u {vdd})
 Rc2   c2    code2 1k
 .param range=0
+.csparam fullscale_ua = {40/(1 + range)}
 Vrg   rg    0     {vdd*range}
 Rrg   rg    range 1k
 
@@ -28,13 +35,16 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 * ------------------------------------------------------------------------------
 * Settling time
 * ------------------------------------------------------------------------------
-* The final value, taken at 8 ms, is printed first and always. No settling time
-* follows unless it lies within 2 % of 40 uA, because a sink stuck at a lower
-* code settles as well, and unless it moves by less than 0.2 % over the last
-* 1 ms. The deck still ends normally so that its current row judges it.
+* The final value, taken at 8 ms, is printed first and always. Nothing follows
+* unless it lies within 2 % of the range's full scale, 40 uA / (1 + range),
+* because a sink stuck at a lower code settles as well. No settling time is
+* printed where X rises more than 0.3 V above vdd at any time, the absolute
+* maximum that the datasheet gives, or where the current moves by 0.2 % or more
+* over the last 1 ms. The deck still ends normally so that its current row
+* judges it.
 .control
 option method=gear
-save i(Vout)
+save i(Vout) v(iref) v(vdd)
 tran 1u 8m 0 5u
 let iout = -i(Vout)
 let n = length(iout)
@@ -42,10 +52,18 @@ let ifinal = iout[n-1]
 let ifinal_ua = ifinal*1e6
 echo "ifinal_ua = $&ifinal_ua"
 
-let alive = abs(ifinal_ua/40 - 1) lt 0.02
+let alive = abs(ifinal_ua/fullscale_ua - 1) lt 0.02
 if alive = 0
-  echo "powerup: $&ifinal_ua uA at 8 ms, not 40 uA within 2 %, so no settling time is printed"
+  echo "powerup: $&ifinal_ua uA at 8 ms, not $&fullscale_ua uA within 2 %, so nothing more is printed"
 else
+  * X over the run, and its rise above vdd
+  let vx_max_v = vecmax(v(iref))
+  let vx_min_v = vecmin(v(iref))
+  let vx_over_v = vecmax(v(iref) - v(vdd))
+  echo "vx_max_v = $&vx_max_v"
+  echo "vx_min_v = $&vx_min_v"
+  let held = vx_over_v le 0.3
+
   * late drift
   let late = time ge 7m
   let imin_late = vecmin(iout*late + ifinal*(1 - late))
@@ -54,9 +72,13 @@ else
   echo "drift_pct = $&drift_pct"
   let steady = drift_pct lt 0.2
 
+  if held = 0
+    echo "powerup: X rises $&vx_over_v V above vdd, more than 0.3 V, so no settling time is printed"
+  end
   if steady = 0
     echo "powerup: the current moves by $&drift_pct % over the last 1 ms, so no settling time is printed"
-  else
+  end
+  if held*steady = 1
     let outside = abs(iout/ifinal - 1) gt 0.01
     let tout = vecmax(time*outside)
     let k = 0

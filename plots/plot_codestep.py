@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
-# plot_codestep.py    Output current after code steps, from a codestep run
+# plot_codestep.py    Output current after code and range steps
 # ------------------------------------------------------------------------------
-"""Draws the PNG of the code-step response from one codestep run.
+"""Draws the PNG of the code-step and range-step response from one codestep run.
 
 The image is generated from the run folder given to
 `signoff sim benches/curves.toml codestep --out RUN`, and from nothing else.
@@ -16,8 +16,10 @@ import numpy as np
 from common import CORNERS, arguments, fail, plt, require, save, table
 
 EDGES = [                       # deck parameter, panel title, note position
-    ("tup",   "Code 0 to 7", (0.97, 0.70)),
-    ("tdown", "Code 7 to 0", (0.97, 0.97)),
+    ("tup",         "Code 0 to 7",          (0.97, 0.70)),
+    ("trange_up",   "Range 0 to 1, code 7", (0.97, 0.97)),
+    ("trange_down", "Range 1 to 0, code 7", (0.97, 0.70)),
+    ("tdown",       "Code 7 to 0",          (0.97, 0.97)),
 ]
 LIMITS = (0, 50)                # output current axis, uA
 BAND = "1 % of the final value, tt"
@@ -55,7 +57,8 @@ runs = {corner: load(run / "spec" / "codestep" / corner) for corner in CORNERS}
 # Time runs on a log scale from 0.1 ns after the edge, so the ns switching and
 # the filter's settling over hundreds of us share one axis.
 
-figure, panels = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100, sharey=True)
+figure, grid = plt.subplots(2, 2, figsize=(6.4, 6.4), dpi=100, sharey=True)
+panels = grid.flatten()
 
 for (name, title, place), axes in zip(EDGES, panels):
     peaks, dips = [], []
@@ -78,7 +81,6 @@ for (name, title, place), axes in zip(EDGES, panels):
     axes.set_xlim(1e-4, 3e3)
     axes.set_ylim(*LIMITS)
     axes.set_title(title)
-    axes.set_xlabel("Time after the edge (us)")
     axes.grid(True, which="major", color="0.85", linewidth=0.5)
 
     # off-scale extremes of the spike, written out
@@ -91,10 +93,13 @@ for (name, title, place), axes in zip(EDGES, panels):
         axes.text(*place, "Spike off scale:\n" + "\n".join(notes), transform=axes.transAxes,
                   ha="right", va="top", fontsize=7)
 
-panels[0].set_ylabel("Output current (uA)")
+for axes in grid[1]:
+    axes.set_xlabel("Time after the edge (us)")
+for axes in grid[:, 0]:
+    axes.set_ylabel("Output current (uA)")
 handles, labels = panels[0].get_legend_handles_labels()
 order = sorted(range(len(labels)), key=lambda index: labels[index] == BAND)
 panels[0].legend([handles[index] for index in order], [labels[index] for index in order],
                  loc="lower right", frameon=True, framealpha=0.9, fontsize=7)
-figure.suptitle("Output current after a code step, 1.0 V output, extracted core", fontsize=9)
+figure.suptitle("Output current after a code or range step, 1.0 V output, extracted core", fontsize=9)
 save(figure, "codestep", run, target)
