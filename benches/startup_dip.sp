@@ -19,8 +19,8 @@ Vdd   vdd   0     pwl(0 {vdd} {tdip} {vdd} {tdip + 1u} 1.2 {tdip + 11u} 1.2 {tdi
 Vrs   rs    0     pwl(0 {vdd} {tdip} {vdd} {tdip + 1u} 1.2 {tdip + 11u} 1.2 {tdip + 12u} {vdd})
 Iset  rd    0     20u
 * a long channel for output resistance, wide for a low V_SG
-XMRD  rd    rd    rs    rs    sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMRO  iref  rd    rs    rs    sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRD  rd    rd    rs    rs    sky130_fd_pr__pfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMRO  iref  rd    rs    rs    sky130_fd_pr__pfet_01v8 w=160 l=4 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 Rsh   rs    iref  20Meg
 Vout  out   0     1.0
 Vc0   c0    0     pwl(0 {vdd} {tdip} {vdd} {tdip + 1u} 1.2 {tdip + 11u} 1.2 {tdip + 12u} {vdd})
