@@ -51,6 +51,25 @@ class RunDeck(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.run_deck("divider", self.folder, [], ["absent.txt"], decks=CASES)
 
+    def test_parameter_is_set(self):
+        figures = bench.run_deck("divider_param", self.folder, [], ["divider_param.txt"],
+                                 params={"top": "2k"}, decks=CASES)
+        self.assertAlmostEqual(figures["op_vmid"], 0.9, places=6)
+
+    def test_outputs_are_kept_under_the_label(self):
+        bench.run_deck("divider_param", self.folder, [], ["divider_param.txt"], label="half",
+                       decks=CASES)
+        self.assertTrue((self.folder/"half.txt").is_file())
+        self.assertFalse((self.folder/"divider_param.txt").exists())
+
+    def test_parameter_set_other_than_once_fails(self):
+        lines = [".param top=1k\n", "R1 in mid {top}\n"]
+        self.assertEqual(bench.set_params(lines, {"top": "3k"}, "case")[0], ".param top=3k\n")
+        with self.assertRaises(bench.BenchError):
+            bench.set_params(lines, {"bottom": "3k"}, "case")
+        with self.assertRaises(bench.BenchError):
+            bench.set_params(lines + [".param top=2k\n"], {"top": "3k"}, "case")
+
     def test_missing_include_fails(self):
         with self.assertRaises(bench.BenchError):
             bench.run_deck("divider", self.folder, [self.folder/"none.spice"], ["divider.txt"],
