@@ -42,9 +42,7 @@ XDUT  iref out code0 code1 code2 range vdd 0 tusmi
 * Operating point
 * ------------------------------------------------------------------------------
 * Extraction renumbers the devices of the drawn leaves, so the saturation
-* margins are in margins.sp, which runs on the schematic only. The drain nets
-* are read through the extracted core's flattened names (xref_z1 for the
-* schematic's xref.z1), so this deck needs the drawn core.
+* margins are in margins.sp, which runs on the schematic only.
 .control
 op
 let iout = -i(Vout)
@@ -54,11 +52,5 @@ echo "err_pct = $&err_pct"
 * room at the reference pin
 let iref_room_v = v(vdd) - v(iref)
 echo "iref_room_v = $&iref_room_v"
-
-* replica drains against the array drains
-let vz = (v(xdut.xcore.xref_z1) + v(xdut.xcore.xref_z2) + v(xdut.xcore.xref_z3) + v(xdut.xcore.xref_z4))/4
-let vda = (v(xdut.xcore.xarr_a0) + v(xdut.xcore.xarr_a1) + v(xdut.xcore.xarr_a2) + v(xdut.xcore.xarr_a3) + v(xdut.xcore.xarr_a4) + v(xdut.xcore.xarr_a5) + v(xdut.xcore.xarr_a6) + v(xdut.xcore.xarr_a7))/8
-let vz_vda_mv = (vz - vda)*1000
-echo "vz_vda_mv = $&vz_vda_mv"
 .endc
 .end

@@ -32,6 +32,13 @@ of the replica cascodes. While X is low, as when no reference flows, an
 inverter from X drives a clamp that holds G at ``vss``, so the sink is off
 without its reference even when hot, where the native M3 still conducts.
 
+With ``range`` high every unit carries half its current, and the sink gives
+2.5 uA x (code + 1), from 2.5 uA to 20 uA, from the same 20 uA reference.
+Every finger of every matched unit has an nfet switch between its source
+resistor and ``vss``. In the low range the switches of one finger of each
+array unit open, and all the others, M1's and M2's included, are held on, so
+every conducting finger sees the same series resistance (section 6.10).
+
 The sink is a hard macro with its ports at the edge and an abstract for
 placement (section 10). The main figures are given below. The measured ones
 come from the CI run on the four extracted cells at the four locked corners
@@ -40,18 +47,21 @@ come from the CI run on the four extracted cells at the four locked corners
 ================================== ======================================
 Figure                             Value
 ================================== ======================================
-Output current                     5 uA x (code + 1), 5 uA to 40 uA
+Output current, ``range`` low      5 uA x (code + 1), 5 uA to 40 uA
+Output current, ``range`` high     2.5 uA x (code + 1), 2.5 uA to 20 uA
 Reference current                  20 uA
-Output noise at 100 kHz, code 7    1.92 pA/rtHz to 2.61 pA/rtHz
-Output noise at 1 kHz, code 7      16.9 pA/rtHz to 27.6 pA/rtHz
+Output noise at 100 kHz, code 7    1.92 pA/rtHz to 2.60 pA/rtHz
+Same, ``range`` high               1.37 pA/rtHz to 1.86 pA/rtHz
+Output noise at 1 kHz, code 7      16.9 pA/rtHz to 27.5 pA/rtHz
 Full-scale error, code 7           0.098 % to 0.264 %
+Same, ``range`` high               0.207 % to 0.378 %
 Output range within 1 %            0.45 V to 1.6 V (0.35 V, locked corners)
 Supply                             1.62 V to 1.98 V
 Supply current, tt                 11.2 uA
 Model against transistors, 100 kHz -0.008 dB to -0.0002 dB
 Output with ``iref`` at ``vss``    5.40 nA at most, code 7, ``out`` at 1.6 V
 Temperature                        -40 C to 125 C
-Macro size                         232.8 um x 344.0 um, 80,095 um2
+Macro size                         232.8 um x 349.3 um, 81,329 um2
 ================================== ======================================
 
 The signal path is shown below.
@@ -65,7 +75,7 @@ The signal path is shown below.
              4 cascodes (gate CG)                                                                  │
              │                                      array cascodes (gate CG) ◄─────────────────────┘
              M1, 4 units (gate Y)                   transmission gates (code0..2) ──► out
-             │
+             │                                      unit sources ──► range switches ──► vss
              vss                                    X low ──► inverter ──► clamp on G to vss
 
 The sink is built from the hand-written SPICE cells below.
@@ -75,12 +85,12 @@ Cell             Contents
 ================ ===========================================================
 ``tusmi``        Top level: core, bias branch, filter and clamp, closes the loop
 ``tusmi_core``   Reference leg, master and array, drawn as one core
-``tusmi_refleg`` M4, four replica cascodes, M1 (four units), Cc
-``tusmi_master`` Native M3 (drain on ``vdd``) and the master diode M2
+``tusmi_refleg`` M4, four replica cascodes, M1 (four units), its held-on switches, Cc
+``tusmi_master`` Native M3 (drain on ``vdd``), the master diode M2 and its held-on switches
 ``tusmi_bias``   Feeder on Y, 1:4 pfet mirror, wide-swing LVT diode
 ``tusmi_filter`` Rf of 5 MOhm and Cf of 62 pF, from Y to G
 ``tusmi_clamp``  Inverter from X and an nfet that holds G at ``vss`` while X is low
-``tusmi_array``  Eight units with cascodes, transmission gates, bit drivers
+``tusmi_array``  Eight units with cascodes, transmission gates, range switches, drivers
 ================ ===========================================================
 
 2. Ports
@@ -88,21 +98,24 @@ Cell             Contents
 
 The top cell ``tusmi`` has the ports below, in netlist order.
 
-========= ========= ========================================= ===========================
-Port      Direction Description                               Range
-========= ========= ========================================= ===========================
-``iref``  input     Reference current into the pin (node X)   20 uA, see section 7
-``out``   output    Sink current, 5 uA x (code + 1)           0.45 V to 1.6 V
-``code0`` input     Code bit 0, switches 1 unit               ``vss`` or ``vdd`` (CMOS)
-``code1`` input     Code bit 1, switches 2 units              ``vss`` or ``vdd`` (CMOS)
-``code2`` input     Code bit 2, switches 4 units              ``vss`` or ``vdd`` (CMOS)
-``vdd``   supply    Supply                                    1.62 V to 1.98 V
-``vss``   ground    Ground and substrate                      0 V
-========= ========= ========================================= ===========================
+========= ========= ============================================== ===========================
+Port      Direction Description                                    Range
+========= ========= ============================================== ===========================
+``iref``  input     Reference current into the pin (node X)        20 uA, see section 7
+``out``   output    Sink current, 5 uA x (code + 1) / (1 + range)  0.45 V to 1.6 V
+``code0`` input     Code bit 0, switches 1 unit                    ``vss`` or ``vdd`` (CMOS)
+``code1`` input     Code bit 1, switches 2 units                   ``vss`` or ``vdd`` (CMOS)
+``code2`` input     Code bit 2, switches 4 units                   ``vss`` or ``vdd`` (CMOS)
+``range`` input     High halves every unit's current               ``vss`` or ``vdd`` (CMOS)
+``vdd``   supply    Supply                                         1.62 V to 1.98 V
+``vss``   ground    Ground and substrate                           0 V
+========= ========= ============================================== ===========================
 
 Each code pin drives one inverter in the array, whose output and a second
-inverter drive the group's transmission gates. The sink holds no code of its
-own, so the code must be held on the pins by the chip's own register.
+inverter drive the group's transmission gates. ``range`` drives the same
+pair of inverters, and the first one's output holds the switches of the
+stopped fingers. The sink holds no code or range of its own, so both must be
+held on the pins by the chip's own register.
 
 Every port of the macro touches its boundary, so a chip's router reaches it
 from outside. The pins are given below in um from the macro's lower-left
@@ -111,13 +124,14 @@ corner, as the abstract ``tusmi.lef`` gives them.
 ========= ===== ============== ===================================
 Port      Layer Edge           Pin (x1, y1) to (x2, y2)
 ========= ===== ============== ===================================
-``iref``  met2  top            (51.2, 343.0) to (52.2, 344.0)
-``out``   met2  right          (231.8, 297.1) to (232.8, 298.1)
-``code0`` met2  right          (231.0, 281.7) to (232.8, 282.7)
-``code1`` met2  right          (231.0, 285.7) to (232.8, 286.7)
-``code2`` met2  right          (231.0, 289.7) to (232.8, 290.7)
-``vdd``   met5  top            (0, 340.0) to (232.8, 344.0)
-``vss``   met5  all but top    (0, 0) to (232.8, 338.0)
+``iref``  met2  top            (51.2, 348.3) to (52.2, 349.3)
+``out``   met2  right          (231.8, 299.8) to (232.8, 300.8)
+``code0`` met2  right          (231.0, 284.4) to (232.8, 285.4)
+``code1`` met2  right          (231.0, 288.4) to (232.8, 289.4)
+``code2`` met2  right          (231.0, 292.4) to (232.8, 293.4)
+``range`` met2  right          (231.0, 296.4) to (232.8, 297.4)
+``vdd``   met5  top            (0, 345.3) to (232.8, 349.3)
+``vss``   met5  all but top    (0, 0) to (232.8, 343.3)
 ========= ===== ============== ===================================
 
 ``iref`` is node X of the Wilson loop, so its wire should be kept short and
@@ -405,26 +419,37 @@ V_X with no reference (V)                       0.334   0.521   0.051   0.521
 4.6 Supply rejection
 --------------------
 
-The table below gives
-the output current per volt of ripple at code 7 with ``out`` at 1.0 V, the
-reference source and its shunt on a quiet supply (characterization run,
-extracted cells), in nA/V.
+The table below gives the output current per volt of ripple on ``vdd`` at
+code 7 with ``out`` at 1.0 V, in nA/V (psrr bench, characterization run,
+extracted cells). The first four rows hold the reference source and its
+20 MOhm shunt on a quiet supply, which gives the sink's own rejection. The
+last four put the shunt on ``vdd``, as for a reference built on the chip's
+supply.
 
-================ ======= ======= ======= =============
-Frequency        tt      ss_cold ff_hot  ss_cold_lowrc
-================ ======= ======= ======= =============
-100 Hz           15.3    33.3    6.0     34.1
-10 kHz           37.7    81.2    22.5    94.2
-100 kHz          41.7    148     88.1    153
-1 MHz            229     1316    833     1272
-================ ======= ======= ======= =============
+====================== ======= ======= ======= =============
+Frequency              tt      ss_cold ff_hot  ss_cold_lowrc
+====================== ======= ======= ======= =============
+100 Hz                 17.5    38.6    7.5     36.9
+10 kHz                 54.9    112     33.7    132
+100 kHz                57.4    167     91.9    178
+1 MHz                  226     1312    837     1269
+100 Hz, shunt on vdd   111     126     103     131
+10 kHz, shunt on vdd   56.5    114     36.8    134
+100 kHz, shunt on vdd  58.8    168     92.9    180
+1 MHz, shunt on vdd    226     1312    837     1268
+====================== ======= ======= ======= =============
 
-At 10 kHz and 100 mV of ripple the output moves by at most 9.4 nA, 0.024 %
-of full scale.
+The shunt passes 1/(20 MOhm), 50 nA/V, into ``iref``, and the mirror doubles
+it at the output, so at low frequency it adds about 100 nA/V to the sink's
+own figure. Above a few kHz Cc on X bypasses it and the two cases meet. At
+10 kHz and 100 mV of ripple the output moves by at most 13.4 nA, 0.034 % of
+full scale. The range switches' gates sit on ``vdd``, and before they were
+added the sink read 37.7 nA/V at 10 kHz at tt (section 6.10).
 
 .. figure:: tusmi_psrr.png
 
-   Output current per volt of ``vdd`` ripple, code 7, ``out`` at 1.0 V.
+   Output current per volt of ``vdd`` ripple, code 7, ``out`` at 1.0 V, with
+   the reference's shunt on a quiet supply (solid) and on ``vdd`` (dashed).
 
 4.7 Output impedance and capacitance
 ------------------------------------
@@ -437,11 +462,11 @@ taken from the admittance at 1 MHz, where its phase lies within 0.2 deg of
 ================================ ======= ======= ======= =============
 Figure                           tt      ss_cold ff_hot  ss_cold_lowrc
 ================================ ======= ======= ======= =============
-\|Z\| at 100 Hz (MOhm)           152     2757    79.2    2388
-\|Z\| at 10 kHz (MOhm)           53.0    192     28.7    191
-\|Z\| at 100 kHz (MOhm)          6.20    19.3    3.41    19.3
-\|Z\| at 1 MHz (kOhm)            620     1931    341     1931
-\|Z\| at 10 MHz (kOhm)           59.1    192     32.5    192
+\|Z\| at 100 Hz (MOhm)           153     2763    79.4    2395
+\|Z\| at 10 kHz (MOhm)           53.0    191     28.7    190
+\|Z\| at 100 kHz (MOhm)          6.19    19.2    3.41    19.2
+\|Z\| at 1 MHz (kOhm)            619     1925    341     1925
+\|Z\| at 10 MHz (kOhm)           59.0    191     32.5    191
 ``out`` capacitance, code 7 (fF) 257     82      467     82
 ``out`` capacitance, code 0 (fF) 90      67      120     67
 ================================ ======= ======= ======= =============
@@ -458,7 +483,7 @@ only where one is inverted.
 ---------------------
 
 From -40 C to 125 C at tt and 1.8 V, code 7, ``out`` at 1.0 V, full scale
-moves from 40.071 uA to 40.086 uA, 2.2 ppm/K, and its ratio to the current
+moves from 40.071 uA to 40.085 uA, 2.2 ppm/K, and its ratio to the current
 into ``iref`` 1.8 ppm/K (drift bench, characterization run, extracted cells).
 Both are taken by the box method, the spread over the mean and 165 K. The
 reference source is ideal, so a real reference adds its own drift, and the
@@ -491,9 +516,28 @@ Every code stands high by the same share, so the error against
 5 uA x (code + 1) is the full-scale error (at most 0.021 LSB of 5 uA,
 0.264 %, at ff_hot), and end-point INL and DNL are zero without mismatch. The
 same bench run at tt with 50 fixed-seed mismatch samples gives end-point INL
-from -0.0054 LSB to 0.0048 LSB, DNL from -0.0096 LSB to 0.0098 LSB, and
-INL against the ideal from -0.010 LSB to 0.034 LSB (characterization run,
+from -0.0054 LSB to 0.0067 LSB, DNL from -0.011 LSB to 0.010 LSB, and
+INL against the ideal from -0.0074 LSB to 0.034 LSB (characterization run,
 extracted cells).
+
+With ``range`` high the same bench gives the currents below, in uA, against
+2.5 uA x (code + 1) (characterization run, extracted cells).
+
+====== ======= ======= ======= =============
+Code   tt      ss_cold ff_hot  ss_cold_lowrc
+====== ======= ======= ======= =============
+0      2.5073  2.5052  2.5102  2.5062
+1      5.0145  5.0104  5.0196  5.0124
+2      7.5218  7.5155  7.5289  7.5186
+3      10.029  10.021  10.038  10.025
+4      12.536  12.526  12.548  12.531
+5      15.044  15.031  15.057  15.037
+6      17.551  17.536  17.566  17.543
+7      20.058  20.041  20.076  20.049
+====== ======= ======= ======= =============
+
+Every code again stands high by the full-scale error, at most 0.030 LSB of
+2.5 uA (0.378 %, at ff_hot).
 
 4.10 Reference range
 --------------------
@@ -525,12 +569,19 @@ The output current noise at code 7 with ``out`` at 1.0 V, integrated from
 (noisesweep bench, characterization run, extracted cells), in nA rms. The
 spectrum is the first figure of section 5.
 
-================ ======= ======= ======= =============
-Band             tt      ss_cold ff_hot  ss_cold_lowrc
-================ ======= ======= ======= =============
-10 Hz to 100 kHz 1.61    1.36    1.92    1.78
-10 Hz to 10 MHz  10.0    11.3    10.4    11.2
-================ ======= ======= ======= =============
+================================= ======= ======= ======= =============
+Band                              tt      ss_cold ff_hot  ss_cold_lowrc
+================================= ======= ======= ======= =============
+10 Hz to 100 kHz                  1.61    1.36    1.92    1.78
+10 Hz to 10 MHz                   10.0    11.3    10.3    11.1
+10 Hz to 100 kHz, ``range`` high  0.91    0.78    1.08    1.00
+10 Hz to 10 MHz, ``range`` high   19.6    17.2    20.9    16.5
+================================= ======= ======= ======= =============
+
+With ``range`` high the noise up to 100 kHz falls, as the eight conducting
+fingers' resistors and channels make less of it, but above 1 MHz it rises
+(8.4 pA/rtHz at 10 MHz at tt against 3.9 pA/rtHz with ``range`` low), and
+the noise to 10 MHz nearly doubles. The cause above 1 MHz was not isolated.
 
 5. Typical curves
 =================
@@ -605,9 +656,10 @@ harmless, because the replica cascodes keep at least 103 mV of margin there
 Four copies of the array's LVT cascode, gated by CG, sit between M1 and M4.
 With M4 alone above M1, M1's drain would drift with temperature away from the
 array drains, far enough to put M1 in its linear region at ff_hot. With the
-replicas, M1's drain equals the array drains by construction. The margins run
-gives V_Z - V_DA within 3.97 mV at every corner (schematic cells, table in
-section 6.10).
+replicas, M1's drain equals the array drains by construction. The own row
+``drain_match`` reads V_Z - V_DA within 3.91 mV at every corner on the
+extracted core (CI run), and the margins run within 3.97 mV on the schematic
+cells (section 6.11).
 
 6.4 Wide-swing bias branch and LVT cascodes
 -------------------------------------------
@@ -734,7 +786,40 @@ longer resistor holds its degenerated transconductance, and with it the
 1 kHz noise, where it was (TUSMI design notes, note 15). Every unit is its
 own instance, so each draws its own mismatch.
 
-6.10 Operating point
+6.10 Range switches
+-------------------
+
+Each finger of every matched unit has an nfet_01v8 switch of W = 8 um,
+L = 0.15 um between its source resistor and ``vss``. With ``range`` high
+the switches of one finger of each array unit open, and the unit carries
+half its current. The other eighteen switches, under M1's eight fingers,
+M2's two and each array unit's other finger, have their gates on ``vdd``, so
+every conducting finger sees the same series resistance, as the always-on
+unit's transmission gate is held on for the same reason. The switches of the
+stopped fingers take their gate from the first of two inverters on
+``range``, the same pair as a code bit's. A closed switch reads 93 Ohm to
+115 Ohm over the four corners, 0.2 % of the finger's resistor, and the eight
+open ones pass 0.26 nA at ff_hot (margins run, schematic cells). At the
+source a switch adds nothing to the output stack, so the headroom stays
+(``headroom_low`` at most 0.144 %, CI run).
+
+A 4 um switch, which the resistance alone allows, raised the supply rejection
+at 10 kHz from 37.3 nA/V to 81.6 nA/V at tt (schematic cells, psrr bench),
+because ripple on the switches' gates moves the array's current above the
+filter's corner, where the loop no longer corrects G. The 8 um switch keeps
+less than half of that rise (section 4.6).
+
+In each group of two or more units the stopped fingers lie half in the upper
+row and half in the lower. The four units of bit 2 keep their centroid at the
+core's centre in both ranges. The two units of bit 1, the always-on unit and
+the bit-0 unit cannot, and their conducting fingers stand 27 um to 36 um
+from the centre with ``range`` high. With ``range`` high the array's cascodes
+carry half their current and V_DA stands 24 mV to 39 mV above M1's replica
+drain, so the low range reads about 0.1 % higher than the range low (margins
+and CI runs). A change of ``range`` moves charge onto G like a code step and
+settles to 1 % in 194 us to 296 us (section 8).
+
+6.11 Operating point
 --------------------
 
 The operating point at code 7 with ``out`` at 1.0 V is given below. Every
@@ -754,13 +839,13 @@ M3 margin V_DS - V_dsat (mV)     schematic  882     653     1111    699
 M2 margin V_DS - V_dsat (mV)     schematic  558     637     461     629
 ================================ ========== ======= ======= ======= =============
 
-6.11 What the sink does not do
+6.12 What the sink does not do
 ------------------------------
 
 The sink has no trimming, and the ratio error is untrimmed. It has no
-power-down or enable pin, and code 0 still sinks 5 uA. It holds no code
-register. It has no reference of its own and needs the 20 uA from outside. It
-only sinks current, in one range of 5 uA to 40 uA.
+power-down or enable pin, and code 0 still sinks 5 uA, or 2.5 uA with
+``range`` high. It holds no code register. It has no reference of its own
+and needs the 20 uA from outside. It only sinks current.
 
 7. Reference pin compliance
 ===========================

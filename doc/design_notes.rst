@@ -16,8 +16,9 @@ at a time (2026-12-25, signoff 1.6c). Notes 1 to 9 and the first part of note
 11 were written for the first drawn core, before its units were degenerated,
 and their figures are of that sink. The last paragraph of note 11 and notes
 12 to 17 are of the degenerated sink and its redrawn core, with the bias
-branch, the filter and the clamp still schematic. Notes 10, 18 and 19 are of
-the drawn macro.
+branch, the filter and the clamp still schematic. Notes 18 and 19 are of
+the drawn macro before the range switches were added, and notes 7, 10 and 20
+of the macro with them.
 
 The notes judge the design against the budgets below as well as against the
 specification's rows. The first four were set for the first sink, before
@@ -153,15 +154,19 @@ and the master's margins to ``benches/margins.sp``. No row reads either, and
 four locked corners.
 
 The full-scale bench also probed the replica and array drains by their
-schematic names (``v(xdut.xcore.xref.z1)``). On the extracted core signoff
-1.6c renames such a probe only where the extracted cell is the deck's top
-instance, and here the core sits inside ``xdut``, so ngspice stopped with an
-error after printing the full-scale figure. The layout cannot change this.
-The V_Z - V_DA check moved to ``benches/margins.sp`` as well, and the tool's
-limit stands on the pending list. The capacitance-only extraction leaves the
-operating point nearly unchanged (full scale 0.1884 % on the schematic core
-against 0.1886 % extracted at tt), so the schematic figure stands in for the
-drawn one.
+schematic names (``v(xdut.xcore.xref.z1)``), and ngspice stopped with an
+error on the extracted core after printing the full-scale figure. signoff
+flattens the names of an extracted cell's inner nets (``xref/z1`` becomes
+``xref_z1``), and only the dotted hierarchical name stops ngspice. The
+full-scale bench therefore reads the four replica drains and the eight array
+drains as ``v(xdut.xcore.xref_z1)`` and ``v(xdut.xcore.xarr_a0)``, prints the
+mean V_Z less the mean V_DA, and the own row ``drain_match`` holds it within
+10 mV. It reads -1.92 mV at tt, 1.22 mV at ss_cold, -3.91 mV at ff_hot and
+0.66 mV at ss_cold_lowrc on the extracted core (sink run of the range
+change, ``signoff run signoff/tusmi.toml``), against -1.98, 1.15, -3.97 and
+0.60 mV on the schematic (``make margins``). The saturation margins need
+each device's own figures, which extraction renumbers, so they stay on the
+schematic in ``make margins``.
 
 8. Failures met while drawing the core
 ======================================
@@ -713,3 +718,82 @@ The no-reference bench now also prints V_X and the share of full scale that
 the 20 MOhm shunt alone would give through the mirror, 2 (VDD - V_X) /
 20 MOhm, so the clamp's effect is read from the same run (datasheet section
 4.5).
+
+20. The second range
+====================
+
+A ``range`` pin halves every unit's current. An nfet switch lies between each
+finger's source resistor and ``vss``, and with ``range`` high the switch of
+one finger of every array unit opens. The other eighteen switches, under M1's
+eight fingers, M2's two and each unit's other finger, are held on, so every
+conducting finger sees the same series resistance. The budgets of the change
+and the runs that show them are given below.
+
+=============================================== ============================== ===================================
+Quantity                                        Budget                         Figure
+=============================================== ============================== ===================================
+Closed switch resistance, ss_cold               270 Ohm at most                92.6 Ohm (93 Ohm to 115 Ohm over
+                                                                               the four corners, margins run)
+Leakage of the eight stopped fingers, ff_hot    20 nA at most                  0.26 nA (margins run, ``range``
+                                                                               high)
+Full scale with ``range`` low                   within 0.05 % of the sink      0.198, 0.098, 0.264, 0.114 %,
+                                                before the switches            against 0.198, 0.098, 0.264,
+                                                                               0.114 % before (CI runs)
+``noise_100k`` with ``range`` high              near 1.6 pA/rtHz               1.37 to 1.86 pA/rtHz (CI run)
+``noise_1k`` with ``range`` high                near half the ``range`` low    8.9 to 14.1 pA/rtHz, 0.51 to 0.53 of
+                                                                               the ``range`` low figure (CI run)
+                                                figure
+Ratio mismatch with ``range`` high, 3 sigma     1.5 %                          0.40 % about a mean of 0.09 %
+                                                                               (CI run, 50 samples, tt)
+=============================================== ============================== ===================================
+
+The margins run is ``make margins`` on the schematic cells, which runs
+``benches/margins.sp`` with ``range`` low and high, because the switches'
+currents need each device's own figures, which extraction renumbers. The
+stopped fingers' leakage is the sum of their switches' drain currents, and
+it stays far under the budget because a stopped finger's source rises until
+the unit itself is off. The full scale figures are the CI run's extracted
+cells, to three decimals as the earlier CI run gave them.
+
+The failures met on the way are listed below, each with its fix.
+
+- The first switches were 4 um wide, the width that the budget asks for.
+  Their gates sit on ``vdd``, so ripple on ``vdd`` moves their resistance,
+  and above the filter's corner G no longer follows Y, so the array's
+  current moves while M1's is corrected by the loop. The supply rejection
+  at 10 kHz rose from 37.3 nA/V to 81.6 nA/V at tt (psrr bench, schematic
+  cells, one corner). At 8 um it reads 54.9 nA/V (characterization run,
+  extracted cells), and the switch is as wide as the unit finger, so it
+  fits the column. The stopped fingers' leakage at ff_hot read 0.26 nA with
+  the wider switches against 2.4 nA with the first ones (margins runs).
+- In the low range the array's cascodes carry half their current, so V_DA
+  stands 24 mV to 39 mV above M1's replica drain V_Z (margins run), against
+  a few mV with ``range`` low. The units' output conductance turns this into
+  0.1 % more current, and the low range's full scale reads 0.207 % to
+  0.378 % high (CI run). The replicas are matched to the range low, where the
+  specification's rows stand, so no cell was changed.
+- The two units of bit 1 (U2 at column -3 of the upper row and 3 of the
+  lower, U3 the mirror image) cannot keep their centroid at the core's centre
+  with one finger each stopped. With one stopped finger in each row, as for
+  every group, the two fingers left in use stand at column 3, 27 um right of
+  the centre. The four units of bit 2 keep their centroid at the centre.
+  ``ratio_mismatch_low`` (random mismatch only) does not see a gradient, and
+  a linear gradient of 0.1 %/100 um would move bit 1's current by about
+  0.03 % in the low range.
+- A deck that read the range in its control block as ``range`` read the
+  voltage of the net ``range`` instead, because a node's voltage shadows a
+  ``.csparam`` vector of the same name once an analysis has run. The decks
+  name the vector ``range_param`` or take the range's full scale as
+  ``.csparam fullscale_ua``, and a deck test runs each guarded bench on a
+  20 uA stand-in sink in both ranges.
+- The start-up benches took the reference from a pfet mirror (w = 20 um,
+  l = 2 um), as the TUSMI design review proposed (R25), instead of the ideal
+  source that lifted X to 4.2 V. Its output device has only the room at
+  ``iref`` (0.43 V at ss_cold) across it, against its diode's V_SG, so it
+  gave 1.5 % less than its 20 uA and the sink's final current read 39.45 uA
+  at ss_cold, 0.25 uA above the current rows' limit. A mirror of
+  w = 160 um, l = 4 um has a lower V_dsat and more output resistance, and the
+  sink reads 39.72 uA there (CI run). X's highest value in these benches is
+  1.19 V at ss_cold, under ``vdd`` + 0.3 V, and a bench prints no figure
+  where X rises higher.
+

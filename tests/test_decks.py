@@ -18,7 +18,7 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 WIRED = "benches/tusmi_wired.spice"
 INCLUDES = {"startup": WIRED, "startup_ramp": WIRED, "startup_dip": WIRED, "leakage": WIRED,
             "codestep": WIRED, "powerup": WIRED, "noise": WIRED, "supply": WIRED,
-            "fullscale": WIRED, "mismatch": WIRED, "function": WIRED,
+            "fullscale": WIRED, "mismatch": WIRED, "function": WIRED, "drain": WIRED,
             "clamp": "cells/tusmi_clamp.spice"}
 CELLS = re.compile(r"^\.include cells/\S+\n", re.M)
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -288,6 +288,31 @@ class LowRange(DeckCase):
             with self.subTest(params=params):
                 figures, _ = self.run_ok("function", "codes_offset.spice", params)
                 self.assertAlmostEqual(figures["code_err_pct"], error, delta=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Replica and array drains
+# ------------------------------------------------------------------------------
+
+class Drain(DeckCase):
+
+    def test_known_difference_both_signs(self):
+        for case, difference in (("drain_high.spice", 9.5), ("drain_low.spice", -11.5)):
+            with self.subTest(case=case):
+                figures, _ = self.run_ok("drain", case)
+                self.assertAlmostEqual(figures["iout_ua"], 40.0, places=3)
+                self.assertAlmostEqual(figures["vz_vda_mv"], difference, delta=1e-3)
+
+    def test_dead_sink_gives_no_difference(self):
+        self.assert_voided("drain", "sink_dead.spice", "iout_ua", 20.0, ("vz_vda_mv",),
+                           "not 40 uA within 2 %")
+        self.assert_voided("drain", "drain_high.spice", "iout_ua", 40.0, ("vz_vda_mv",),
+                           "not 20 uA within 2 %", LOW)
+
+    def test_missing_drain_net_fails(self):
+        _, figures, out = run_bench("drain", "drain_missing.spice")
+        self.assertNotIn("vz_vda_mv", figures)
+        self.assertRegex(out, r"(?i)error")
 
 
 # ------------------------------------------------------------------------------

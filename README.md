@@ -27,7 +27,14 @@ While X is low, as with no reference, an inverter from X drives a clamp that
 holds G at `vss`, so the sink is off without its reference even when hot,
 where the native M3 still conducts.
 
-TUSMI is delivered as a hard macro, 232.8 um x 344.0 um, with its seven
+With `range` high the sink gives 2.5 uA x (code + 1), 2.5 uA to 20 uA, from
+the same 20 uA reference. Every finger of every matched unit has an nfet
+switch between its source resistor and `vss`. With `range` high the switch
+of one finger of each array unit opens, and every other switch, M1's and
+M2's included, stays on, so every conducting finger sees the same series
+resistance.
+
+TUSMI is delivered as a hard macro, 232.8 um x 349.3 um, with its eight
 ports at the edge, `vdd` and `vss` on met5, and an abstract written by Magic
 (section 5).
 
@@ -60,12 +67,12 @@ table below.
 |----------------|-----------------------------------------------------------|
 | `tusmi`        | Top level: core, bias branch, filter, clamp; closes the loop |
 | `tusmi_core`   | Reference leg, master and array, drawn as one core        |
-| `tusmi_refleg` | M4, four replica cascodes, M1 (four units), Cc            |
-| `tusmi_master` | Native M3 (drain on `vdd`) and the master diode M2        |
+| `tusmi_refleg` | M4, four replica cascodes, M1 (four units), held-on switches, Cc |
+| `tusmi_master` | Native M3 (drain on `vdd`), the master diode M2, held-on switches |
 | `tusmi_bias`   | Feeder on Y, 1:4 pfet mirror, wide-swing LVT diode        |
 | `tusmi_filter` | Rf of 5 MOhm and Cf of 62 pF from Y to G                  |
 | `tusmi_clamp`  | Inverter from X and an nfet holding G at `vss` while X is low |
-| `tusmi_array`  | Eight units with cascodes, transmission gates and drivers |
+| `tusmi_array`  | Eight units with cascodes, transmission gates, range switches and drivers |
 
 ## 3. Ports
 
@@ -74,10 +81,11 @@ The top cell `tusmi` has the ports below, in this order.
 | Port    | Direction | Description                                      |
 |---------|-----------|--------------------------------------------------|
 | `iref`  | input     | Reference current, 20 uA into the pin            |
-| `out`   | output    | Sink current, 5 uA x (code + 1), 0.45 V to 1.6 V |
+| `out`   | output    | Sink current, 5 uA x (code + 1) / (1 + range), 0.45 V to 1.6 V |
 | `code0` | input     | Code bit 0, `vss` or `vdd`, switches 1 unit      |
 | `code1` | input     | Code bit 1, switches 2 units                     |
 | `code2` | input     | Code bit 2, switches 4 units                     |
+| `range` | input     | High halves every unit's current                 |
 | `vdd`   | supply    | 1.62 V to 1.98 V                                 |
 | `vss`   | ground    |                                                  |
 
@@ -233,8 +241,8 @@ under `layout/`, drawing with the rectangle, contact and finger primitives of
 
 | Cell           | Script                   | Size (um)       | Area (um2) |
 |----------------|--------------------------|-----------------|------------|
-| `tusmi`        | `layout/tusmi.py`        | 232.8 x 344.0   | 80,095     |
-| `tusmi_core`   | `layout/tusmi_core.py`   | 179.6 x 133.5   | 23,980     |
+| `tusmi`        | `layout/tusmi.py`        | 232.8 x 349.3   | 81,329     |
+| `tusmi_core`   | `layout/tusmi_core.py`   | 179.6 x 138.8   | 24,932     |
 | `tusmi_filter` | `layout/tusmi_filter.py` | 212.2 x 187.5   | 39,793     |
 | `tusmi_bias`   | `layout/tusmi_bias.py`   | 40.2 x 46.3     | 1,862      |
 | `tusmi_clamp`  | `layout/tusmi_clamp.py`  | 24.1 x 9.9      | 239        |
@@ -245,17 +253,21 @@ macro's boundary (`layout/lef_pins.py`, run by `make lef`).
 
 | Port    | Layer | Edge   | Pin (x1, y1) to (x2, y2)          |
 |---------|-------|--------|-----------------------------------|
-| `iref`  | met2  | top    | (51.2, 343.0) to (52.2, 344.0)    |
-| `out`   | met2  | right  | (231.8, 297.1) to (232.8, 298.1)  |
-| `code0` | met2  | right  | (231.0, 281.7) to (232.8, 282.7)  |
-| `code1` | met2  | right  | (231.0, 285.7) to (232.8, 286.7)  |
-| `code2` | met2  | right  | (231.0, 289.7) to (232.8, 290.7)  |
-| `vdd`   | met5  | top    | (0, 340.0) to (232.8, 344.0)      |
-| `vss`   | met5  | all but the top | (0, 0) to (232.8, 338.0) |
+| `iref`  | met2  | top    | (51.2, 348.3) to (52.2, 349.3)    |
+| `out`   | met2  | right  | (231.8, 299.8) to (232.8, 300.8)  |
+| `code0` | met2  | right  | (231.0, 284.4) to (232.8, 285.4)  |
+| `code1` | met2  | right  | (231.0, 288.4) to (232.8, 289.4)  |
+| `code2` | met2  | right  | (231.0, 292.4) to (232.8, 293.4)  |
+| `range` | met2  | right  | (231.0, 296.4) to (232.8, 297.4)  |
+| `vdd`   | met5  | top    | (0, 345.3) to (232.8, 349.3)      |
+| `vss`   | met5  | all but the top | (0, 0) to (232.8, 343.3) |
 
-Magic's `lef write -hide` declares met1 to met4 as obstructions over the
-whole macro and leaves met5 to the two supply pins, so a chip routes no wire
-over the loop node `x` or the gate lines. The wiring between the cells adds
+The `lef` target paints Magic's obstruction layers for met1 to met4 over the
+whole macro before `lef write -hide`, and leaves met5 to the two supply pins,
+so a chip routes no wire over the loop node `x`, the gate lines, the code
+lines or `out`. `layout/lef_pins.py` fails where any of met1 to met4 leaves
+part of the macro open, apart from the setback that Magic leaves beside a
+pin of the same layer. The wiring between the cells adds
 the capacitance below to the top-level nets, the macro's extraction less each
 cell's own (`make wires`). They stand once, in the subcircuit
 `tusmi_wiring` of `benches/tusmi_wired.spice`, the copy of the top level that
@@ -264,19 +276,22 @@ and not the macro.
 
 | Net    | Joins                          | Wiring capacitance |
 |--------|--------------------------------|--------------------|
-| `iref` | core (`x`, `xg`), clamp        | 37.3 fF            |
-| `y`    | core, bias branch, filter      | 24.0 fF            |
-| `g`    | filter, core, clamp            | 98.9 fF            |
-| `cg`   | bias branch, core              | 8.4 fF             |
+| `iref` | core (`x`, `xg`), clamp        | 37.9 fF            |
+| `y`    | core, bias branch, filter      | 24.3 fF            |
+| `g`    | filter, core, clamp            | 99.2 fF            |
+| `cg`   | bias branch, core              | 8.7 fF             |
 
-The 98.9 fF on `g` adds 0.15 % to C_G (65.0 pF at tt), and the met5 plate over Cf's met4
+The 99.2 fF on `g` adds 0.15 % to C_G (65.0 pF at tt), and the met5 plate over Cf's met4
 top-plate bars is part of it.
 
 The core holds the 13 matched units in two mirrored rows of 15 columns, with
 shorted dummies at both ends, so M1, M2, the always-on unit and every binary
 group share the centroid in the middle. Each finger's source resistor is five
 straight bars in its own column. Cc's four MIM tiles lie below the matched
-rows, and a `vss` plate on met3 covers every matched gate alike. The bias
+rows, and a `vss` plate on met3 covers every matched gate alike. Each
+finger's range switch lies between its resistor bars and the guard ring,
+drawn alike for every finger, and the range driver stands with the code
+bits' drivers. The bias
 branch's 1:4 pfet mirror is one row of five equal fingers (B B A B B) with a
 dummy at each end, and its source resistors are drawn as the same 22.4 um
 bars as the units', so CG follows the drawn unit sources, bar heads included.
