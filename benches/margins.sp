@@ -135,6 +135,13 @@ foreach finger 1 2
 end
 echo "switch_ohm = $&switch_ohm"
 
+* the range driver's supply current, both inverters' off devices
+let driver_na = 1e9*(abs(@m.xdut.xcore.xarr.xdrn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xarr.xerp.msky130_fd_pr__pfet_01v8[id]))
+if range_param gt 0.5
+  let driver_na = 1e9*(abs(@m.xdut.xcore.xarr.xdrp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xarr.xern.msky130_fd_pr__nfet_01v8[id]))
+end
+echo "driver_na = $&driver_na"
+
 * the stopped fingers carry their share with range low, so only range high gives a leakage
 if range_param gt 0.5
   echo "stopped_leak_na = $&stopped_na"

@@ -246,48 +246,59 @@ run              alone, codes also with 50 mismatch samples at tt)
 4.3 Results
 -----------
 
-The table below gives every locked row at the four corners from the CI run,
-on the four extracted cells. The Verdict column repeats the marks recorded
+The table below gives every locked row and every own row at the four
+corners from the CI run, on the four extracted cells. The rows ending in
+``_low`` are run with ``range`` high. The Verdict column repeats the marks recorded
 with the CI run.
 
-===================== ================== ====== ======= ====== ============= ======================================
-Row                   Limit              tt     ss_cold ff_hot ss_cold_lowrc Verdict
-===================== ================== ====== ======= ====== ============= ======================================
-``noise_100k``        <= 6 pA/rtHz       2.21   1.92    2.61   2.21          met, extracted
-``headroom``          <= 1 %             0.048  0.043   0.143  0.052         met, extracted
-``fullscale``         -1.5 % to 1.5 %    0.198  0.098   0.264  0.114         met, extracted
-``ratio_mismatch``    \|mean\| + 3 sigma 0.328                               met, extracted, 50 samples
-                      <= 4 %
-``loop_pm``           >= 55 deg          84.8   85.9    83.4   83.6          met, extracted
-``supply``            <= 30 uA           11.2                                met, extracted
-``function_tt``       <= 1.5 %           0.262                               met, extracted
-``function``          <= 1.5 %           0.262  0.190   0.311  0.139         met, extracted
-``powerup``           <= 3 ms            2.03   2.44    1.67   1.51          met, extracted
-``model_noise``       -1.5 dB to 1.5 dB  -0.006 -0.008  -0.005 -0.0002       met, model against extracted
-``noise_1k``          <= 30 pA/rtHz      21.7   16.9    27.6   26.5          stretch, met
-``headroom_035``      <= 1 %             0.368  0.183   0.807  0.088         stretch, met
-``noise_1k_own``      <= 30 pA/rtHz      21.7   16.9    27.6   26.5          met, extracted (own row)
-``model_in_100k``     <= 6 pA/rtHz       2.21   1.92    2.61   2.21          met, model (own row)
-``model_in_1k``       <= 30 pA/rtHz      21.7   16.9    27.5   26.5          met, model (own row)
-``noise_iout``        39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
-``supply_iout``       39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
-``powerup_iout``      39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
-``noref``             <= 1 %             0.0001 0.016   0.013  0.032         met, extracted (own row)
-``leakage_iout``      39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
-``leakage``           <= 10 nA           0.058  0.054   5.40   0.054         met, extracted (own row)
-``startup_iout``      39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
-``startup_late``      <= 1.5 %           0.059  0.142   0.010  0.001         met, extracted (own row)
-``startup_ramp_iout`` 39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
-``startup_ramp``      <= 1.5 %           0.0084 0.040   0.0012 0.00007       met, extracted (own row)
-``startup_dip_iout``  39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
-``startup_dip``       <= 1.5 %           2.1e-5 0.0025  1.9e-8 4.2e-5        met, extracted (own row)
-``model_step``        <= 1 %             0.0047 0.0020  0.0090 0.0053        met, model against extracted (own row)
-===================== ================== ====== ======= ====== ============= ======================================
+====================== ================== ====== ======= ====== ============= ======================================
+Row                    Limit              tt     ss_cold ff_hot ss_cold_lowrc Verdict
+====================== ================== ====== ======= ====== ============= ======================================
+``noise_100k``         <= 6 pA/rtHz       2.21   1.92    2.60   2.21          met, extracted
+``headroom``           <= 1 %             0.048  0.043   0.144  0.051         met, extracted
+``fullscale``          -1.5 % to 1.5 %    0.198  0.098   0.264  0.114         met, extracted
+``ratio_mismatch``     \|mean\| + 3 sigma 0.350                               met, extracted, 50 samples
+                       <= 4 %
+``loop_pm``            >= 55 deg          84.8   85.9    83.4   83.6          met, extracted
+``supply``             <= 30 uA           11.2                                met, extracted
+``function_tt``        <= 1.5 %           0.262                               met, extracted
+``function``           <= 1.5 %           0.262  0.190   0.310  0.139         met, extracted
+``powerup``            <= 3 ms            2.03   2.45    1.67   1.51          met, extracted
+``model_noise``        -1.5 dB to 1.5 dB  -0.006 -0.008  -0.005 -0.0002       met, model against extracted
+``noise_1k``           <= 30 pA/rtHz      21.7   16.9    27.5   26.5          stretch, met
+``headroom_035``       <= 1 %             0.369  0.184   0.810  0.088         stretch, met
+``noise_1k_own``       <= 30 pA/rtHz      21.7   16.9    27.5   26.5          met, extracted (own row)
+``model_in_100k``      <= 6 pA/rtHz       2.21   1.92    2.60   2.21          met, model (own row)
+``model_in_1k``        <= 30 pA/rtHz      21.7   16.9    27.5   26.5          met, model (own row)
+``model_step``         <= 1 %             0.0067 0.0035  0.0111 0.0061        met, model against extracted (own row)
+``model_noise_low``    -1.5 dB to 1.5 dB  0.015  0.015   0.016  0.016         met, model against extracted (own row)
+``drain_match``        -10 mV to 10 mV    -1.92  1.22    -3.91  0.66          met, extracted (own row)
+``noise_iout``         39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``noise_iout_low``     19.6 uA to 20.4 uA 20.06  20.04   20.08  20.05         met, extracted (own row)
+``supply_iout``        39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``powerup_iout``       39.2 uA to 40.8 uA 39.97  39.72   40.15  39.77         met, extracted (own row)
+``noref``              <= 1 %             0.0001 0.016   0.013  0.032         met, extracted (own row)
+``leakage_iout``       39.2 uA to 40.8 uA 40.08  40.04   40.11  40.05         met, extracted (own row)
+``leakage``            <= 10 nA           0.058  0.054   5.40   0.054         met, extracted (own row)
+``startup_iout``       39.2 uA to 40.8 uA 39.97  39.72   40.15  39.77         met, extracted (own row)
+``startup_late``       <= 1.5 %           0.059  0.142   0.010  0.001         met, extracted (own row)
+``startup_ramp_iout``  39.2 uA to 40.8 uA 39.97  39.72   40.15  39.77         met, extracted (own row)
+``startup_ramp``       <= 1.5 %           0.011  0.068   0.0013 0.0003        met, extracted (own row)
+``startup_dip_iout``   39.2 uA to 40.8 uA 39.97  39.72   40.15  39.77         met, extracted (own row)
+``startup_dip``        <= 1.5 %           1.5e-6 2.2e-4  1.1e-6 1.3e-7        met, extracted (own row)
+``fullscale_low``      -1.5 % to 1.5 %    0.291  0.207   0.378  0.247         met, extracted (own row)
+``function_low``       <= 1.5 %           0.374  0.323   0.446  0.280         met, extracted (own row)
+``headroom_low``       <= 1 %             0.045  0.031   0.144  0.037         met, extracted (own row)
+``noise_100k_low``     <= 6 pA/rtHz       1.58   1.37    1.86   1.57          met, extracted (own row)
+``ratio_mismatch_low`` \|mean\| + 3 sigma 0.491                               met, extracted, 50 samples (own row)
+                       <= 4 %
+====================== ================== ====== ======= ====== ============= ======================================
 
 The row ``ratio_mismatch`` is a schematic run at tt in the specification's
 terms. That run (``signoff sim signoff/tusmi.toml mismatch --corner tt
---schematic``, 50 samples, fixed seed) reads 0.344 % (sigma 0.106 %); the CI run's extracted
-cells, above, read 0.328 %.
+--schematic``, 50 samples, fixed seed) reads 0.354 % (sigma 0.098 %), and
+0.556 % (sigma 0.127 %) with ``range`` high. The CI run's extracted cells,
+above, read 0.350 % and 0.491 %.
 
 The model's rows compare the Verilog-A model, fitted at each corner by the
 model bench, with the transistors of the same run (section 9). The rows from
@@ -295,62 +306,73 @@ model bench, with the transistors of the same run (section 9). The rows from
 stretch limit as a binding row now that it is met. ``model_in_100k`` and
 ``model_in_1k`` hold the model's own noise to the specification's limits, so
 that a long sweep on the model stands for the transistors. The rows ending in
-``_iout`` hold the code-7 current that the noise, supply, power-up, leakage
-and start-up benches check before any other figure; those benches print
-nothing more on a sink that misses 40 uA by 2 %, so a dead or mis-coded sink
-fails these rows rather than passing the others. ``noref`` and ``leakage``
+``_iout`` and ``_iout_low`` hold the code-7 current that the noise, supply,
+power-up, leakage and start-up benches check before any other figure. Those
+benches print nothing more on a sink that misses its range's full scale,
+40 uA / (1 + range), by 2 %, so a dead or mis-coded sink fails these rows
+rather than passing the others. ``noref`` and ``leakage``
 hold the sink off without its reference, which the native M3 would otherwise
 prevent when hot (section 6.6). ``startup_late``, ``startup_ramp`` and
 ``startup_dip`` show it settled after a late reference, a slow supply and a
 supply dip (section 4.5), and ``model_step`` holds the model to the
-transistors after a code step (section 9).
+transistors after a code step (section 9). ``drain_match`` holds M1's drain
+at the array's on the extracted core (section 6.3). The rows ending in
+``_low`` apply the specification's limits to 2.5 uA x (code + 1) with
+``range`` high, and ``model_noise_low`` holds the model's noise there.
 
 Each row is measured as given in the table below.
 
-================== ==========================================================================
-Row                Measurement
-================== ==========================================================================
-``noise_100k``     Output current noise at 100 kHz, code 7, ``out`` at 1.0 V, from ``.noise``
-``headroom``       Largest change of the output current from its 1.0 V value, ``out`` swept
-                   from 0.45 V to 1.6 V, worst of codes 0 to 7
-``fullscale``      Error of the code 7 current against 40 uA, ``out`` at 1.0 V
-``ratio_mismatch`` Code 7 current over the current into ``iref``, against 2, untrimmed,
-                   fixed-seed mismatch run at tt
-``loop_pm``        Wilson loop phase margin, loaded by the filtered gate line and every
-                   array gate
-``supply``         Supply current without the reference and output currents, code 7, tt
-``function_tt``    Worst code current error against 5 uA x (code + 1), codes 0 to 7 and back,
-                   1 ms a code, tt
-``function``       The same at every corner
-``powerup``        Time from the supply ramp until the code 7 current stays within 1 % of its
-                   final value
-``model_noise``    Verilog-A model against the transistors, output noise at 100 kHz, code 7,
-                   in dB, parameters from the same corner's block benches
-``noise_1k``       Output current noise at 1 kHz, code 7, ``out`` at 1.0 V (stretch)
-``headroom_035``   As ``headroom``, with ``out`` swept from 0.35 V (stretch)
-``noise_1k_own``   As ``noise_1k``, held as a binding row
-``model_in_100k``  The model's own output noise at 100 kHz, code 7, ``out`` at 1.0 V
-``model_in_1k``    The model's own output noise at 1 kHz, code 7, ``out`` at 1.0 V
-``noref``          Code 7 current with no reference source and the 20 MOhm shunt kept,
-                   ``out`` at 1.0 V, 5 ms after a 10 us supply ramp, as a share of 40 uA
-``*_iout``         Code 7 current at the operating point of the named bench, ``out`` at
-                   1.0 V (``powerup_iout`` 8 ms and ``startup_iout`` 7 ms after the supply)
-``leakage``        Current into ``out`` at 1.6 V, code 7, ``iref`` held at ``vss``
-``startup_late``   Code 7 current 3 ms after a reference that arrives 1 ms after the
-                   supply, against its value at 7 ms; no figure unless it moves by less
-                   than 0.2 % over the last 1 ms
-``startup_ramp``   The same, 3 ms after a 1 ms ramp of supply, reference and code bits
-``startup_dip``    The same, 3 ms after ``vdd``, the reference's supply and the code bits
-                   return from 10 us at 1.2 V; no figure unless the dip moved the current
-                   by more than 0.1 %
-``model_step``     Largest difference between model and transistors 10 us and 100 us after
-                   a code step from 0 to 7, as a share of the transistors' code 7 current
-================== ==========================================================================
+=================== ==========================================================================
+Row                 Measurement
+=================== ==========================================================================
+``noise_100k``      Output current noise at 100 kHz, code 7, ``out`` at 1.0 V, from ``.noise``
+``headroom``        Largest change of the output current from its 1.0 V value, ``out`` swept
+                    from 0.45 V to 1.6 V, worst of codes 0 to 7
+``fullscale``       Error of the code 7 current against 40 uA, ``out`` at 1.0 V
+``ratio_mismatch``  Code 7 current over the current into ``iref``, against 2, untrimmed,
+                    fixed-seed mismatch run at tt
+``loop_pm``         Wilson loop phase margin, loaded by the filtered gate line and every
+                    array gate
+``supply``          Supply current without the reference and output currents, code 7, tt
+``function_tt``     Worst code current error against 5 uA x (code + 1), codes 0 to 7 and back,
+                    1 ms a code, tt
+``function``        The same at every corner
+``powerup``         Time from the supply ramp until the code 7 current stays within 1 % of its
+                    final value
+``model_noise``     Verilog-A model against the transistors, output noise at 100 kHz, code 7,
+                    in dB, parameters from the same corner's block benches
+``noise_1k``        Output current noise at 1 kHz, code 7, ``out`` at 1.0 V (stretch)
+``headroom_035``    As ``headroom``, with ``out`` swept from 0.35 V (stretch)
+``noise_1k_own``    As ``noise_1k``, held as a binding row
+``model_in_100k``   The model's own output noise at 100 kHz, code 7, ``out`` at 1.0 V
+``model_in_1k``     The model's own output noise at 1 kHz, code 7, ``out`` at 1.0 V
+``noref``           Code 7 current with no reference source and the 20 MOhm shunt kept,
+                    ``out`` at 1.0 V, 5 ms after a 10 us supply ramp, as a share of 40 uA
+``*_iout``          Code 7 current at the operating point of the named bench, ``out`` at
+                    1.0 V (``powerup_iout`` 8 ms and ``startup_iout`` 7 ms after the supply)
+``leakage``         Current into ``out`` at 1.6 V, code 7, ``iref`` held at ``vss``
+``startup_late``    Code 7 current 3 ms after a reference that arrives 1 ms after the
+                    supply, against its value at 7 ms; no figure unless it moves by less
+                    than 0.2 % over the last 1 ms
+``startup_ramp``    The same, 3 ms after a 1 ms ramp of supply, reference and code bits
+``startup_dip``     The same, 3 ms after ``vdd``, the reference's supply and the code bits
+                    return from 10 us at 1.2 V; no figure unless the dip moved the current
+                    by more than 0.1 %
+``model_step``      Largest difference between model and transistors 10 us, 100 us and one
+                    gate-line time constant after a code step from 0 to 7, as a share of the
+                    transistors' code 7 current
+``model_noise_low`` As ``model_noise``, with ``range`` high
+``drain_match``     Mean of M1's four replica drains less the mean of the eight array drains,
+                    code 7, ``out`` at 1.0 V, extracted core
+``*_low``           The row of the same name with ``range`` high, against 2.5 uA x (code + 1)
+                    (``ratio_mismatch_low`` against a ratio of 1)
+=================== ==========================================================================
 
 The crossings run held every binding row and every own row at all sixteen
 corners between the locked ones, on the extracted cells, with at most
-6.06 nA on ``leakage`` and 0.273 % on ``noref``. The 0.35 V stretch row read
-up to 1.59 % at three hot crossings with high R/C or the ss or fs process.
+6.06 nA on ``leakage`` and 0.273 % on ``noref``, and the rows of the low
+range held there too (``fullscale_low`` at most 0.389 %). The 0.35 V stretch row read
+up to 1.60 % at three hot crossings with high R/C or the ss or fs process.
 The worst figures are given in the TUSMI design notes, note 10.
 
 4.4 Supply current
@@ -359,15 +381,18 @@ The worst figures are given in the TUSMI design notes, note 10.
 The supply current excludes the reference and output currents and is taken
 at code 7 with ``out`` at 1.0 V. The table below gives it at every corner from
 the supply rejection bench's operating point (characterization run, extracted
-cells). The ``supply`` row reads the same 11.2 uA at tt in the CI run.
+cells). The ``supply`` row reads the same 11.2 uA at tt in the CI run. At
+ff_hot the four drivers' inverters, three for the code bits and one for
+``range``, leak near 0.37 uA each (margins run, schematic cells), which the
+range driver added to the figure before the second range.
 
 ================ =========
 Corner           ``vdd``
 ================ =========
-tt               11.18 uA
-ss_cold          11.08 uA
-ff_hot           12.47 uA
-ss_cold_lowrc    11.07 uA
+tt               11.19 uA
+ss_cold          11.09 uA
+ff_hot           12.85 uA
+ss_cold_lowrc    11.08 uA
 ================ =========
 
 4.5 Start-up, supply dip and power-down
@@ -380,23 +405,32 @@ current at 7 ms. In ``startup`` the reference arrives 1 ms after a 10 us
 supply ramp. In ``startup_ramp`` the supply, the reference and the code bits
 ramp together over 1 ms. In ``startup_dip`` the settled sink sees ``vdd``, the
 reference's supply and the code bits fall to 1.2 V with 1 us edges for 10 us.
+These benches and the power-up bench take the reference from a pfet mirror
+(W = 160 um, L = 4 um) on the reference's own supply, set by 20 uA into its
+diode, as a reference on the chip would be. An ideal source has no
+compliance and lifted X to 4.2 V while the loop could not yet take its
+current (TUSMI design review, R25). The mirror gives 0.8 % less than 20 uA
+at ss_cold, where it has only the room at ``iref`` across its output, so the
+final current there reads 39.72 uA against 40.04 uA with the ideal source.
 The table below gives each row from the CI run (extracted cells), with the
-least current during the dip.
+least current during the dip and X's highest value in any of the benches.
 
 ============================ ======= ======= ======= ============= =========
 Figure                       tt      ss_cold ff_hot  ss_cold_lowrc Limit
 ============================ ======= ======= ======= ============= =========
 ``startup_late`` (%)         0.059   0.142   0.010   0.001         1.5
-``startup_ramp`` (%)         0.0084  0.040   0.0012  0.00007       1.5
-``startup_dip`` (%)          2.1e-5  0.0025  1.9e-8  4.2e-5        1.5
-Least current in dip (uA)    37.70   21.75   39.88   25.57
+``startup_ramp`` (%)         0.011   0.068   0.0013  0.0003        1.5
+``startup_dip`` (%)          1.5e-6  2.2e-4  1.1e-6  1.3e-7        1.5
+Least current in dip (uA)    37.56   23.28   39.83   26.36
+Highest X (V)                1.05    1.20    0.87    1.16          ``vdd`` + 0.3
 ============================ ======= ======= ======= ============= =========
 
 Each bench prints no error unless its final current lies within 2 % of
 40 uA and moves by less than 0.2 % over the last 1 ms, and the dip bench
-also needs the dip to have moved the current by more than 0.1 %. The
-reference current itself stays ideal during the dip, so a reference that
-loses its own headroom at 1.2 V adds its recovery to these figures.
+also needs the dip to have moved the current by more than 0.1 %. Each also
+prints no figure where X rises more than 0.3 V above ``vdd`` at any time.
+The mirror's own supply dips with ``vdd``, so its recovery is part of the
+dip's figure.
 
 With no reference source, the 20 MOhm shunt alone would feed the mirror
 (VDD - V_X) / 20 MOhm, and the sink would carry 2 (VDD - V_X) / 20 MOhm.
@@ -605,8 +639,8 @@ model in their place.
 
 .. figure:: tusmi_codestep.png
 
-   Output current after a code step from 0 to 7 and back, time on a log scale
-   from the edge.
+   Output current after a code step from 0 to 7, a step of ``range`` each way
+   at code 7, and the step back to code 0, time on a log scale from the edge.
 
 .. figure:: tusmi_powerup.png
 
@@ -688,8 +722,8 @@ run). The filter keeps the noise of the reference leg and the master off the
 array. It sits outside the Wilson loop, so the loop sees only Rf's end
 capacitance at Y and not the filter pole. The filter's time constant is held
 by the power-up row. At ss_cold, Rf x C_G is 0.415 ms (5.73 MOhm and
-72.5 pF, model bench, CI run), and power-up takes 2.44 ms, near six time
-constants. Rf's own noise still sets the 1 kHz figure (21.3 of 22.4 pA/rtHz at
+72.5 pF, model bench, CI run), and power-up takes 2.45 ms, near six time
+constants. Rf's own noise still sets the 1 kHz figure (21.2 of 22.3 pA/rtHz at
 tt, shares run, schematic cells). Cf grew by 1.7 in area with the degenerated
 units, rather than Rf, because the worst 1 kHz case is at low R/C and hot,
 where the pole sits near 1 kHz and a larger Rf adds noise about as fast as it
@@ -772,7 +806,7 @@ through the array's full transconductance. The resistor lowers a unit's
 transconductance to 20.8 uS at tt (model bench, CI run), so every voltage
 noise on G, Y and the units' own gates reaches the output reduced, and the
 resistors' own 4kT/R takes the place of most of the channel noise. The
-1 kHz figure fell to 16.9 to 27.6 pA/rtHz and the 100 kHz figure from up to
+1 kHz figure fell to 16.9 to 27.5 pA/rtHz and the 100 kHz figure from up to
 5.05 pA/rtHz (TUSMI design notes, note 3) to 1.9 to 2.6 pA/rtHz (CI run,
 extracted cells).
 
@@ -824,20 +858,23 @@ settles to 1 % in 194 us to 296 us (section 8).
 
 The operating point at code 7 with ``out`` at 1.0 V is given below. Every
 margin is V_DS - V_dsat less the drop across the device's source resistor.
-These figures name devices and nets inside drawn cells, which extraction
-renumbers, so they come from the margins run on the schematic cells.
+The margins name devices inside drawn cells, which extraction renumbers, so
+they come from the margins run on the schematic cells. V_Z - V_DA is also
+read on the extracted core by the drain bench of the CI run.
 
-================================ ========== ======= ======= ======= =============
-Figure                           Cells      tt      ss_cold ff_hot  ss_cold_lowrc
-================================ ========== ======= ======= ======= =============
-Bias-branch margin (mV)          schematic  416     143     414     180
-V_Z - V_DA (mV)                  schematic  -1.99   1.15    -3.97   0.60
-Array drain V_DA (V)             schematic  0.372   0.334   0.424   0.297
-Array unit margin (mV)           schematic  116     91      142     91
-M1 finger margin (mV)            schematic  114     92      138     92
-M3 margin V_DS - V_dsat (mV)     schematic  882     653     1111    699
-M2 margin V_DS - V_dsat (mV)     schematic  558     637     461     629
-================================ ========== ======= ======= ======= =============
+================================== ========== ======= ======= ======= =============
+Figure                             Cells      tt      ss_cold ff_hot  ss_cold_lowrc
+================================== ========== ======= ======= ======= =============
+Bias-branch margin (mV)            schematic  416     143     415     180
+V_Z - V_DA (mV)                    extracted  -1.92   1.22    -3.91   0.66
+V_Z - V_DA (mV)                    schematic  -1.98   1.15    -3.97   0.60
+Array drain V_DA (V)               schematic  0.373   0.334   0.424   0.298
+Array unit margin (mV)             schematic  116     91      142     91
+M1 finger margin (mV)              schematic  114     92      138     92
+M3 margin V_DS - V_dsat (mV)       schematic  881     652     1111    698
+M2 margin V_DS - V_dsat (mV)       schematic  558     637     461     629
+Largest closed range switch (Ohm)  schematic  95      93      115     93
+================================== ========== ======= ======= ======= =============
 
 6.12 What the sink does not do
 ------------------------------
@@ -884,33 +921,45 @@ to 6.6 % high 10 us after the edge (model bench, CI run) and then settles with
 the filter's time constant, Rf times C_G, about 0.35 ms at tt.
 
 The table below gives both parts for the largest steps, code 0 to 7 and back,
-with ``out`` held at 1.0 V by an ideal source (codestep bench, curves run,
-extracted cells). The spike charge is the charge of the first microsecond
-after the edge, and the whole charge runs over the 3 ms that each code is
-held. Both are taken against the final current, so a positive charge is sunk
+and for a step of ``range`` (R) at code 7 each way, with ``out`` held at
+1.0 V by an ideal source (codestep bench, curves run, extracted cells). The
+code rises at 10 us, ``range`` rises 3 ms later and falls 3 ms after that,
+and the code falls 3 ms later still. The spike charge is the charge of the
+first microsecond after the edge, and the whole charge runs over the 3 ms
+until the next edge. Both are taken against the final current, so a positive charge is sunk
 from ``out`` beyond it. Peak and dip are the highest and lowest current after
 the edge.
 
-============== ====== ============ ============ ========= ========= ===============
-Corner         Step   Spike (pC)   Whole (pC)   Peak (uA) Dip (uA)  Settling to 1 %
-                                                                    (us)
-============== ====== ============ ============ ========= ========= ===============
-tt             0 to 7 4.00         849          1772      -56.7     627
-tt             7 to 0 -0.226       -105         123       3.97      638
-ss_cold        0 to 7 3.77         913          1521      -43.4     707
-ss_cold        7 to 0 -0.199       -113         88.6      3.74      717
-ff_hot         0 to 7 4.26         791          1819      -78.1     555
-ff_hot         7 to 0 -0.254       -97.7        228       -38.5     566
-ss_cold_lowrc  0 to 7 4.02         686          1400      -43.4     479
-ss_cold_lowrc  7 to 0 -0.258       -84.9        88.6      3.80      489
-============== ====== ============ ============ ========= ========= ===============
+============== ======== ============ ============ ========= ========= ===============
+Corner         Step     Spike (pC)   Whole (pC)   Peak (uA) Dip (uA)  Settling to 1 %
+                                                                      (us)
+============== ======== ============ ============ ========= ========= ===============
+tt             0 to 7   4.00         849          1771      -56.2     627
+tt             R 0 to 1 0.888        147          43.4      20.1      259
+tt             R 1 to 0 -1.17        -291         40.1      6.35      256
+tt             7 to 0   -0.227       -105         122       3.98      639
+ss_cold        0 to 7   3.77         913          1519      -43.0     707
+ss_cold        R 0 to 1 0.763        134          42.6      20.0      199
+ss_cold        R 1 to 0 -0.966       -265         40.0      8.79      194
+ss_cold        7 to 0   -0.200       -113         87.8      3.74      716
+ff_hot         0 to 7   4.27         791          1818      -77.3     555
+ff_hot         R 0 to 1 1.07         163          44.2      20.1      296
+ff_hot         R 1 to 0 -1.46        -322         40.1      4.50      294
+ff_hot         7 to 0   -0.254       -97.7        226       -38.1     566
+ss_cold_lowrc  0 to 7   4.02         686          1399      -43.0     479
+ss_cold_lowrc  R 0 to 1 0.905        124          43.0      20.0      226
+ss_cold_lowrc  R 1 to 0 -1.28        -245         40.0      8.05      223
+ss_cold_lowrc  7 to 0   -0.258       -85.0        87.8      3.80      489
+============== ======== ============ ============ ========= ========= ===============
 
 A front end fed from ``out`` must therefore allow 0.48 ms to 0.72 ms after a
-code change before it relies on the current, and must tolerate a spike of up
-to 1.8 mA lasting nanoseconds, during which the sink briefly sources up to
-78 uA. The function bench, which holds each code for 1 ms, reads every code
-within 0.35 % (section 4). The larger Cf of the degenerated sink lengthened
-the settling from 0.37 ms to 0.55 ms in the first sink to 0.48 ms to 0.72 ms.
+code change, or 0.19 ms to 0.30 ms after a change of ``range``, before it
+relies on the current, and must tolerate a spike of up to 1.8 mA lasting
+nanoseconds, during which the sink briefly sources up to 77 uA. The function
+bench, which holds each code for 1 ms, reads every code within 0.31 %, and
+within 0.45 % with ``range`` high (section 4). The larger Cf of the
+degenerated sink lengthened the settling from 0.37 ms to 0.55 ms in the first
+sink to 0.48 ms to 0.72 ms.
 
 9. Behavioural model
 ====================
@@ -927,6 +976,8 @@ transistors in records too long for CI. The output current is
 
 where V is the output voltage, each c is a tanh step of its code pin about
 ``vdd``/2, 20 mV wide, and k(V) = tanh((V/vk)^mk)^(1/mk) is the headroom knee.
+``range`` is read by the same step, and blends Iu and gmu into the low
+range's Iu_low and gmu_low.
 V_G is the voltage on an internal gate node behind Rf and C_G, driven by the
 deviation of the reference current from the one it was fitted at, scaled so
 that the output follows the reference as a mirror does. The reference pin is
@@ -939,7 +990,8 @@ transistors do.
 The output noise is the array's own white and flicker current noise, n/8 of
 its code 7 value, plus a shared part from the cascode bias, (n/8)^2 of its
 code 7 value, both times k(V)^2, plus the gate line's voltage noise times
-n gmu. The gate line's noise is the master's white and flicker voltage noise
+n gmu. With ``range`` high the array's two parts take their own fitted
+values, blended by the same step. The gate line's noise is the master's white and flicker voltage noise
 at Y and Rf's 4kTR, both through the Rf and C_G low-pass.
 
 9.2 Parameters from the block benches
@@ -968,6 +1020,8 @@ Array, code 0       cu and the shared noise, from the array and gate-line
                     benches run at code 0
 Code step           qu, from the transistors' current 10 us after a step
                     from code 0 to 7
+Array, range high   Iu_low, gmu_low and the low range's array and shared
+                    noise, from the array benches run with ``range`` high
 =================== =========================================================
 
 The table below gives the fitted parameters from the model bench of the CI
@@ -977,46 +1031,59 @@ run.
 Parameter                tt      ss_cold ff_hot  ss_cold_lowrc
 ======================== ======= ======= ======= =============
 Iu (uA)                  5.010   5.005   5.013   5.006
-go (%/V)                 0.038   0.071   0.029   0.086
-vk (mV)                  182.7   183.3   189.4   149.3
-mk                       1.608   1.820   1.436   1.582
-gmu (uS)                 20.8    20.3    20.8    25.0
+go (%/V)                 0.038   0.071   0.029   0.085
+vk (mV)                  182.9   183.6   189.6   149.5
+mk                       1.610   1.821   1.437   1.583
+gmu (uS)                 20.8    20.3    20.7    24.9
 Rf (MOhm)                5.35    5.73    5.01    4.29
 C_G (pF)                 65.0    72.5    57.9    58.2
 Filter pole (Hz)         458     384     548     638
 cu (pF)                  0.433   0.440   0.407   0.409
-qu (fC)                  137     141     136     114
-Array white noise (pA)   2.01    1.70    2.41    1.92
+qu (fC)                  137     142     136     115
+Array white noise (pA)   2.01    1.70    2.41    1.91
 Array flicker exponent   0.842   0.843   0.842   0.844
-Shared white noise (pA)  0.309   0.374   0.328   0.425
+Shared white noise (pA)  0.308   0.373   0.327   0.423
 Y white noise (nV)       17.3    15.2    20.6    13.7
-vx (V)                   1.028   1.194   0.829   1.139
+vx (V)                   1.028   1.194   0.830   1.140
 rx (kOhm)                17.7    17.4    18.4    14.7
-idd (uA)                 11.2    11.1    12.5    11.1
+idd (uA)                 11.2    11.1    12.8    11.1
+Iu_low (uA)              2.507   2.505   2.510   2.506
+gmu_low (uS)             10.4    10.2    10.4    12.5
+Array white, low (pA)    1.42    1.20    1.70    1.35
+Shared white, low (pA)   0.346   0.319   0.407   0.304
 ======================== ======= ======= ======= =============
 
 Noise densities are per rtHz. The model reads the transistors' 100 kHz noise
 within 0.009 dB, their 1 kHz noise within 0.013 dB and their code-0 noise
-within 0.006 dB at every corner. Its full-scale current is the
+within 0.006 dB at every corner, and with ``range`` high within 0.017 dB,
+0.017 dB and 0.011 dB. Its full-scale current is the
 transistors' own, because Iu is fitted there. The bench writes the
 parameters as a ``.model`` card, ``model_params.spice``, in each corner's run
 folder.
 
 After a step from code 0 to 7 the transistors stand 5.4 % to 6.6 % high
-10 us after the edge. The table below gives both currents 10 us and 100 us
-after the edge from the model bench of the CI run, in uA, and the
-``model_step`` row, their largest difference as a share of full scale. qu is
-fitted at 10 us, so the two agree there by construction, and the figure at
-100 us tests the decay through Rf and C_G.
+10 us after the edge. The table below gives both currents 10 us, 100 us and
+one gate-line time constant (Rf C_G, fitted) after the edge, and both 1 %
+settling times, from the model bench of the CI run, and the ``model_step``
+row, the largest difference of the three points as a share of full scale.
+qu is fitted at 10 us, so the two agree there by construction, and the later
+points test the decay through Rf and C_G. A model whose time constant were
+twice too long passed the first two points (0.72 %) and failed at the third
+(1.46 %) in a trial on the tt run's step deck.
 
 =========================== ======= ======= ======= =============
 Figure                      tt      ss_cold ff_hot  ss_cold_lowrc
 =========================== ======= ======= ======= =============
-Transistors, 10 us          42.460  42.203  42.743  42.688
-Model, 10 us                42.460  42.203  42.743  42.688
-Transistors, 100 us         41.915  41.780  42.036  41.886
-Model, 100 us               41.917  41.781  42.040  41.888
-``model_step`` (%)          0.0047  0.0020  0.0090  0.0053
+Transistors, 10 us (uA)     42.460  42.203  42.743  42.688
+Model, 10 us (uA)           42.461  42.203  42.743  42.688
+Transistors, 100 us (uA)    41.916  41.781  42.036  41.886
+Model, 100 us (uA)          41.917  41.781  42.040  41.888
+Time constant (us)          348     415     290     249
+Transistors, then (uA)      40.978  40.853  41.105  41.055
+Model, then (uA)            40.981  40.855  41.110  41.058
+Transistors, 1 % (us)       628     709     555     480
+Model, 1 % (us)             630     710     557     481
+``model_step`` (%)          0.0067  0.0035  0.0111  0.0061
 =========================== ======= ======= ======= =============
 
 9.3 Limits of the model
@@ -1026,7 +1093,9 @@ The model has no power-up, no code-step spike, no mismatch and no supply
 dependence beyond the code thresholds. It takes the reference as given and
 has no gate-line clamp, so it does not show the sink off without its
 reference. It carries the slow kick after a code
-step, but not the nanosecond spike of section 8. Its knee is fitted at code 7
+step, but not the nanosecond spike of section 8. With ``range`` high it keeps
+the range low's C_G, cu, qu, knee and go, and a change of ``range`` moves no
+charge onto its gate node, so it does not show the range step of section 8. Its knee is fitted at code 7
 and applied to every code. At 0 V it still sinks 2 mV / vk of its current,
 because the output voltage is smoothed at zero over 4 mV, which is 1.1 % to
 1.3 % with the vk of the table above.
@@ -1055,16 +1124,18 @@ strip runs along the top edge. The size of each cell is given below.
 ================ =================== ==========
 Cell             Size (um)           Area (um2)
 ================ =================== ==========
-``tusmi``        232.8 x 344.0       80,095
-``tusmi_core``   179.6 x 133.5       23,980
+``tusmi``        232.8 x 349.3       81,329
+``tusmi_core``   179.6 x 138.8       24,932
 ``tusmi_filter`` 212.2 x 187.5       39,793
 ``tusmi_bias``   40.2 x 46.3         1,862
 ``tusmi_clamp``  24.1 x 9.9          239
 ================ =================== ==========
 
 The abstract is written from the macro's GDS by Magic's ``lef write -hide``,
-which declares met1 to met4 as obstructions over the whole macro and leaves
-met5 to the ``vdd`` and ``vss`` pins.
+after Magic's obstruction layers for met1 to met4 are painted over the whole
+cell, so the abstract obstructs met1 to met4 over the whole macro and leaves
+met5 to the ``vdd`` and ``vss`` pins. The pin check of ``make lef`` fails
+where any of the four leaves part of the macro open.
 
 The wiring between the cells adds the capacitance below to the top-level
 nets. It is the macro's extraction less each cell's own (``make wires``), and
@@ -1074,10 +1145,10 @@ carries the same values, so every row sees the wiring.
 ======== ================================= ==================
 Net      Joins                             Wiring capacitance
 ======== ================================= ==================
-``iref`` core (``x`` and ``xg``), clamp    37.3 fF
-``y``    core, bias branch, filter         24.0 fF
-``g``    filter, core, clamp               98.9 fF
-``cg``   bias branch, core                 8.4 fF
+``iref`` core (``x`` and ``xg``), clamp    37.9 fF
+``y``    core, bias branch, filter         24.3 fF
+``g``    filter, core, clamp               99.2 fF
+``cg``   bias branch, core                 8.7 fF
 ======== ================================= ==================
 
 The core holds the 13 matched units (M1's four, M2 and the eight array units)
@@ -1085,7 +1156,8 @@ and their cascodes in two mirrored rows of 15 columns, with shorted dummies at
 both ends. Each unit has one finger in the upper row and one at the mirrored
 column of the lower row, so M1, M2, the always-on unit and every binary group
 share the centroid in the middle. Each finger's source resistor is five
-straight bars in the finger's own column beside its row. Cc's four MIM tiles
+straight bars in the finger's own column beside its row, and its range
+switch lies between the bars and the guard ring. Cc's four MIM tiles
 lie in a row below the matched rows, and a ``vss`` plate on met3 covers every
 matched gate alike, so every group has the same metal above its gates
 (10.0 % met2 and 100 % met3, measured from the GDS). The gate lines ``y``,
@@ -1115,8 +1187,8 @@ The figures of the drawn cells from the CI run are given below.
 ================ ============================ ====================== ===============
 Cell             LVS, Magic and netgen        Wiring (extracted)     DRC
 ================ ============================ ====================== ===============
-``tusmi``        124 devices and 7 ports      1,517 fF               no violation
-``tusmi_core``   98 devices and 11 ports      983 fF                 no violation
+``tusmi``        154 devices and 8 ports      1,771 fF               no violation
+``tusmi_core``   128 devices and 12 ports     1,225 fF               no violation
 ``tusmi_filter`` 14 devices and 3 ports       144 fF                 no violation
 ``tusmi_bias``   8 devices and 4 ports        61.6 fF                no violation
 ``tusmi_clamp``  4 devices and 4 ports        26.9 fF                no violation
@@ -1148,7 +1220,7 @@ from the CI run.
 ====================== ============================== ======= ======= ======= =============
 Row                    Limit                          tt      ss_cold ff_hot  ss_cold_lowrc
 ====================== ============================== ======= ======= ======= =============
-``core_fullscale``     -1.5 % to 1.5 %                0.198   0.099   0.272   0.115
+``core_fullscale``     -1.5 % to 1.5 %                0.198   0.099   0.272   0.114
 ``bias_fullscale``     -1.5 % to 1.5 %                0.201   0.100   0.273   0.116
 ``filter_noise_1k``    <= 30 pA/rtHz                  22.3    17.5    28.2    27.3
 ``clamp_threshold``    0.30 V to 0.70 V               0.514   0.519   0.474   0.519
@@ -1173,19 +1245,20 @@ power-up benches then print 5.0 uA as the current that they check and no
 further figure, so ``noise_iout``, ``supply_iout`` and ``powerup_iout``
 fail. The gate-line clamp's instance left out of the top level and its wired
 copy lets the hot native M3 hold the array on with ``iref`` at ``vss``,
-which fails ``leakage`` (222 nA).
+which fails ``leakage`` (222 nA). The stopped fingers' range switches driven
+from the second inverter of the range driver, in the array's schematic and
+its layout script alike, open those fingers with ``range`` low, and
+``fullscale`` reads -49.8 % to -49.9 %.
 
 The open items are listed below.
 
 - Neither DRC deck that signoff runs has the kit's rule capm.10, and
   ``make capm`` stands in for it (section 10).
-- signoff 1.6c renames a probe of a net inside an extracted cell only when
-  that cell is the deck's top instance, so a probe inside the core or the
-  bias branch stops ngspice. V_Z - V_DA and the saturation margins are
-  therefore read on the schematic cells by the margins run. The two operating
-  points differ little, with a full-scale error of 0.2008 % on the schematic
-  cells and 0.1984 % on the extracted cells at tt (CI run and ``signoff sim``
-  of the full-scale bench with ``--schematic``).
+- The saturation margins need each device's own figures, which extraction
+  renumbers, so they are read on the schematic cells by the margins run. The
+  replica and array drains are read on the extracted core through its
+  flattened net names by the drain bench, and ``drain_match`` holds them.
+- The sourcing twin ``tusmi_p`` is not built yet.
 - The transmission-gate drop at a 0.45 V output has no testbench of its own
   and was not measured; the ``headroom`` row judges its effect. The
   off-state leakage into ``out`` is measured by the ``leakage`` bench and

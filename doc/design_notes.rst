@@ -220,48 +220,57 @@ no-reference, leakage and start-up benches on the four extracted cells
 joined through the wired top level, and the margins and clamp benches on the
 schematic, at sixteen corners between the locked ones. The last two
 crossings, sf and fs at 1.98 V, 125 C with low R/C, were added for the hot
-native M3 (note 17). This run was made after the bias branch, the filter and
-the clamp were drawn (note 18). Every binding row and every own row held at
-every crossing, and no block was changed. The 0.35 V stretch row was missed
-at three hot crossings. The table below gives the worst figure of each row
-across the crossings and where it fell.
+native M3 (note 17). The run below was made on the macro with its range
+switches (note 20), and the benches that a ``range`` high row reads
+(full-scale, headroom and noise) ran in both ranges. Every binding row and
+every own row held at every crossing, and no block was changed. The 0.35 V
+stretch row was missed at three hot crossings. The table below gives the
+worst figure of each row across the crossings and where it fell.
 
 ================ ================= ===================================
 Figure           Worst             Crossing
 ================ ================= ===================================
 fullscale        0.272 %           sf, 1.98 V, 125 C, RC low
+fullscale_low    0.389 %           sf, 1.98 V, 125 C, RC low
 loop_pm          83.2 deg          ss, 1.62 V, 125 C, RC low
-headroom         0.245 %           ff, 1.98 V, 125 C, RC high
+headroom         0.246 %           ff, 1.98 V, 125 C, RC high
+headroom_low     0.232 %           ff, 1.98 V, 125 C, RC high
 noise_100k       2.64 pA/rtHz      ss, 1.62 V, 125 C, RC low
-noise_1k         28.5 pA/rtHz      ss, 1.62 V, 125 C, RC low
+noise_100k_low   1.89 pA/rtHz      ss, 1.62 V, 125 C, RC low
+noise_1k         28.4 pA/rtHz      ss, 1.62 V, 125 C, RC low
 powerup          2.72 ms           ff, 1.98 V, 125 C, RC high
 noref            0.273 %           fs, 1.62 V, -40 C, RC low
 leakage          6.06 nA           sf, 1.62 V, 125 C, RC low
-startup_late     0.540 %           ff, 1.98 V, 125 C, RC high
-headroom_035     1.593 % (missed)  ff, 1.98 V, 125 C, RC high
+startup_late     0.543 %           ff, 1.98 V, 125 C, RC high
+headroom_035     1.601 % (missed)  ff, 1.98 V, 125 C, RC high
 ================ ================= ===================================
 
-The 0.35 V row also read 1.582 % at ss, 1.62 V, 125 C, RC high and 1.567 % at
+The 0.35 V row also read 1.592 % at ss, 1.62 V, 125 C, RC high and 1.575 % at
 fs, 1.98 V, 125 C, RC high, and held at the thirteen other crossings (0.83 %
 at worst). No row judges a crossing, and note 15 gives the attempts on that
 row. The least room at ``iref`` is 0.432 V (fs, 1.62 V, -40 C), above the
-budget's 0.35 V. The margins bench gives at least 83.2 mV to M1's fingers and
-82.3 mV to the array units less their resistor drops (fs, 1.62 V, -40 C), at
+budget's 0.35 V. The margins bench gives at least 83.3 mV to M1's fingers and
+82.4 mV to the array units less their resistor drops (fs, 1.62 V, -40 C), at
 least 103 mV to the replica cascodes (sf, 1.98 V, 125 C), at least 111 mV to
-the bias branch (sf, 1.62 V, -40 C), and V_Z - V_DA within 4.44 mV. Power-up
-reached 2.72 ms against the 3 ms row at the crossings with high R and C and
-hot, above the 2.5 ms budget, which is set at ss_cold alone. At hot
-crossings the native diode M4 runs in its linear region, because its
-threshold is below zero, which is harmless while the replica cascodes keep
-that margin. Every current row read 40.04 uA to 40.11 uA. The no-reference
-and start-up benches stayed steady at every crossing (drift over the last
-1 ms at most 1.3e-6 % and 0.0077 %), so the clamp did not chatter. With
-``vdd`` at 0 V the leakage bench read at most 207 nA into ``out`` at 0.3 V
-(fs, 1.98 V, 125 C). The clamp alone switched at 0.39 V to 0.60 V of ``x``.
+the bias branch (sf, 1.62 V, -40 C), V_Z - V_DA within 4.44 mV, and at most
+146 Ohm to a closed range switch (ss, 1.62 V, 125 C). Power-up reached
+2.72 ms against the 3 ms row at the crossings with high R and C and hot,
+above the 2.5 ms budget, which is set at ss_cold alone. At hot crossings the
+native diode M4 runs in its linear region, because its threshold is below
+zero, which is harmless while the replica cascodes keep that margin. The
+noise bench's current read 40.04 uA to 40.11 uA, and 20.05 uA to 20.08 uA
+with ``range`` high. The power-up and start-up benches, whose reference is the
+pfet mirror, read 39.75 uA to 40.15 uA, the least at fs, 1.62 V, -40 C, and X
+stayed under 1.19 V. The no-reference and start-up benches stayed steady at
+every crossing (drift over the last 1 ms at most 1.2e-6 % and 0.0077 %), so
+the clamp did not chatter. With ``vdd`` at 0 V the leakage bench read at most
+207 nA into ``out`` at 0.3 V (fs, 1.98 V, 125 C). The clamp alone switched at
+0.39 V to 0.60 V of ``x``.
 
-The crossings run made before the bias branch, the filter and the clamp were
-drawn, on their schematics, read within 0.01 % of full scale, 0.1 deg and
-0.1 pA/rtHz of these figures.
+The crossings runs made before the range switches, and before the bias
+branch, the filter and the clamp were drawn, read within 0.01 % of full
+scale, 0.1 deg and 0.1 pA/rtHz of these figures, apart from the start-up
+currents, which the ideal reference of those runs held at 40.04 uA at least.
 The first sink's crossings, before the degeneration, read 90.8 pA/rtHz at
 1 kHz at worst and 0.347 V of room at ``iref``.
 

@@ -103,40 +103,49 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high), ff_hot (1.98 V, 125 C, low) and ss_cold_lowrc (1.62 V,
 -40 C, low). Headroom figures are the worst of codes 0 to 7.
 
-| Row              | Limit             | tt    | ss_cold | ff_hot | ss_cold_lowrc | Verdict         |
-|------------------|-------------------|-------|---------|--------|---------------|-----------------|
-| `noise_100k`     | <= 6 pA/rtHz      | 2.21  | 1.92    | 2.61   | 2.21          | met, extracted  |
-| `headroom`       | <= 1 %            | 0.048 | 0.043   | 0.143  | 0.052         | met, extracted  |
-| `fullscale`      | -1.5 % to 1.5 %   | 0.198 | 0.098   | 0.264  | 0.114         | met, extracted  |
-| `ratio_mismatch` | \|mean\| + 3 sigma <= 4 % | 0.328 |     |        |               | met, extracted, 50 samples |
-| `loop_pm`        | >= 55 deg         | 84.8  | 85.9    | 83.4   | 83.6          | met, extracted  |
-| `supply`         | <= 30 uA          | 11.2  |         |        |               | met, extracted  |
-| `function_tt`    | <= 1.5 %          | 0.262 |         |        |               | met, extracted  |
-| `function`       | <= 1.5 %          | 0.262 | 0.190   | 0.311  | 0.139         | met, extracted  |
-| `powerup`        | <= 3 ms           | 2.03  | 2.44    | 1.67   | 1.51          | met, extracted  |
-| `model_noise`    | -1.5 dB to 1.5 dB | -0.006 | -0.008  | -0.005 | -0.0002       | met, model against extracted |
-| `noise_1k`       | <= 30 pA/rtHz     | 21.7  | 16.9    | 27.6   | 26.5          | stretch, met    |
-| `headroom_035`   | <= 1 %            | 0.368 | 0.183   | 0.807  | 0.088         | stretch, met    |
-| `noise_1k_own`   | <= 30 pA/rtHz     | 21.7  | 16.9    | 27.6   | 26.5          | met, extracted (own row) |
-| `model_in_100k`  | <= 6 pA/rtHz      | 2.21  | 1.92    | 2.61   | 2.21          | met, model (own row) |
-| `model_in_1k`    | <= 30 pA/rtHz     | 21.7  | 16.9    | 27.5   | 26.5          | met, model (own row) |
-| `noise_iout`     | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
-| `supply_iout`    | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
-| `powerup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
-| `noref`          | <= 1 %            | 0.0001 | 0.016   | 0.013  | 0.032         | met, extracted (own row) |
-| `leakage_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
-| `leakage`        | <= 10 nA          | 0.058 | 0.054   | 5.40   | 0.054         | met, extracted (own row) |
-| `startup_iout`   | 39.2 uA to 40.8 uA | 40.08 | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
-| `startup_late`   | <= 1.5 %          | 0.059 | 0.142   | 0.010  | 0.001         | met, extracted (own row) |
-| `startup_ramp_iout` | 39.2 uA to 40.8 uA | 40.08 | 40.04 | 40.11  | 40.05         | met, extracted (own row) |
-| `startup_ramp`   | <= 1.5 %          | 0.0084 | 0.040  | 0.0012 | 0.00007       | met, extracted (own row) |
-| `startup_dip_iout` | 39.2 uA to 40.8 uA | 40.08 | 40.04  | 40.11  | 40.05         | met, extracted (own row) |
-| `startup_dip`    | <= 1.5 %          | 2.1e-5 | 0.0025 | 1.9e-8 | 4.2e-5        | met, extracted (own row) |
-| `model_step`     | <= 1 %            | 0.0047 | 0.0020 | 0.0090 | 0.0053        | met, model against extracted (own row) |
+| Row                  | Limit                       | tt     | ss_cold | ff_hot | ss_cold_lowrc | Verdict |
+|----------------------|-----------------------------|--------|---------|--------|---------------|----------------------------------------|
+| `noise_100k`         | <= 6 pA/rtHz                | 2.21   | 1.92    | 2.60   | 2.21          | met, extracted |
+| `headroom`           | <= 1 %                      | 0.048  | 0.043   | 0.144  | 0.051         | met, extracted |
+| `fullscale`          | -1.5 % to 1.5 %             | 0.198  | 0.098   | 0.264  | 0.114         | met, extracted |
+| `ratio_mismatch`     | \|mean\| + 3 sigma <= 4 %   | 0.350  |         |        |               | met, extracted, 50 samples |
+| `loop_pm`            | >= 55 deg                   | 84.8   | 85.9    | 83.4   | 83.6          | met, extracted |
+| `supply`             | <= 30 uA                    | 11.2   |         |        |               | met, extracted |
+| `function_tt`        | <= 1.5 %                    | 0.262  |         |        |               | met, extracted |
+| `function`           | <= 1.5 %                    | 0.262  | 0.190   | 0.310  | 0.139         | met, extracted |
+| `powerup`            | <= 3 ms                     | 2.03   | 2.45    | 1.67   | 1.51          | met, extracted |
+| `model_noise`        | -1.5 dB to 1.5 dB           | -0.006 | -0.008  | -0.005 | -0.0002       | met, model against extracted |
+| `noise_1k`           | <= 30 pA/rtHz               | 21.7   | 16.9    | 27.5   | 26.5          | stretch, met |
+| `headroom_035`       | <= 1 %                      | 0.369  | 0.184   | 0.810  | 0.088         | stretch, met |
+| `noise_1k_own`       | <= 30 pA/rtHz               | 21.7   | 16.9    | 27.5   | 26.5          | met, extracted (own row) |
+| `model_in_100k`      | <= 6 pA/rtHz                | 2.21   | 1.92    | 2.60   | 2.21          | met, model (own row) |
+| `model_in_1k`        | <= 30 pA/rtHz               | 21.7   | 16.9    | 27.5   | 26.5          | met, model (own row) |
+| `model_step`         | <= 1 %                      | 0.0067 | 0.0035  | 0.0111 | 0.0061        | met, model against extracted (own row) |
+| `model_noise_low`    | -1.5 dB to 1.5 dB           | 0.015  | 0.015   | 0.016  | 0.016         | met, model against extracted (own row) |
+| `drain_match`        | -10 mV to 10 mV             | -1.92  | 1.22    | -3.91  | 0.66          | met, extracted (own row) |
+| `noise_iout`         | 39.2 uA to 40.8 uA          | 40.08  | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
+| `noise_iout_low`     | 19.6 uA to 20.4 uA          | 20.06  | 20.04   | 20.08  | 20.05         | met, extracted (own row) |
+| `supply_iout`        | 39.2 uA to 40.8 uA          | 40.08  | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
+| `powerup_iout`       | 39.2 uA to 40.8 uA          | 39.97  | 39.72   | 40.15  | 39.77         | met, extracted (own row) |
+| `noref`              | <= 1 %                      | 0.0001 | 0.016   | 0.013  | 0.032         | met, extracted (own row) |
+| `leakage_iout`       | 39.2 uA to 40.8 uA          | 40.08  | 40.04   | 40.11  | 40.05         | met, extracted (own row) |
+| `leakage`            | <= 10 nA                    | 0.058  | 0.054   | 5.40   | 0.054         | met, extracted (own row) |
+| `startup_iout`       | 39.2 uA to 40.8 uA          | 39.97  | 39.72   | 40.15  | 39.77         | met, extracted (own row) |
+| `startup_late`       | <= 1.5 %                    | 0.059  | 0.142   | 0.010  | 0.001         | met, extracted (own row) |
+| `startup_ramp_iout`  | 39.2 uA to 40.8 uA          | 39.97  | 39.72   | 40.15  | 39.77         | met, extracted (own row) |
+| `startup_ramp`       | <= 1.5 %                    | 0.011  | 0.068   | 0.0013 | 0.0003        | met, extracted (own row) |
+| `startup_dip_iout`   | 39.2 uA to 40.8 uA          | 39.97  | 39.72   | 40.15  | 39.77         | met, extracted (own row) |
+| `startup_dip`        | <= 1.5 %                    | 1.5e-6 | 2.2e-4  | 1.1e-6 | 1.3e-7        | met, extracted (own row) |
+| `fullscale_low`      | -1.5 % to 1.5 %             | 0.291  | 0.207   | 0.378  | 0.247         | met, extracted (own row) |
+| `function_low`       | <= 1.5 %                    | 0.374  | 0.323   | 0.446  | 0.280         | met, extracted (own row) |
+| `headroom_low`       | <= 1 %                      | 0.045  | 0.031   | 0.144  | 0.037         | met, extracted (own row) |
+| `noise_100k_low`     | <= 6 pA/rtHz                | 1.58   | 1.37    | 1.86   | 1.57          | met, extracted (own row) |
+| `ratio_mismatch_low` | \|mean\| + 3 sigma <= 4 %   | 0.491  |         |        |               | met, extracted, 50 samples (own row) |
 
 The specification's `ratio_mismatch` row is a schematic run at tt: `signoff
-sim signoff/tusmi.toml mismatch --corner tt --schematic` read 0.344 %
-(sigma 0.106 %, 50 samples) on the same cells.
+sim signoff/tusmi.toml mismatch --corner tt --schematic` read 0.354 %
+(sigma 0.098 %, 50 samples) on the same cells, and 0.556 % (sigma 0.127 %)
+with `range` high.
 
 The project's own rows hold the 1 kHz stretch limit as a binding row now that
 it is met, the model's own noise at both frequencies, the code-7 current that
@@ -146,26 +155,36 @@ scale, the current into `out` at 1.6 V with `iref` held at `vss` against
 10 nA, the output 3 ms after a reference that arrives 1 ms after the
 supply, after a 1 ms ramp of supply, reference and code bits, and after a
 10 us dip of the supply to 1.2 V, each against 1.5 %, and the model's current
-10 us and 100 us after a code step from 0 to 7 against the transistors' to
-1 % of full scale. The gate-line clamp (`tusmi_clamp`) holds those off-state rows; the
-design notes, note 17, give its choice and the attempts that failed. The
-full-scale bench prints the room at `iref` from the same run. The replica
-drain check and every saturation margin, the bias branch's included, name
-devices and inner nets of drawn cells, which extraction renumbers, so they
-come from `make margins` on the schematic cells, run on the same cells the
-same day. Every saturation margin is taken less the drop across its device's
-source resistor. Both are given in the table below.
+10 us, 100 us and one gate-line time constant after a code step from 0 to 7
+against the transistors' to 1 % of full scale. The start-up benches take
+the reference from a pfet mirror on the reference's supply and print no
+figure where X rises more than 0.3 V above `vdd`. The gate-line clamp
+(`tusmi_clamp`) holds the off-state rows, and the design notes, note 17,
+give its choice and the attempts that failed. `drain_match` holds the mean
+replica drain V_Z within 10 mV of the mean array drain V_DA, read by the
+drain bench on the extracted core through its flattened net names. The rows
+ending in `_low` apply the specification's limits to 2.5 uA x (code + 1)
+with `range` high, each on the same deck with the range as a parameter, and
+`noise_iout_low` and `model_noise_low` are that range's current and model
+rows. The full-scale bench prints the room at `iref` from the same run.
+Every saturation margin, the bias branch's included, names devices of drawn
+cells, which extraction renumbers, so the margins come from `make margins`
+on the schematic cells, run on the same cells the same day. Every
+saturation margin is taken less the drop across its device's source
+resistor. They are given in the table below.
 
 | Figure                                   | Netlist   | tt     | ss_cold | ff_hot | ss_cold_lowrc |
 |------------------------------------------|-----------|--------|---------|--------|---------------|
 | Room at `iref` below `vdd` (V)           | extracted | 0.772  | 0.426   | 1.151  | 0.481         |
-| Smallest bias-branch margin (mV)         | schematic | 416    | 143     | 414    | 180           |
-| V_Z - V_DA (mV)                          | schematic | -1.99  | 1.15    | -3.97  | 0.60          |
-| Array drain V_DA (V)                     | schematic | 0.372  | 0.334   | 0.424  | 0.297         |
+| Smallest bias-branch margin (mV)         | schematic | 416    | 143     | 415    | 180           |
+| V_Z - V_DA (mV)                          | extracted | -1.92  | 1.22    | -3.91  | 0.66          |
+| V_Z - V_DA (mV)                          | schematic | -1.98  | 1.15    | -3.97  | 0.60          |
+| Array drain V_DA (V)                     | schematic | 0.373  | 0.334   | 0.424  | 0.298         |
 | Smallest array unit margin (mV)          | schematic | 116    | 91      | 142    | 91            |
 | Smallest M1 finger margin (mV)           | schematic | 114    | 92      | 138    | 92            |
-| M3 margin V_DS - V_dsat (mV)             | schematic | 882    | 653     | 1111   | 699           |
+| M3 margin V_DS - V_dsat (mV)             | schematic | 881    | 652     | 1111   | 698           |
 | M2 margin V_DS - V_dsat (mV)             | schematic | 558    | 637     | 461    | 629           |
+| Largest closed range switch (Ohm)        | schematic | 95     | 93      | 115    | 93            |
 
 The model rows compare the Verilog-A model, fitted at each corner by the
 model bench from transistor block benches of the same run, with the
@@ -177,16 +196,16 @@ LVS match. Their rows and figures are given in the table below.
 
 | Configuration        | Cell           | LVS                        | Row                                    | tt    | ss_cold | ff_hot | ss_cold_lowrc |
 |----------------------|----------------|----------------------------|----------------------------------------|-------|---------|--------|---------------|
-| `signoff/core.toml`  | `tusmi_core`   | 98 devices, 11 ports match | `core_fullscale`, -1.5 % to 1.5 %      | 0.198 | 0.099   | 0.272  | 0.115         |
+| `signoff/core.toml`  | `tusmi_core`   | 128 devices, 12 ports match | `core_fullscale`, -1.5 % to 1.5 %     | 0.198 | 0.099   | 0.272  | 0.114         |
 | `signoff/bias.toml`  | `tusmi_bias`   | 8 devices, 4 ports match   | `bias_fullscale`, -1.5 % to 1.5 %      | 0.201 | 0.100   | 0.273  | 0.116         |
 | `signoff/filter.toml`| `tusmi_filter` | 14 devices, 3 ports match  | `filter_noise_1k`, <= 30 pA/rtHz       | 22.3  | 17.5    | 28.2   | 27.3          |
 | `signoff/clamp.toml` | `tusmi_clamp`  | 4 devices, 4 ports match   | `clamp_threshold`, 0.30 V to 0.70 V    | 0.514 | 0.519   | 0.474  | 0.519         |
-| `signoff/macro.toml` | `tusmi`        | 124 devices, 7 ports match | `macro_noise_100k`, <= 6 pA/rtHz       | 2.21  | 1.92    | 2.61   | 2.21          |
+| `signoff/macro.toml` | `tusmi`        | 154 devices, 8 ports match | `macro_noise_100k`, <= 6 pA/rtHz       | 2.21  | 1.92    | 2.61   | 2.21          |
 
 A cell's own row simulates that cell extracted and the rest of the sink from
 its schematic, except the macro's, which simulates the whole macro's
 extraction, wiring between the cells included. The macro's configuration
-also passes signoff's abstract check (cover, 7 pins, size).
+also passes signoff's abstract check (cover, 8 pins, size).
 
 Planted faults follow the cells into layout. Each circuit fault patches the
 cell's schematic and its layout script alike and rebuilds the GDS, so LVS
@@ -200,6 +219,9 @@ current that they check before any other figure and stop there on such a
 sink, so `noise_iout`, `supply_iout` and `powerup_iout` read 5.0 uA and catch
 it. The clamp's instance left out of the top level and its wired copy lets
 the hot native M3 hold the array on, which `leakage` catches (222 nA). The
+stopped fingers' range switches driven from the second inverter of the range
+driver, in the array's schematic and layout script alike, open those fingers
+with `range` low, which `fullscale` catches (-49.8 % to -49.9 %). The
 replica cascodes' gates strapped to `x` in the core's layout script fail LVS.
 Every fault was caught in the CI run, and `make test` prints the open items
 after the verdicts.
@@ -208,13 +230,14 @@ after the verdicts.
 ranges. Its figures are in `doc/design_notes.rst`, notes 10 and 17.
 
 `make characterize` runs the characterization benches on the extracted cells
-at the four locked corners, outside CI: supply current and rejection, output
-impedance and capacitance, drift over temperature at tt, the current at every
-code, the reference range from 10 uA to 30 uA, and the integrated noise. The
-datasheet gives their figures (sections 4.4 to 4.11), with plots of supply
-rejection, output impedance and drift.
+at the four locked corners, outside CI: supply current and rejection, with
+the reference's shunt on a quiet supply and on `vdd`, output impedance and
+capacitance, drift over temperature at tt, the current at every code in both
+ranges, the reference range from 10 uA to 30 uA, and the integrated noise in
+both ranges. The datasheet gives their figures (sections 4.4 to 4.11), with
+plots of supply rejection, output impedance and drift.
 
-An xschem symbol, `xschem/tusmi.sym`, carries the seven ports in the order
+An xschem symbol, `xschem/tusmi.sym`, carries the eight ports in the order
 of the subcircuit. `make unittests` netlists the test schematic
 `xschem/tusmi_tb.sch` with xschem in batch mode and fails if the instance's
 pins differ from the `.subckt tusmi` line of `cells/tusmi.spice`. A deck that
@@ -321,13 +344,13 @@ The make targets below cover the project.
 | `make wires`       | Extracts the macro and its cells and prints the wiring capacitance between the cells |
 | `make model`       | Compiles the model into `build/model/tusmi.osdi`                          |
 | `make model-check` | Checks the model's current and noise against its own equations            |
-| `make unittests`   | Tests of the measurement code: the model bench, the capm.10 check, the abstract's pin check, the wiring capacitance, the symbol's pin order, the start-up, leakage, clamp, code-step and characterization decks with known-answer cells |
+| `make unittests`   | Tests of the measurement code: the model bench, the capm.10 check, the abstract's pin check, the wiring capacitance, the symbol's pin order, the row, start-up, leakage, clamp, code-step, drain and characterization decks with known-answer cells in both ranges |
 | `make test`        | What CI runs: GDS, abstract, model, tests, signoff run on each configuration |
 | `make curves`      | Datasheet benches and the model bench at the four corners, outside CI     |
 | `make characterize`| Characterization benches at the four corners, outside CI                  |
 | `make plots`       | Draws the datasheet's curves and the layout view in `doc/` from those runs |
 | `make shares`      | Noise shares by block at the four corners, schematic cells                |
-| `make margins`     | Replica drain check and saturation margins, schematic cells               |
+| `make margins`     | Replica drain, saturation margins and range switches in both ranges, schematic cells |
 | `make capm`        | The kit's rule capm.10 on every GDS in `build/gds`                        |
 | `make clamp`       | The gate-line clamp alone: threshold and currents at the four corners     |
 | `make crossings`   | Sink benches at sixteen crossings of the ranges, outside CI               |
