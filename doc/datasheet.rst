@@ -159,8 +159,8 @@ Code input, high                        ``vdd``         V      Driven through 1 
 The output must not stand above ``vdd`` for long. In the power-up bench,
 ``out`` is held at 1.0 V while ``vdd`` ramps from 0 V, and the sink then draws
 6.5 mA at tt and 15.6 mA at ff_hot from ``out`` at the start of the ramp.
-The first sample under 0.1 mA falls at 1.49 us at tt and 2.33 us at ff_hot,
-after samples at 0.97 us and 2.02 us that were still above it (curves run,
+The first sample under 0.1 mA falls at 1.36 us at tt and 2.33 us at ff_hot,
+after samples at 1.25 us and 2.13 us that were still above it (curves run,
 extracted cells). The likely path is the drain junctions
 of the transmission gates' pfets, whose wells sit on ``vdd``. The leakage
 bench holds ``vdd`` at 0 V and reads 49.1 mA to 65.1 mA into ``out`` at

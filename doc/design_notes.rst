@@ -789,6 +789,15 @@ The failures met on the way are listed below, each with its fix.
   ``ratio_mismatch_low`` (random mismatch only) does not see a gradient, and
   a linear gradient of 0.1 %/100 um would move bit 1's current by about
   0.03 % in the low range.
+- With ``range`` high the output noise above 1 MHz rises, 8.4 pA/rtHz at
+  10 MHz at tt against 3.9 pA/rtHz with ``range`` low, and the noise from
+  10 Hz to 10 MHz reads 16.5 to 20.9 nA rms against 10.0 to 11.3 nA rms
+  (noisesweep bench, characterization run). Below 100 kHz it falls as
+  planned. The cause above 1 MHz was not isolated, no row stands there, and
+  the datasheet states it (section 4.11).
+- The range driver's two inverters leak 0.37 uA at ff_hot, as each code
+  bit's pair does, and the supply current there rose from 12.47 uA to
+  12.85 uA (margins and characterization runs).
 - A deck that read the range in its control block as ``range`` read the
   voltage of the net ``range`` instead, because a node's voltage shadows a
   ``.csparam`` vector of the same name once an analysis has run. The decks

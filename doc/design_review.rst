@@ -22,7 +22,11 @@ that this project's own reading of that plan added before the cells were
 changed. R16, and M1 to M5 from the review of the macro plan, were closed
 when the macro was drawn, and R17 and R18 when the macro was characterised. Rows R19 to R24 come from the review of the degenerated sink,
 which ran it at the four corners, at eight further corners and with a second
-mismatch seed. The table below
+mismatch seed. N2 comes from the review of the second range's plan, which
+worked its cases by hand from the kit's models and ran operating points, and
+R25 to R29 from the review of the drawn macro, which reran the benches it
+questioned on a copy. Row P5 is a case that this project's own runs found
+while the range switches were sized. The table below
 gives each failing case, its severity, the fix taken, and the run that covers
 it. Rows 1 to 8 and R1 to R10 give the figures that their covering runs read
 on the first drawn core, before the units were degenerated, and the same runs
@@ -155,7 +159,7 @@ entry says that the schematic core was run.
        settling to 1 % in 0.37 ms to 0.55 ms rather than about 50 us,
        because the current stands 8 % to 11 % high after the step and
        settles with the filter. On the present sink the same bench reads
-       3.77 pC to 4.26 pC, peaks of 1.40 mA to 1.82 mA and settling in
+       3.77 pC to 4.27 pC, peaks of 1.40 mA to 1.82 mA and settling in
        0.48 ms to 0.72 ms (curves run, extracted cells), and the current
        stands 5.4 % to 6.6 % high 10 us after the step (model bench, CI
        run).
@@ -241,9 +245,10 @@ entry says that the schematic core was run.
        step bench at each corner.
      - The model bench reads the transistors 5.4 % to 6.6 % high 10 us
        after the step, and the own row ``model_step`` holds the model within
-       1 % of full scale of them 10 us and 100 us after it: at most 0.009 %
-       (ff_hot, CI run, design note 11). The array's noise is scaled by the
-       knee, and the model reads the code-0 noise within 0.006 dB.
+       1 % of full scale of them 10 us, 100 us and one gate-line time
+       constant after it: at most 0.0111 % (ff_hot, CI run, design note
+       11). The array's noise is scaled by the knee, and the model reads the
+       code-0 noise within 0.006 dB.
    * - R15
      - Cc's tiles lay over the matched rows with a gap over one column of M1,
        so M1's gates were 89 % covered by metal and the array's 93 %, a
@@ -261,8 +266,8 @@ entry says that the schematic core was run.
      - serious
      - Cf grows by 1.7 (tiles of 58.7 um), Rf stays; budgets of 30 pA/rtHz at
        the locked corners and 2.5 ms of power-up at ss_cold.
-     - ``noise_1k`` reads 16.9 to 27.6 pA/rtHz and ``powerup`` 1.51 ms to
-       2.44 ms at the four corners (CI run), and 28.5 pA/rtHz and 2.72 ms at
+     - ``noise_1k`` reads 16.9 to 27.5 pA/rtHz and ``powerup`` 1.51 ms to
+       2.45 ms at the four corners (CI run), and 28.4 pA/rtHz and 2.72 ms at
        worst in ``make crossings`` (design note 10).
    * - D2
      - With 20 kOhm under every unit, Y and X rise and the room at ``iref``
@@ -292,15 +297,15 @@ entry says that the schematic core was run.
      - The 0.45 V row is kept; units of larger W/L at the same area are
        tried for the stretch row, and each attempt is recorded.
      - With fingers of w = 8 um, l = 6 um over 55.4 kOhm, ``headroom_035``
-       reads at most 0.81 % at the four corners, and 1.59 % at three hot
+       reads at most 0.81 % at the four corners, and 1.60 % at three hot
        crossings that no row judges; the attempts in design note 15.
    * - D5
      - res_high_po_0p35 bars read 1.02 % of ratio mismatch (3 sigma, 50
        samples, tt).
      - minor
      - res_high_po_0p69 at the same resistance.
-     - ``ratio_mismatch`` reads 0.344 % on the schematic (mismatch run) and
-       0.328 % on the extracted cells (CI run), 50 samples at tt.
+     - ``ratio_mismatch`` reads 0.354 % on the schematic (mismatch run) and
+       0.350 % on the extracted cells (CI run), 50 samples at tt.
    * - P1
      - One resistor under a unit of two fingers puts the unit's resistor on
        one side of the unit, so the resistors' centroid no longer follows
@@ -309,8 +314,9 @@ entry says that the schematic core was run.
      - Every matched unit is two fingers of w = 6 um, each with its own
        41.6 kOhm resistor (l = 86.2 um), drawn in the finger's own column.
      - The fingers became w = 8 um over l = 112 um (D4). ``ratio_mismatch``
-       reads 0.328 % (CI run), and LVS of the redrawn core in
-       ``signoff/core.toml`` matches 98 devices.
+       reads 0.350 % (CI run), and LVS of the redrawn core in
+       ``signoff/core.toml`` matches 128 devices, the range switches
+       included.
    * - P2
      - The benches that print saturation margins ignore the drop across each
        unit's source resistor (the feeder read 226 mV where 108 mV is true
@@ -350,8 +356,9 @@ entry says that the schematic core was run.
        code-inversion entries aim at them. ``make alive`` and the three
        'tool:' rows were removed.
      - ``signoff run signoff/tusmi.toml`` in the CI run ends SIGNOFF PASS,
-       every fault caught; the current rows read 40.04 uA to 40.11 uA, and
-       5.0 uA under the fault (design note 16).
+       every fault caught; the current rows read 39.72 uA to 40.15 uA, the
+       least where the start-up benches' pfet mirror gives less than 20 uA,
+       and 5.0 uA under the fault (design note 16).
    * - R20
      - The native M3 held the array on with no reference when hot: 1.037 %
        of full scale with no reference source at sf, 1.98 V, 125 C, and
@@ -373,7 +380,7 @@ entry says that the schematic core was run.
      - minor
      - The comment in ``cells/tusmi_array.spice`` now gives the reason for
        the LVT cascode and no figure.
-     - A comment has no run of its own; ``headroom`` reads 0.143 % at
+     - A comment has no run of its own; ``headroom`` reads 0.144 % at
        ff_hot in the CI run.
    * - R22
      - Each drawn finger resistor has five bar heads, 57.0 kOhm against the
@@ -394,8 +401,8 @@ entry says that the schematic core was run.
      - The datasheet and README quote the row's own schematic run and give
        the extracted figure beside it.
      - ``signoff sim signoff/tusmi.toml mismatch --corner tt --schematic``
-       reads 0.344 % (sigma 0.106 %, 50 samples); the CI run's extracted
-       cells 0.328 %.
+       reads 0.354 % (sigma 0.098 %, 50 samples); the CI run's extracted
+       cells 0.350 %.
    * - R24
      - The power-up bench drives ``out`` at 1.0 V while ``vdd`` ramps from
        0 V, and the pins' junctions to ``vdd`` then conduct milliamperes.
@@ -412,12 +419,12 @@ entry says that the schematic core was run.
        the core, with no abstract.
      - moderate
      - Every port of the core reaches its edge as a met2 or met3 pin at least
-       1 um wide. The macro places the four cells, labels its seven ports at
+       1 um wide. The macro places the four cells, labels its eight ports at
        its edge, lays a met5 ``vss`` plate over the whole macro and a
        ``vdd`` strip along its top, and Magic writes its abstract with met1
        to met4 obstructed.
      - ``signoff/macro.toml`` in the CI run: the ``lef`` check passes (no
-       metal outside a pin or obstruction, 7 pins, size), and ``make lef``
+       metal outside a pin or obstruction, 8 pins, size), and ``make lef``
        finds every port on the boundary with ``vdd`` and ``vss`` on met5.
    * - M1
      - The full-scale bench printed the bias branch's margins from its
@@ -495,7 +502,90 @@ entry says that the schematic core was run.
        a 10 us supply dip to 1.2 V beside the late reference and leakage
        rows. The datasheet gives each in sections 4.4 to 4.11, and an xschem
        symbol carries the ports.
-     - Characterization run (supply rejection at most 1316 nA/V at 1 MHz,
-       drift 2.2 ppm/K, room at ``iref`` 0.261 V at 30 uA at ss_cold);
-       ``startup_ramp`` and ``startup_dip`` at most 0.040 % and 0.0025 % in
+     - Characterization run (supply rejection at most 1312 nA/V at 1 MHz,
+       drift 2.2 ppm/K, room at ``iref`` 0.260 V at 30 uA at ss_cold);
+       ``startup_ramp`` and ``startup_dip`` at most 0.068 % and 0.00022 % in
        the CI run; the symbol's pin order in ``make unittests``.
+   * - N2
+     - With ``range`` high the sink carries 20 uA by design, so every alive
+       check against 40 uA prints no figure and fails its current row at
+       every corner.
+     - minor
+     - Every row bench takes ``range`` as a parameter and compares with
+       40 uA / (1 + range), taken from the parameter and not from the pin, and
+       the low range has its own current row, ``noise_iout_low``.
+     - The low range's rows met at the four corners in the CI run
+       (``noise_iout_low`` 20.04 uA to 20.08 uA, ``fullscale_low`` 0.207 %
+       to 0.378 %); deck tests run each guarded bench on a 20 uA stand-in
+       sink in both ranges.
+   * - R25
+     - The ideal reference source has no compliance, so while the loop cannot
+       take its current it lifts X, and with it M3's and the clamp's gates, to
+       4.20 V in ``powerup``, 43.3 V in ``startup_ramp`` and 4.0 V in
+       ``startup_dip`` at ss_cold.
+     - minor
+     - The power-up and start-up benches take the reference from a pfet mirror
+       on the reference's supply (W = 160 um, L = 4 um, wider and longer than
+       the review's 20 um by 2 um, which gave 1.5 % less than 20 uA at
+       ss_cold), print X's highest and lowest value, and print no figure where
+       X rises more than 0.3 V above ``vdd``.
+     - CI run: X at most 1.20 V, ``powerup`` 2.45 ms and the start-up rows at
+       most 0.142 % at ss_cold; deck tests void a figure with X 0.4 V above
+       ``vdd`` and keep it at 0.25 V.
+   * - R26
+     - The supply rejection held the reference's 20 MOhm shunt on a quiet
+       supply, which leaves out the 50 nA/V that it passes from a rippling
+       ``vdd``, doubled by the mirror.
+     - minor
+     - The psrr bench runs again with the shunt on ``vdd``, and the datasheet
+       gives both cases with the shunt's share stated.
+     - Characterization run: 111 nA/V against 17.5 nA/V at 100 Hz at tt, and
+       the two cases within 2 nA/V from 10 kHz up; known-answer test with a
+       stand-in mirror (99.8 nA/V).
+   * - R27
+     - The pending row that said a net inside an extracted cell cannot be
+       probed was not the tool's: signoff flattens the names
+       (``xref_z1``), and only the dotted name stops ngspice.
+     - moderate
+     - A drain bench reads the four replica and eight array drains through
+       the flattened names, and the own row ``drain_match`` holds their
+       difference within 10 mV. It is a bench of its own and not part of
+       ``fullscale``, because the bias branch's configuration runs
+       ``fullscale`` with the core's schematic, where those names do not
+       exist. The pending row is gone, and the design notes' note 7 is
+       restated.
+     - CI run: -3.91 mV to 1.22 mV on the extracted core, against -3.97 mV to
+       1.15 mV on the schematic in the margins run; deck tests with both
+       signs and a core without the nets.
+   * - R28
+     - The model's charge is fitted 10 us after the code step, and 100 us is
+       a quarter of the gate line's time constant, so a model decaying twice
+       too slowly passed the model-step row.
+     - minor
+     - The model bench also compares the two currents one fitted time
+       constant after the step and prints both 1 % settling times, and
+       ``model_step`` holds the worst of the three points.
+     - CI run: ``model_step`` at most 0.0111 %, settling times within 2 us;
+       a trial with Rf doubled read 0.72 % at 10 us and 100 us and 1.46 %
+       with the third point.
+   * - R29
+     - The abstract obstructed met3 only to x = 212.2 um and met4 to 210.8 um
+       of 232.8 um, so a router could run over the transmission gates, the
+       code lines and ``out``.
+     - minor
+     - ``make lef`` paints Magic's obstruction layers for met1 to met4 over
+       the whole macro before writing the abstract, and the pin check fails
+       where any of the four leaves part of the macro open.
+     - ``make lef`` in the CI run; the pin check's tests with a short met3
+       obstruction, a wide setback at a pin and a garbled rectangle.
+   * - P5
+     - The range switches' gates sit on ``vdd``, and the first 4 um switches
+       raised the supply rejection at 10 kHz from 37.3 nA/V to 81.6 nA/V at tt,
+       because above the filter's corner the array's current follows the
+       ripple on the switches while the loop corrects only M1's.
+     - minor
+     - The switches are 8 um wide, as wide as the unit finger, which keeps
+       less than half of the rise and still fits the column.
+     - Characterization run: 54.9 nA/V at 10 kHz at tt (37.7 nA/V before the
+       switches), datasheet section 4.6.
+
