@@ -105,8 +105,9 @@ model-check: deps model
 # ------------------------------------------------------------------------------
 # Datasheet curves, outside CI
 # ------------------------------------------------------------------------------
-# Each bench runs at the four locked corners, and each plot reads one of those
-# run folders and nothing else. The PNGs in doc/ are committed.
+# Each bench runs at the four locked corners, and each plot reads those run
+# folders and nothing else, the output characteristic also its run with range
+# high. The PNGs in doc/ are committed.
 
 CURVES := iv codestep powerup loop model
 
@@ -118,6 +119,9 @@ curves: deps pydeps gds model
 	        --out build/curves/$$bench 2>&1 | tee build/curves/$$bench.log; \
 	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
 	done; \
+	$(SIGNOFF) sim benches/curves.toml iv --corner $(CORNERS) --at range=1 \
+	    --out build/curves/iv_low 2>&1 | tee build/curves/iv_low.log; \
+	test $${PIPESTATUS[0]} -eq 0 || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
@@ -159,7 +163,7 @@ plotdeps:
 	@$(PYTHON) -c "import numpy, matplotlib" || { echo "plotdeps: numpy or matplotlib missing"; exit 1; }
 
 plots: plotdeps doc/tusmi_core_layout.png doc/tusmi_layout.png
-	$(PYTHON) plots/plot_iv.py       build/curves/iv       doc/tusmi_iv.png
+	$(PYTHON) plots/plot_iv.py       build/curves/iv build/curves/iv_low doc/tusmi_iv.png
 	$(PYTHON) plots/plot_codestep.py build/curves/codestep doc/tusmi_codestep.png
 	$(PYTHON) plots/plot_powerup.py  build/curves/powerup  doc/tusmi_powerup.png
 	$(PYTHON) plots/plot_loop.py     build/curves/loop     doc/tusmi_loop.png

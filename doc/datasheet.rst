@@ -630,12 +630,14 @@ model in their place.
 .. figure:: tusmi_noise.png
 
    Output current noise from 10 Hz to 10 MHz at code 7, transistors (solid)
-   and model (dashed). The model's white floor leaves the transistors above
-   2 MHz, where parasitic poles of the array lift their noise.
+   and model (dashed), with ``range`` low (left) and high (right). The
+   model's white floor leaves the transistors above 1 MHz to 2 MHz, where
+   parasitic poles of the array lift their noise.
 
 .. figure:: tusmi_iv.png
 
-   Output current against output voltage at every code.
+   Output current against output voltage at every code, with ``range`` low
+   (left) and high (right).
 
 .. figure:: tusmi_codestep.png
 

@@ -5,9 +5,10 @@
 
 The image is generated from the run folder given to
 `signoff sim benches/curves.toml model --out RUN` (or the same run of
-signoff/tusmi.toml), and from nothing else: the file
-noise.csv of each corner, with a header line
-freq_hz,transistors_pa_rthz,model_pa_rthz and one row a frequency.
+signoff/tusmi.toml), and from nothing else: the files
+noise.csv (range low) and noise_low.csv (range high) of each corner, each
+with a header line freq_hz,transistors_pa_rthz,model_pa_rthz and one row a
+frequency.
 
 usage: python3 plots/plot_noise.py RUN PNG
 """
@@ -32,31 +33,35 @@ def load(path):
 
 
 run, target = arguments()
-runs = {corner: load(run / "spec" / "model" / corner / "noise.csv") for corner in CORNERS}
+ranges = {"range low, 40 uA": "noise.csv", "range high, 20 uA": "noise_low.csv"}
+runs = {title: {corner: load(run / "spec" / "model" / corner / name) for corner in CORNERS}
+        for title, name in ranges.items()}
 
 # ------------------------------------------------------------------------------
 # Figure
 # ------------------------------------------------------------------------------
 
-figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+figure, panels = plt.subplots(1, 2, figsize=(9.6, 4.0), dpi=100, sharey=True)
 
-for corner, colour in CORNERS.items():
-    frequency, transistors, model = runs[corner]
-    axes.plot(frequency, transistors, color=colour, linewidth=1.2, label=corner)
-    axes.plot(frequency, model, color=colour, linewidth=1.0, linestyle="--")
+for axes, (title, corners) in zip(panels, runs.items()):
+    for corner, colour in CORNERS.items():
+        frequency, transistors, model = corners[corner]
+        axes.plot(frequency, transistors, color=colour, linewidth=1.2, label=corner)
+        axes.plot(frequency, model, color=colour, linewidth=1.0, linestyle="--")
 
-axes.axvline(LIMIT[0], color="0.6", linewidth=0.6, linestyle=":")
-axes.plot(*LIMIT, "v", color="tab:orange", markersize=7,
-          label=f"limit, {LIMIT[1]:g} pA/rtHz at {LIMIT[0] / 1e3:g} kHz")
-axes.plot([], [], color="0.3", linewidth=1.2, label="transistors")
-axes.plot([], [], color="0.3", linewidth=1.0, linestyle="--", label="model")
-axes.legend(loc="upper right", ncol=2, frameon=True, framealpha=0.9, fontsize=7)
+    axes.axvline(LIMIT[0], color="0.6", linewidth=0.6, linestyle=":")
+    axes.plot(*LIMIT, "v", color="tab:orange", markersize=7,
+              label=f"limit, {LIMIT[1]:g} pA/rtHz at {LIMIT[0] / 1e3:g} kHz")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlim(*SPAN)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_title(f"Code 7, 1.0 V, {title}")
+    axes.grid(True, which="major", color="0.85", linewidth=0.5)
 
-axes.set_xscale("log")
-axes.set_yscale("log")
-axes.set_xlim(*SPAN)
-axes.set_xlabel("Frequency (Hz)")
-axes.set_ylabel("Output current noise (pA/rtHz)")
-axes.set_title("Output current noise, code 7, 1.0 V, extracted core and model")
-axes.grid(True, which="major", color="0.85", linewidth=0.5)
+panels[0].plot([], [], color="0.3", linewidth=1.2, label="transistors")
+panels[0].plot([], [], color="0.3", linewidth=1.0, linestyle="--", label="model")
+panels[0].legend(loc="upper right", ncol=2, frameon=True, framealpha=0.9, fontsize=7)
+panels[0].set_ylabel("Output current noise (pA/rtHz)")
+figure.suptitle("Output current noise, extracted core and model", fontsize=9)
 save(figure, "model", run, target)
