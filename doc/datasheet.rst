@@ -231,7 +231,7 @@ Run              Command                                                  Cells
 ================ ======================================================== ==========================
 CI run           ``make test`` in ``.ci/run`` on a clean clone            extracted
 Curves run       ``make curves``, then ``make plots``                     extracted
-Margins run      ``make margins``, four locked corners                    schematic
+Margins run      ``make margins``, four locked corners, both ranges       schematic
 Shares run       ``make shares``, four locked corners                     schematic
 Crossings run    ``make crossings``, sixteen corners between the locked   extracted, margins and
                  ones                                                     clamp benches schematic
@@ -240,7 +240,8 @@ Clamp run        ``make clamp``, the clamp alone at the four locked       schema
 Mismatch run     ``signoff sim signoff/tusmi.toml mismatch --corner tt    schematic
                  --schematic``
 Characterization ``make characterize``, four locked corners (drift at tt   extracted
-run              alone, codes also with 50 mismatch samples at tt)
+run              alone, codes also with 50 mismatch samples at tt, codes
+                 and noise spectrum also with ``range`` high)
 ================ ======================================================== ==========================
 
 4.3 Results

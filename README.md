@@ -56,7 +56,7 @@ The signal path is shown below.
           4 cascodes (gate CG)                                                                  │
           │                                      array cascodes (gate CG) ◄─────────────────────┘
           M1, 4 units (gate Y)                   transmission gates (code0..2) ──► out
-          │
+          │                                      unit sources ──► range switches ──► vss
           vss                                    X low ──► inverter ──► clamp on G to vss
 ```
 
