@@ -797,7 +797,10 @@ The failures met on the way are listed below, each with its fix.
   the datasheet states it (section 4.11).
 - The range driver's two inverters leak 0.37 uA at ff_hot, as each code
   bit's pair does, and the supply current there rose from 12.47 uA to
-  12.85 uA (margins and characterization runs).
+  12.85 uA (margins and characterization runs). The second inverter's
+  output ``pr`` drives no gate, because an nfet switch needs only ``nr``. It
+  is kept so that ``range`` has the same driver as a code bit, and its off
+  pfet is one of the two devices that make that leakage.
 - A deck that read the range in its control block as ``range`` read the
   voltage of the net ``range`` instead, because a node's voltage shadows a
   ``.csparam`` vector of the same name once an analysis has run. The decks
