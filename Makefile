@@ -111,17 +111,17 @@ model-check: deps model
 
 CURVES := iv codestep powerup loop model
 
+# One signoff sim run, logged beside its folder. A failed run marks the target
+# failed and the runs after it go on, so that every figure is recorded.
+sim_logged = $(SIGNOFF) sim $(1) --out $(2) 2>&1 | tee $(2).log; test $${PIPESTATUS[0]} -eq 0 || status=1
+
 curves: deps pydeps gds model
 	@mkdir -p build/curves
 	@status=0; \
 	for bench in $(CURVES); do \
-	    $(SIGNOFF) sim benches/curves.toml $$bench --corner $(CORNERS) \
-	        --out build/curves/$$bench 2>&1 | tee build/curves/$$bench.log; \
-	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	    $(call sim_logged,benches/curves.toml $$bench --corner $(CORNERS),build/curves/$$bench); \
 	done; \
-	$(SIGNOFF) sim benches/curves.toml iv --corner $(CORNERS) --at range=1 \
-	    --out build/curves/iv_low 2>&1 | tee build/curves/iv_low.log; \
-	test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	$(call sim_logged,benches/curves.toml iv --corner $(CORNERS) --at range=1,build/curves/iv_low); \
 	exit $$status
 
 # ------------------------------------------------------------------------------
@@ -140,20 +140,12 @@ characterize: deps gds model
 	@mkdir -p build/characterize
 	@status=0; \
 	for bench in $(CHARACTERIZE); do \
-	    $(SIGNOFF) sim benches/characterize.toml $$bench --corner $(CORNERS) \
-	        --out build/characterize/$$bench 2>&1 | tee build/characterize/$$bench.log; \
-	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	    $(call sim_logged,benches/characterize.toml $$bench --corner $(CORNERS),build/characterize/$$bench); \
 	done; \
-	$(SIGNOFF) sim benches/characterize.toml drift --corner tt \
-	    --out build/characterize/drift 2>&1 | tee build/characterize/drift.log; \
-	test $${PIPESTATUS[0]} -eq 0 || status=1; \
-	$(SIGNOFF) sim benches/characterize.toml codes --corner tt --samples 50 \
-	    --out build/characterize/codes_mismatch 2>&1 | tee build/characterize/codes_mismatch.log; \
-	test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	$(call sim_logged,benches/characterize.toml drift --corner tt,build/characterize/drift); \
+	$(call sim_logged,benches/characterize.toml codes --corner tt --samples 50,build/characterize/codes_mismatch); \
 	for bench in $(CHARACTERIZE_LOW); do \
-	    $(SIGNOFF) sim benches/characterize.toml $$bench --corner $(CORNERS) --at range=1 \
-	        --out build/characterize/$${bench}_low 2>&1 | tee build/characterize/$${bench}_low.log; \
-	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	    $(call sim_logged,benches/characterize.toml $$bench --corner $(CORNERS) --at range=1,build/characterize/$${bench}_low); \
 	done; \
 	exit $$status
 
@@ -207,13 +199,9 @@ crossings: deps gds model
 	@mkdir -p build/crossings
 	@status=0; \
 	for bench in fullscale loop headroom noise powerup noref leakage startup clamp; do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
-	        --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
-	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	    $(call sim_logged,benches/crossings.toml $$bench --corner $(CROSSINGS),build/crossings/$$bench); \
 	done; \
-	$(SIGNOFF) sim benches/crossings.toml margins --schematic --corner $(CROSSINGS) \
-	    --out build/crossings/margins 2>&1 | tee build/crossings/margins.log; \
-	test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	$(call sim_logged,benches/crossings.toml margins --schematic --corner $(CROSSINGS),build/crossings/margins); \
 	exit $$status
 
 # ------------------------------------------------------------------------------

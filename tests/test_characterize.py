@@ -65,12 +65,13 @@ class BenchCase(unittest.TestCase):
                 self.assertIn(name, figures)
                 self.assertAlmostEqual(figures[name], value, delta=abs(value)*relative)
 
-    def assert_voided(self, bench):
-        """A 20 uA sink prints its current and no further figure."""
-        run = self.run_ok(bench, "sink_dead.spice")
+    def assert_voided(self, bench, case="sink_dead.spice", current=20.0, range_high=False):
+        """A sink off its range's full scale prints its current and no further
+        figure: by default a 20 uA sink with range low."""
+        run = self.run_ok(bench, case, range_high)
         self.assertEqual(list(run.figures), ["iout_ua"])
-        self.assertAlmostEqual(run.figures["iout_ua"], 20.0, places=3)
-        self.assertIn("not 40 uA within 2 %", run.out)
+        self.assertAlmostEqual(run.figures["iout_ua"], current, places=3)
+        self.assertIn(f"not {20 if range_high else 40} uA within 2 %", run.out)
 
     def assert_fails_without_sink(self, bench):
         """An empty case leaves tusmi undefined, and the deck must stop."""
@@ -195,9 +196,7 @@ class Codes(BenchCase):
             "inl_end_pct": -0.48214, "dnl_lsb": -0.075284})
 
     def test_full_current_is_dead_in_the_low_range(self):
-        run = self.run_ok("codes", "codes_high.spice", range_high=True)
-        self.assertEqual(list(run.figures), ["iout_ua"])
-        self.assertIn("not 20 uA within 2 %", run.out)
+        self.assert_voided("codes", "codes_high.spice", 40.2, range_high=True)
 
     def test_dead_sink_gives_no_linearity(self):
         self.assert_voided("codes")
@@ -249,9 +248,7 @@ class Noisesweep(BenchCase):
         self.assert_figures(run.figures, {"iout_ua": 20.0, "in_rms_na": 0.18207})
 
     def test_full_current_is_dead_in_the_low_range(self):
-        run = self.run_ok("noisesweep", "noise_known.spice", range_high=True)
-        self.assertEqual(list(run.figures), ["iout_ua"])
-        self.assertIn("not 20 uA within 2 %", run.out)
+        self.assert_voided("noisesweep", "noise_known.spice", 40.0, range_high=True)
 
     def test_dead_sink_gives_no_noise(self):
         self.assert_voided("noisesweep")
