@@ -151,7 +151,10 @@ Temperature                     -40     27      125     C
 Output voltage ``out``          0.45    1.0     1.6     V      Down to 0.35 V at the locked corners (stretch row)
 Reference current                       20              uA     Into ``iref``, sourced from ``vdd``
 Reference source impedance              20              MOhm   In parallel with the reference, with its noise
-Room at ``iref`` below ``vdd``  0.426                   V      At ss_cold, CI run, section 7
+Room at ``iref`` below ``vdd``  0.377                   V      At fs, 1.62 V, -40 C, RC high (room check
+                                                               run); 0.426 V, at ss_cold, is the least of
+                                                               the locked corners and the crossings run
+                                                               (section 7)
 Code input, low                         0               V      ``vss``
 Code input, high                        ``vdd``         V      Driven through 1 kOhm with 1 ns edges in the testbenches
 =============================== ======= ======= ======= ====== ==========================================
@@ -210,8 +213,10 @@ ff_hot           ff      1.98 V   125 C        low
 ss_cold_lowrc    ss      1.62 V   -40 C        low
 ================ ======= ======== ============ ==========
 
-The slow cold corner at low supply sets the headroom and the reference's
-compliance. The fast hot corner at high supply sets the noise and the
+The slow cold corner at low supply sets the headroom and, among the locked
+corners, the reference's compliance; the fs process with high R and C at
+1.62 V and -40 C, which no locked corner holds, leaves less room at ``iref``
+(section 7). The fast hot corner at high supply sets the noise and the
 filter's lowest R and C. The slow cold corner with low R/C sets the Wilson
 loop's margin, because Cc is a MIM capacitor while the loop's second pole is
 on gate capacitance.
@@ -242,6 +247,9 @@ Mismatch run     ``signoff sim signoff/tusmi.toml mismatch --corner tt    schema
 Characterization ``make characterize``, four locked corners (drift at tt   extracted
 run              alone, codes also with 50 mismatch samples at tt, codes
                  and noise spectrum also with ``range`` high)
+Room check run   ``signoff sim benches/crossings.toml fullscale startup    extracted
+                 --corner x_fs_hot --at vdd=1.62 --at temp=-40``, the fs
+                 process with high R and C at 1.62 V and -40 C
 ================ ======================================================== ==========================
 
 4.3 Results
@@ -593,8 +601,8 @@ Room at 30 uA (V)            0.605   0.261   0.978   0.342
 ============================ ======= ======= ======= =============
 
 The ratio stays within 0.04 % of 2 over the range. The room falls by 70 mV
-to 100 mV for each 5 uA at the cold corners, so a reference above 20 uA at
-ss_cold must work with less room than the 0.426 V of section 3.
+to 100 mV for each 5 uA at the cold corners, so a reference above 20 uA
+must work with less room than the 20 uA figures of sections 3 and 7.
 
 4.11 Noise spectrum
 -------------------
@@ -905,12 +913,19 @@ ss_cold_lowrc    0.481 V
 ================ ==============================
 
 The room is smallest at the cold corners, where the supply is lowest and
-M3's threshold is highest. The least over the four locked corners and the
-sixteen crossings is 0.426 V at ss_cold (CI run); the crossings run read at
-least 0.432 V, at fs, 1.62 V, -40 C (extracted cells). A simple pfet mirror
-fits in this room as the reference source. A stacked pfet cascode, which
-needs near 0.5 V, does not fit at the cold corners. The room shrinks with a
-larger reference (section 4.10).
+M3's threshold is highest. The least over the four locked corners is
+0.426 V at ss_cold (CI run), and the crossings run read at least 0.432 V, at
+fs, 1.62 V, -40 C with low R and C (extracted cells). With high R and C at
+that same point the room falls below 0.426 V: the room check run reads
+0.377 V there (extracted cells), the least room at 20 uA of any run, and
+full scale still holds there (0.084 % off). High R and C take about 55 mV
+of room at both ss and fs, since the higher source resistors raise Y, and X
+with it (section 6.6), and the fs process leaves about 50 mV less than ss
+at the same R and C. A simple pfet mirror fits in this room as the
+reference source: the start-up benches' mirror (section 4.5) brings the
+output to 39.70 uA there (room check run), against 39.72 uA at ss_cold (CI
+run). A stacked pfet cascode, which needs near 0.5 V, does not fit at the
+cold corners. The room shrinks with a larger reference (section 4.10).
 
 8. Code steps
 =============

@@ -248,9 +248,11 @@ headroom_035     1.601 % (missed)  ff, 1.98 V, 125 C, RC high
 The 0.35 V row also read 1.592 % at ss, 1.62 V, 125 C, RC high and 1.575 % at
 fs, 1.98 V, 125 C, RC high, and held at the thirteen other crossings (0.83 %
 at worst). No row judges a crossing, and note 15 gives the attempts on that
-row. The least room at ``iref`` is 0.432 V (fs, 1.62 V, -40 C), above the
-budget's 0.35 V. The margins bench gives at least 83.3 mV to M1's fingers and
-82.4 mV to the array units less their resistor drops (fs, 1.62 V, -40 C), at
+row. The least room at ``iref`` in this run is 0.432 V (fs, 1.62 V, -40 C,
+RC low); with high R and C at that point it is lower, 0.377 V (datasheet
+section 7). Both are above the budget's 0.35 V. The margins bench gives at
+least 83.3 mV to M1's fingers and 82.4 mV to the array units less their
+resistor drops (fs, 1.62 V, -40 C), at
 least 103 mV to the replica cascodes (sf, 1.98 V, 125 C), at least 111 mV to
 the bias branch (sf, 1.62 V, -40 C), V_Z - V_DA within 4.44 mV, and at most
 146 Ohm to a closed range switch (ss, 1.62 V, 125 C). Power-up reached

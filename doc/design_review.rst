@@ -171,8 +171,9 @@ entry says that the schematic core was run.
        (section 7).
      - ``fullscale`` printed 0.369 V at ss_cold, and that core's crossings
        reached 0.347 V, under the 0.35 V budget. The present sink reads at
-       least 0.426 V (ss_cold, CI run) and 0.432 V at the crossings (design
-       note 10).
+       least 0.426 V at the locked corners (ss_cold, CI run), 0.432 V at
+       the crossings (design note 10) and 0.377 V at fs, 1.62 V, -40 C with
+       high R and C (datasheet section 7).
    * - R6
      - A circuit fault in a drawn cell's schematic stops moving what the rows
        simulate once the core has a layout key.
@@ -275,8 +276,9 @@ entry says that the schematic core was run.
        of width.
      - serious
      - A native nfet_03v3_nvt M3 with its body on ``vss``.
-     - The room at ``iref`` printed by ``fullscale``: 0.426 V at ss_cold and
-       0.432 V at the worst crossing, against 0.35 V.
+     - The room at ``iref`` printed by ``fullscale``: 0.426 V at ss_cold,
+       0.432 V at the worst crossing and 0.377 V at fs, 1.62 V, -40 C with
+       high R and C, against 0.35 V.
    * - D3
      - A native M3 as wide as the LVT one keeps the array on with no
        reference when hot (1.83 % of full scale at sf, 125 C), because its
