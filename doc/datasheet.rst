@@ -1240,7 +1240,7 @@ Row                    Limit                          tt      ss_cold ff_hot  ss
 ====================== ============================== ======= ======= ======= =============
 ``core_fullscale``     -1.5 % to 1.5 %                0.198   0.099   0.272   0.114
 ``bias_fullscale``     -1.5 % to 1.5 %                0.201   0.100   0.273   0.116
-``filter_noise_1k``    <= 30 pA/rtHz                  22.3    17.5    28.2    27.3
+``filter_noise_1k``    <= 30 pA/rtHz                  22.3    17.4    28.2    27.3
 ``clamp_threshold``    0.30 V to 0.70 V               0.514   0.519   0.474   0.519
 ``macro_noise_100k``   <= 6 pA/rtHz                   2.21    1.92    2.61    2.21
 ====================== ============================== ======= ======= ======= =============

@@ -198,7 +198,7 @@ LVS match. Their rows and figures are given in the table below.
 |----------------------|----------------|----------------------------|----------------------------------------|-------|---------|--------|---------------|
 | `signoff/core.toml`  | `tusmi_core`   | 128 devices, 12 ports match | `core_fullscale`, -1.5 % to 1.5 %     | 0.198 | 0.099   | 0.272  | 0.114         |
 | `signoff/bias.toml`  | `tusmi_bias`   | 8 devices, 4 ports match   | `bias_fullscale`, -1.5 % to 1.5 %      | 0.201 | 0.100   | 0.273  | 0.116         |
-| `signoff/filter.toml`| `tusmi_filter` | 14 devices, 3 ports match  | `filter_noise_1k`, <= 30 pA/rtHz       | 22.3  | 17.5    | 28.2   | 27.3          |
+| `signoff/filter.toml`| `tusmi_filter` | 14 devices, 3 ports match  | `filter_noise_1k`, <= 30 pA/rtHz       | 22.3  | 17.4    | 28.2   | 27.3          |
 | `signoff/clamp.toml` | `tusmi_clamp`  | 4 devices, 4 ports match   | `clamp_threshold`, 0.30 V to 0.70 V    | 0.514 | 0.519   | 0.474  | 0.519         |
 | `signoff/macro.toml` | `tusmi`        | 154 devices, 8 ports match | `macro_noise_100k`, <= 6 pA/rtHz       | 2.21  | 1.92    | 2.61   | 2.21          |
 
